@@ -1,0 +1,63 @@
+# Aalsig
+
+CELLS := lna_rf bias injector detector
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/aalsig.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+export PDK := ihp-sg13g2
+
+CORNER ?= tt
+FREQ ?= 4e9
+TONE ?= -25
+
+# corner names of the configuration, and the conditions that move them
+corner_name = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter ss,$(1)),ss_hot,$(if $(filter ff,$(1)),ff_cold,$(1))))
+conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --samples 0 $(conditions) $(2)
+
+.PHONY: all netlist sparams nf p1db testmode startup power calibrate test check signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
+	@test -s $@
+
+sparams: netlist
+	@# keep the Touchstone file even where a row misses, then pass on the status
+	@status=0; $(call simulate,sparams) || status=$$?; \
+	cp "$$(ls -t build/signoff/aalsig.sim.sparams/spec/sparams/*/aalsig.s2p | head -n 1)" build/aalsig_$(CORNER).s2p && \
+	echo "wrote build/aalsig_$(CORNER).s2p" && exit $$status
+
+nf: netlist
+	$(call simulate,nf)
+
+p1db: netlist
+	$(call simulate,p1db) --at freq=$(FREQ)
+
+testmode: netlist
+	$(call simulate,testmode) --at tone=$(TONE)
+
+startup: netlist
+	$(call simulate,startup)
+
+power: netlist
+	$(call simulate,power)
+
+calibrate: netlist
+	@# the post fails here while there is no calibration yet, so its status is ignored
+	-signoff sim $(CONFIG) testmode --corner tt --samples 0
+	python3 -m aalsig.calibrate --dir build/signoff/aalsig.sim.testmode/spec/testmode/tt --out data/testmode_calibration.toml
+
+test:
+	python3 -m pytest -v tests
+
+check: netlist test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build

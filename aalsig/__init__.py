@@ -1,0 +1,1 @@
+"""Aalsig LNA post-processing."""

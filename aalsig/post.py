@@ -1,0 +1,198 @@
+"""Bench post-processing."""
+
+import argparse
+import math
+import os
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .band import band_worst, covers_band, value_at
+from .benchfiles import read_columns, read_named_values, read_spectrum, read_sparams
+from .compression import input_p1db
+from .noise import noise_figure_db
+from .stability import rollett
+from .startup import settled
+from .testmode import gain_error_db, predicted_gain_db, read_calibration
+from .touchstone import read_touchstone, write_touchstone
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+DEFAULT_CALIBRATION = REPOSITORY / "data" / "testmode_calibration.toml"
+
+PASSBAND = (3.0e9, 5.0e9)
+STABILITY_BAND = (0.1e9, 20.0e9)
+CENTRE = 4.0e9
+
+
+def progress(message):
+    print(f"aalsig.post: {message}", flush=True)
+
+
+def _require_span(freq, band, what):
+    if not covers_band(freq, band):
+        raise ValueError(
+            f"{what} sweep {freq.min():g} to {freq.max():g} Hz does not span "
+            f"{band[0]:g} to {band[1]:g} Hz")
+
+
+def _db(values):
+    # Floor at -300 dB because an ideal match gives a reflection of exactly zero.
+    return 20 * np.log10(np.maximum(np.abs(values), 1e-15))
+
+
+def post_sparams(directory, args):
+    source = directory / "sparams.txt"
+    progress(f"reading {source}")
+    freq, s = read_sparams(source)
+    progress(f"{freq.size} points, {freq[0]:g} to {freq[-1]:g} Hz")
+
+    # write and reread Touchstone
+    touchstone = directory / "aalsig.s2p"
+    write_touchstone(touchstone, freq, s)
+    progress(f"wrote {touchstone}")
+    freq, s = read_touchstone(touchstone)
+
+    # compute figures
+    _require_span(freq, PASSBAND, "S-parameter")
+    _require_span(freq, STABILITY_BAND, "S-parameter")
+    s11_db, s21_db, s22_db = _db(s[:, 0, 0]), _db(s[:, 1, 0]), _db(s[:, 1, 1])
+    k, b1 = rollett(s)
+    figures = [
+        ("s21_4g_db", value_at(freq, s21_db, CENTRE)),
+        ("s21_min_db", band_worst(freq, s21_db, PASSBAND, "min")[0]),
+        ("s11_max_db", band_worst(freq, s11_db, PASSBAND, "max")[0]),
+        ("k_min", band_worst(freq, k, STABILITY_BAND, "min")[0]),
+        ("b1_min", band_worst(freq, b1, STABILITY_BAND, "min")[0]),
+        ("s22_max_db", band_worst(freq, s22_db, PASSBAND, "max")[0]),
+    ]
+
+    # copy file on request
+    if args.touchstone:
+        shutil.copyfile(touchstone, args.touchstone)
+        progress(f"copied to {args.touchstone}")
+    return figures
+
+
+def post_nf(directory, args):
+    source = directory / "nf.txt"
+    progress(f"reading {source}")
+    freq, inoise = read_spectrum(source)
+    _require_span(freq, PASSBAND, "noise")
+    nf_db = noise_figure_db(inoise)
+
+    # write table for plots
+    table = directory / "nf.csv"
+    with table.open("w") as stream:
+        stream.write("freq_hz,nf_db\n")
+        for f, value in zip(freq, nf_db):
+            stream.write(f"{f:.9g},{value:.6f}\n")
+    progress(f"wrote {table}")
+
+    return [
+        ("nf_max_db", band_worst(freq, nf_db, PASSBAND, "max")[0]),
+        ("nf_4g_db", value_at(freq, nf_db, CENTRE)),
+    ]
+
+
+def post_p1db(directory, args):
+    sweep = directory / "p1db.txt"
+    reference = directory / "p1db_s21.txt"
+    progress(f"reading {sweep} and {reference}")
+    table = read_columns(sweep, 2, header="pin_dbm pout_dbm")
+    s21_db = read_named_values(reference, ["s21_db"])["s21_db"]
+    p1db, gain_ss = input_p1db(table[:, 0], table[:, 1], s21_db=s21_db)
+    return [("ip1db_dbm", p1db), ("gain_ss_db", gain_ss)]
+
+
+def post_testmode(directory, args):
+    source = directory / "testmode.txt"
+    calibration_path = Path(args.calibration) if args.calibration else DEFAULT_CALIBRATION
+    progress(f"reading {source} and {calibration_path}")
+    run = read_named_values(source, ["s21_db", "vdet_off_v", "vdet_on_v", "tone_dbm"])
+    calibration = read_calibration(calibration_path)
+
+    dv = run["vdet_on_v"] - run["vdet_off_v"]
+    predicted = predicted_gain_db(dv, run["tone_dbm"], calibration["constant_db"])
+    return [
+        ("dvdet_mv", dv * 1e3),
+        ("gain_pred_db", predicted),
+        ("gain_error_db", gain_error_db(predicted, run["s21_db"])),
+    ]
+
+
+def post_startup(directory, args):
+    runs = {}
+    for case in ("ramp", "hold"):
+        source = directory / f"startup_{case}.txt"
+        progress(f"reading {source}")
+        table = read_columns(source, 8)
+        time = table[:, 0]
+        for column in (2, 4, 6):
+            if not np.allclose(table[:, column], time, rtol=1e-9, atol=0):
+                raise ValueError(f"{source}: time columns disagree")
+        current, ready = settled(time, table[:, 1])
+        supply, vb1, vb2 = table[-1, 7], table[-1, 3], table[-1, 5]
+        progress(f"{case}: {current * 1e3:.3f} mA, settled at {ready * 1e6:.3f} us, VB1 {vb1:.3f} V, VB2 {vb2:.3f} V")
+        runs[case] = (current, ready, supply - vb1, supply - vb2)
+
+    # report the worse of the two runs
+    return [
+        ("idd_ma", min(run[0] for run in runs.values()) * 1e3),
+        ("idd_ramp_ma", runs["ramp"][0] * 1e3),
+        ("idd_hold_ma", runs["hold"][0] * 1e3),
+        ("ready_us", max(run[1] for run in runs.values()) * 1e6),
+        ("vb1_headroom_v", min(run[2] for run in runs.values())),
+        ("vb2_headroom_v", min(run[3] for run in runs.values())),
+    ]
+
+
+BENCHES = {
+    "sparams": post_sparams,
+    "nf": post_nf,
+    "p1db": post_p1db,
+    "testmode": post_testmode,
+    "startup": post_startup,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m aalsig.post",
+                                     description="Print the figures of one ngspice bench run.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="folder of the bench output (default: $SIGNOFF_DIR)")
+    parser.add_argument("--touchstone", help="sparams only: also copy aalsig.s2p to this path")
+    parser.add_argument("--calibration", help="testmode only: calibration file "
+                        "(default: data/testmode_calibration.toml)")
+    args = parser.parse_args(argv)
+
+    if args.touchstone and args.bench != "sparams":
+        parser.error("--touchstone applies to sparams only")
+    if args.calibration and args.bench != "testmode":
+        parser.error("--calibration applies to testmode only")
+    directory = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        parser.error("give --dir or set SIGNOFF_DIR")
+    directory = Path(directory)
+    if not directory.is_dir():
+        print(f"aalsig.post {args.bench}: error: no such folder {directory}", file=sys.stderr)
+        return 1
+
+    # Compute every figure before printing any, so a failure prints none.
+    try:
+        figures = BENCHES[args.bench](directory, args)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is not finite ({value})")
+    except (OSError, ValueError) as error:
+        print(f"aalsig.post {args.bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+# Bias cell
+
+The `bias` cell sets the DC currents of the two RF devices and feeds the detector. A beta multiplier (constant-gm reference) makes a reference current of about 20 uA. PMOS copies of that current drive two diode-connected replicas of the RF devices, whose gate voltages become VB1 and VB2, and a third copy leaves the cell as IDET. Every device is sg13_lv, and every resistor is rppd.
+
+## Ports
+
+| Port | Direction | Function |
+|------|-----------|----------|
+| VDD | inout | supply, 1.08 V to 1.32 V |
+| VSS | inout | ground |
+| VB1 | out | gate bias of the common-gate device M1 (w=120u l=0.13u ng=24) |
+| VB2 | out | gate bias of the common-source device M2 (w=200u l=0.13u ng=40) |
+| IDET | out | about 20 uA sourced into the detector, which must hold the node between 0.3 V and VDD - 0.3 V |
+
+VB1 and VB2 carry no DC current. They must reach the RF gates through the series rsil resistors (about 2 kohm) in the RF cell.
+
+## Design
+
+The multiplier is MP1/MP2 (1:1 PMOS mirror) over MN1 (diode) and MN2 (four fingers of MN1) with RB in the MN2 source. The NMOS pair uses L = 1 um for matching. The PMOS devices use L = 0.5 um and 10 um fingers, with two fingers per unit, so that their saturation voltage stays low enough for the replica stacks at 1.08 V. RB is an rppd of about 5.3 kohm because its low temperature coefficient (+170 ppm/K) keeps the reference close to constant gm.
+
+The replica for M1 is MR1, a single 5 um finger of M1 (N1 = 24) at L = 0.13 um, with RR1 = 24 times the 12.6 ohm DC resistance of the 5 nH input coil in its source. The replica for M2 is MR2, a single M2 finger (N2 = 40), with RR2 = 40 x Rs2 (about 608 ohm). RR1 is an rppd because the coil model's series resistance has no temperature coefficient, and rppd has almost none either, so it tracks that value best. Each replica runs at VDS = VGS while its RF device sits near 1.15 V, so the feeding PMOS (MPB1, MPB2) was trimmed on the whole amplifier until M1 and M2 gave 4.00 mA and 7.00 mA at tt (design review R9). This is why MPB1 and MPB2 use 9.31 um and 9.20 um fingers instead of the 10 um unit.
+
+The start-up circuit is MPW, MNS and MS. MPW is a long, weak PMOS that pulls the node `start` up to VDD. MNS copies the MN1 current and pulls `start` down once the multiplier conducts. While the multiplier is in its zero state, `start` is high, and MS conducts from `pgate` to `ngate`, which turns on both the PMOS mirror and the NMOS pair. In operation MS sits at a VGS of -0.35 V to -0.47 V and carries less than 0.1 pA at every corner. The only standing start-up current is the MPW pull-up (0.5 uA to 1.35 uA).
+
+| Device | Size | Reason |
+|--------|------|--------|
+| MP1, MP2 | pmos w=20u l=0.5u ng=2 | mirror unit, wide for low VDSAT |
+| MN1 | nmos w=4u l=1u ng=1 | diode side, long for matching |
+| MN2 | nmos w=16u l=1u ng=4 | K = 4 |
+| RB | rppd w=1u l=20.5u | sets 20 uA at tt |
+| MPW | pmos w=0.5u l=20u | weak pull-up, under 1.4 uA |
+| MNS | nmos w=2u l=1u | senses MN1 current, overrides MPW |
+| MS | nmos w=1u l=1u | start-up device, off in operation |
+| MPB1 | pmos w=148.9u l=0.5u ng=16 | sets M1 to 4.0 mA at tt |
+| MR1 | nmos w=5u l=0.13u ng=1 | one M1 finger, N1 = 24 |
+| RR1 | rppd w=2u l=2.05u | about 302 ohm, 24 x 12.6 ohm |
+| MPB2 | pmos w=165.5u l=0.5u ng=18 | sets M2 to 7.0 mA at tt |
+| MR2 | nmos w=5u l=0.13u ng=1 | one M2 finger, N2 = 40 |
+| RR2 | rppd w=2u l=4.41u | about 608 ohm, 40 x Rs2 |
+| MPD | pmos w=20u l=0.5u ng=2 | one unit, 20 uA into IDET |
+
+## Results on the whole amplifier
+
+The operating points below come from plain ngspice on the schematic netlists of the whole amplifier (every cell, the coils and the wire loads in place), one run at each corner and crossing. The supply current is the whole amplifier's, test mode off.
+
+| Corner | MOS, passives, VDD, T | M1 (mA) | M2 (mA) | VB1 (V) | VB2 (V) | VDD - VB1 (V) | VDD - VB2 (V) | Supply (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt, typ, 1.20 V, 27 C | 4.00 | 7.00 | 0.662 | 0.732 | 0.538 | 0.468 | 11.61 |
+| ss_hot | ss, wcs, 1.08 V, 85 C | 3.85 | 6.67 | 0.690 | 0.764 | 0.390 | 0.316 | 11.10 |
+| ss_cold | ss, wcs, 1.08 V, -40 C | 2.37 | 4.08 | 0.677 | 0.722 | 0.403 | 0.358 | 6.80 |
+| ff_cold | ff, bcs, 1.32 V, -40 C | 3.97 | 7.04 | 0.636 | 0.699 | 0.684 | 0.621 | 11.65 |
+| ss_bcs_hot | ss, bcs, 1.08 V, 85 C | 4.64 | 8.40 | 0.725 | 0.803 | 0.355 | 0.277 | 13.78 |
+| ss_bcs_cold | ss, bcs, 1.08 V, -40 C | 2.87 | 5.14 | 0.702 | 0.750 | 0.378 | 0.330 | 8.46 |
+| ff_wcs_cold | ff, wcs, 1.32 V, -40 C | 3.33 | 5.63 | 0.608 | 0.667 | 0.712 | 0.653 | 9.46 |
+| ff_hot_lowv | ff, bcs, 1.08 V, 85 C | 5.21 | 9.40 | 0.633 | 0.719 | 0.447 | 0.361 | 15.44 |
+
+The startup bench (`signoff run signoff/aalsig.toml`, schematic) shows the start-up at the four corners in two runs: a 1 us supply ramp from 0 V, and a run in which the multiplier is held in its zero-current state for the operating point and released at t = 0 with VDD steady. The supply current settles within 0.96 us in every case. With the start-up device open (the planted fault in tests/faults/open_startup.patch) the released run stays dead at tt, ss_cold and ff_cold, while the ramp alone still starts the multiplier, because the ramp couples charge into the mirror's gate.
+
+The cell's own figures in the first cut were taken on a harness with ideal coil resistances and the earlier RF sizes (M1 at 160 um, Rs2 at 22 ohm). They showed an IDET node between 0.43 V and 0.58 V, 0.335 mA of cell current at tt, and a margin of 41 mV above the saturation voltage of MPB2 at ss_bcs_hot.
+
+## Supply and temperature
+
+These figures come from the first-cut harness (plain ngspice, schematic, ideal coil resistances, M1 at 160 um), so they show the cell's trends rather than the final currents. At tt, M1 moves from 3.64 mA at 1.08 V to 4.33 mA at 1.32 V (-8.9 % and +8.3 %), and M2 from 6.40 mA to 7.55 mA (-8.6 % and +7.9 %). Most of this comes from the RF devices' own drains, which follow VDD, and the rest from the multiplier (IDET moves -6.9 % and +6.3 %). This is inside the +-12 % the architecture expects.
+
+At 1.20 V and typical process, M1 is 3.13 mA at -40 C and 4.88 mA at 85 C (-22 % and +22 %). The currents therefore rise about as T^1.0, not T^1.5, because MN1 and MN2 run in moderate inversion. The gm of M1 goes from 34.5 mS to 40.4 mS over the same range (38.2 mS at tt).
+
+## Limitations
+
+You should be aware of the following before using the cell:
+
+- The constant-gm reference lets the RF currents fall to about 60 % of their tt value at ss with wcs passives and -40 C (M1 2.37 mA, M2 4.08 mA), which costs S21 at the band edges there.
+- The MPB2 margin above its saturation voltage was 41 mV at ss_bcs_hot in the first-cut harness, below the 50 mV aimed for.
+- If the coil model is given a metal temperature coefficient, RR1 should become an rsil, because an rppd replica would then let M1 drift by about 12 % over temperature.
+- The bias mismatch is only seen through the mismatch rows of the whole amplifier, and no layout-extracted run has been made. MPB1 and MPB2 use finger widths that differ from the 10 um unit, which adds a small systematic error once layout is done.
+
+## Rerunning
+
+`make startup CORNER=tt` runs the startup bench and prints the supply current, the settling time and both headrooms. `make power` gives the supply power at tt.

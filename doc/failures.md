@@ -1,0 +1,31 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix.
+
+## The CG input could not reach 50 ohm with the planned load
+
+With M1 at 160 um and a 500-ohm Rdq1 the whole amplifier gave S11 of -8.5 dB at 5 GHz at tt, and no combination of the three coils and two drain resistors in a grid of 288 points reached -10 dB. The simulated Re(Zin1) was 25 to 37 ohm. The cause is Rds1: an sg13_lv device at L = 0.13 um and 4 mA has about 765 ohm, not the 250 ohm of the reference design, so 1 + gm1 Rds1 is near 30 and Z2 must be several hundred ohm before the loading effect lifts Re(Zin1) to 50 ohm. The fix was a narrower M1 (120 um, gm1 + gmb1 of 38.6 mS) and Rdq1 of 980 ohm, which gave Z2 = 453 + j136 ohm and S11 of -9.6 dB or better at tt.
+
+## The first tuning was done with ideal parts and drifted on the kit's
+
+The first sizing used ideal capacitors and resistors and fixed gate voltages. With the kit's cap_cmim, rsil and rppd, the wire loads, the pad estimate and the injector in place, the gain peak moved from about 4.5 GHz to 3.6 GHz and S21 at 5 GHz fell from 12.2 to 10.5 dB. The coils were retuned on the whole amplifier with the kit's devices.
+
+## Rs2 of 22 ohm left too little gain at the band edges
+
+With the planned 22-ohm Rs2 the least S21 over the band was 10.7 dB at tt, too close to the 10 dB limit. The input P1dB was near -14 dBm, far above the -21 dBm limit, so Rs2 was cut to 15 ohm, which lifted the band edges by about 1.4 dB.
+
+## The bias replica was sized for the first M1
+
+The bias cell was first trimmed for M1 at 160 um and Rs2 at 22 ohm, so with the final RF cell M1 ran at 3.1 mA. The replica resistors were rescaled to the new finger counts (24 for M1, and 40 times the 15-ohm Rs2) and the feeding PMOS widths were trimmed on the whole amplifier to 4.00 mA and 7.00 mA at tt.
+
+## A 1 us supply ramp starts the bias even without its start-up device
+
+With the start-up device removed, the 1 us ramp still started the beta multiplier at every corner, because the ramp couples charge into the mirror's gate. A slowly rising supply would not. The startup bench therefore makes a second run in which the multiplier is held in its zero-current state for the operating point and released at t = 0 with VDD steady. Without the start-up device that run stays dead at tt, ss_cold and ff_cold (plain ngspice, whole amplifier).
+
+## Bench pitfalls in ngspice control blocks
+
+Three bench failures came from ngspice itself. A vector made in the operating-point plot is gone once an ac or transient run makes a new current plot, so the p1db deck's window start came out empty until it was computed right after `op`. A measure window written as `from=$&t1` is not expanded, so windows are passed through a `set` variable (`from={$start}p`). `.meas` cards print their results but leave no vector for the control block, so the measures that the control block uses are `meas` commands inside it. Also `pi` is not defined in this ngspice's parameter expressions, so the coil model writes 2*pi as a number.
+
+## The bias schematic did not netlist in make
+
+xschem exited with status 10 on the first bias schematic, for two reasons. Its pins were iopins while its symbol declared them as outputs, and the shell's PDK variable named another kit, so the kit's xschemrc failed to source. The schematic now uses opins, and the Makefile exports PDK=ihp-sg13g2 for xschem.
