@@ -60,7 +60,7 @@ The cell's own figures in the first cut were taken on a harness with ideal coil 
 
 ## Supply and temperature
 
-These figures come from the first-cut harness (plain ngspice, schematic, ideal coil resistances, M1 at 160 um), so they show the cell's trends rather than the final currents. At tt, M1 moves from 3.64 mA at 1.08 V to 4.33 mA at 1.32 V (-8.9 % and +8.3 %), and M2 from 6.40 mA to 7.55 mA (-8.6 % and +7.9 %). Most of this comes from the RF devices' own drains, which follow VDD, and the rest from the multiplier (IDET moves -6.9 % and +6.3 %). This is inside the +-12 % the architecture expects.
+These figures come from the first-cut harness (plain ngspice, schematic, ideal coil resistances, M1 at 160 um), so they show the cell's trends rather than the final currents. At tt, M1 moves from 3.64 mA at 1.08 V to 4.33 mA at 1.32 V (-8.9 % and +8.3 %), and M2 from 6.40 mA to 7.55 mA (-8.6 % and +7.9 %). Most of this comes from the RF devices' own drains, which follow VDD, and the rest from the multiplier (IDET moves -6.9 % and +6.3 %). This is inside the +-12 % that the match and power budgets carry.
 
 At 1.20 V and typical process, M1 is 3.13 mA at -40 C and 4.88 mA at 85 C (-22 % and +22 %). The currents therefore rise about as T^1.0, not T^1.5, because MN1 and MN2 run in moderate inversion. The gm of M1 goes from 34.5 mS to 40.4 mS over the same range (38.2 mS at tt).
 

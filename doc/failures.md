@@ -4,7 +4,7 @@ Each entry gives what failed, its cause and the fix.
 
 ## The CG input could not reach 50 ohm with the planned load
 
-With M1 at 160 um and a 500-ohm Rdq1 the whole amplifier gave S11 of -8.5 dB at 5 GHz at tt, and no combination of the three coils and two drain resistors in a grid of 288 points reached -10 dB. The simulated Re(Zin1) was 25 to 37 ohm. The cause is Rds1: an sg13_lv device at L = 0.13 um and 4 mA has about 765 ohm, not the 250 ohm of the reference design, so 1 + gm1 Rds1 is near 30 and Z2 must be several hundred ohm before the loading effect lifts Re(Zin1) to 50 ohm. The fix was a narrower M1 (120 um, gm1 + gmb1 of 38.6 mS) and Rdq1 of 980 ohm, which gave Z2 = 453 + j136 ohm and S11 of -9.6 dB or better at tt.
+With M1 at 160 um and a 500-ohm Rdq1 the whole amplifier gave S11 of -8.5 dB at 5 GHz at tt, and no combination of the three coils and two drain resistors in a grid of 288 points reached -10 dB. The simulated Re(Zin1) was 25 to 37 ohm. The cause is Rds1: an sg13_lv device at L = 0.13 um and 4 mA has about 765 ohm, not the 250 ohm of the reference design, so 1 + gm1 Rds1 is near 30 and Z2 must be several hundred ohm before the loading effect lifts Re(Zin1) to 50 ohm. The fix was a narrower M1 (120 um, gm1 + gmb1 of 38.6 mS) and Rdq1 of 980 ohm, which gave Z2 = 453 + j136 ohm and S11 of -9.6 dB or better at tt. That is still short of the -10 dB design target. A 100 um M1 reached -10.4 dB, and Ls1 of 5.5 and 6 nH or Rdq1 of 1.1 kohm left the 120 um design at -9.5 to -9.7 dB, so the target stays open in signoff/pending.
 
 ## The first tuning was done with ideal parts and drifted on the kit's
 

@@ -55,4 +55,5 @@ Rds1 of an sg13_lv device at L = 0.13 um and 4 mA is about three times the 250 o
 ## Notes
 
 - The resistor bodies are tied to VSS in the schematic, so simulation and LVS both see the substrate there.
+- A 100 um M1 (gm1 plus gmb1 of about 34.6 mS) with a 5.5 nH Ls1 reaches S11 of -10.4 dB at tt for 0.1 dB more NF. The 120 um device was kept, because it stays closer to the 40 mS that the loading-effect technique is built on.
 - The gain peak at 4 GHz leaves a large margin on input P1dB, so Rs2 was lowered from the planned 22 ohm to 15 ohm to lift the band edges.
