@@ -23,7 +23,6 @@ rpad2 p2 rfout 0.1
 cpad2 rfout 0 50f
 
 .control
-save all
 op
 
 * check the bias windows before any figure
