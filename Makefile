@@ -16,7 +16,7 @@ corner_name = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter ss,$(1
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --samples 0 $(conditions) $(2)
 
-.PHONY: all netlist sparams nf p1db testmode startup power calibrate test check signoff clean
+.PHONY: all netlist sparams nf p1db testmode startup power calibrate test check clean
 
 all: netlist
 
