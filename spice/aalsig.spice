@@ -4,14 +4,14 @@
 .include aalsig_core.spice
 
 .subckt aalsig RFIN RFOUT TESTIN TEST_EN VDET VDD VSS
-xcore VDD VSS RFIN RFOUT S1 D1 D2 IDET aalsig_core
+xcore VDD VSS RFIN RFOUT S1 D1 D2 IDET VDD1 VDD2 aalsig_core
 xinj TESTIN TEST_EN S1 VSS injector
 xdet VDD VSS RFOUT IDET VDET detector
 
 * coils, outside the drawn core
-xls1 S1 VSS coil l=5n
-xld1 VDD D1 coil l=5.5n
-xld2 VDD D2 coil l=2.5n
+xls1 S1 VSS coil l=5.1n
+xld1 VDD1 D1 coil l=5.9n
+xld2 VDD2 D2 coil l=3.8n
 
 * estimated wire loads of the test path
 xw1 TESTIN VSS cparasitic c=20f

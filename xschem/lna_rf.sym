@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 190 100 190 {}
-L 4 -100 -10 -100 190 {}
-L 4 100 -10 100 190 {}
+L 4 -100 240 100 240 {}
+L 4 -100 -10 -100 240 {}
+L 4 100 -10 100 240 {}
 T {@symname} -60 -30 0 0 0.3 0.3 {}
 T {@name} 110 -30 0 0 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
@@ -40,3 +40,9 @@ T {VB1} -95 144 0 0 0.15 0.15 {}
 B 5 -102.5 167.5 -97.5 172.5 {name=VB2 dir=in}
 L 7 -120 170 -100 170 {}
 T {VB2} -95 164 0 0 0.15 0.15 {}
+B 5 -102.5 187.5 -97.5 192.5 {name=VDD1 dir=inout}
+L 7 -120 190 -100 190 {}
+T {VDD1} -95 184 0 0 0.15 0.15 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=VDD2 dir=inout}
+L 7 -120 210 -100 210 {}
+T {VDD2} -95 204 0 0 0.15 0.15 {}
