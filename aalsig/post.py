@@ -59,9 +59,12 @@ def post_sparams(directory, args):
     _require_span(freq, STABILITY_BAND, "S-parameter")
     s11_db, s21_db, s22_db = _db(s[:, 0, 0]), _db(s[:, 1, 0]), _db(s[:, 1, 1])
     k, b1 = rollett(s)
+    s21_min = band_worst(freq, s21_db, PASSBAND, "min")[0]
+    s21_max = band_worst(freq, s21_db, PASSBAND, "max")[0]
     figures = [
         ("s21_4g_db", value_at(freq, s21_db, CENTRE)),
-        ("s21_min_db", band_worst(freq, s21_db, PASSBAND, "min")[0]),
+        ("s21_min_db", s21_min),
+        ("s21_ripple_db", s21_max - s21_min),
         ("s11_max_db", band_worst(freq, s11_db, PASSBAND, "max")[0]),
         ("k_min", band_worst(freq, k, STABILITY_BAND, "min")[0]),
         ("b1_min", band_worst(freq, b1, STABILITY_BAND, "min")[0]),
@@ -148,12 +151,49 @@ def post_startup(directory, args):
     ]
 
 
+PACKAGE_CASES = 15
+
+
+def post_package(directory, args):
+    cases = directory / "package_cases.txt"
+    progress(f"reading {cases}")
+    if not cases.is_file():
+        raise FileNotFoundError(f"bench output not found: {cases}")
+    names = [line.strip() for line in cases.read_text().splitlines() if line.strip()]
+    if len(names) != PACKAGE_CASES or len(set(names)) != PACKAGE_CASES:
+        raise ValueError(f"{cases}: expected {PACKAGE_CASES} distinct package cases, got {len(names)}")
+
+    # least K and B1 over every package case
+    k_least, b1_least = math.inf, math.inf
+    for name in names:
+        if "/" in name or not name.startswith("package_sp_"):
+            raise ValueError(f"{cases}: unexpected case file name {name!r}")
+        freq, s = read_sparams(directory / name)
+        _require_span(freq, STABILITY_BAND, "S-parameter")
+        k, b1 = rollett(s)
+        k_min, k_freq = band_worst(freq, k, STABILITY_BAND, "min")
+        b1_min = band_worst(freq, b1, STABILITY_BAND, "min")[0]
+        progress(f"{name}: K {k_min:.3f} at {k_freq / 1e9:.2f} GHz, B1 {b1_min:.4f}")
+        k_least, b1_least = min(k_least, k_min), min(b1_least, b1_min)
+
+    # ringing on the die's supply after the step
+    ring = read_named_values(directory / "package_ring.txt", ["ring_mode0_mv", "ring_mode1_mv"])
+    return [
+        ("k_package_min", k_least),
+        ("b1_package_min", b1_least),
+        ("ring_mv", max(ring["ring_mode0_mv"], ring["ring_mode1_mv"])),
+        ("ring_normal_mv", ring["ring_mode0_mv"]),
+        ("ring_test_mv", ring["ring_mode1_mv"]),
+    ]
+
+
 BENCHES = {
     "sparams": post_sparams,
     "nf": post_nf,
     "p1db": post_p1db,
     "testmode": post_testmode,
     "startup": post_startup,
+    "package": post_package,
 }
 
 

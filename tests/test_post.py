@@ -42,6 +42,7 @@ def test_sparams_figures(bench_dir, tmp_path):
     assert figures == pytest.approx({
         "s21_4g_db": 15.5,
         "s21_min_db": 14.0,
+        "s21_ripple_db": 2.0,
         "s11_max_db": -10.5,
         "k_min": 3.77715,
         "b1_min": 0.661411,
