@@ -16,16 +16,36 @@ corner_name = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter ss,$(1
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --samples 0 $(conditions) $(2)
 
-.PHONY: all netlist sparams nf p1db testmode startup power calibrate test check clean
+.PHONY: all netlist layout extract sparams nf p1db testmode startup power calibrate test check clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/aalsig_core.spice
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@
+
+# core for LVS: the two leaf cells with their .subckt lines restored, then the core's own level
+build/netlist/aalsig_core.spice: build/netlist/lna_rf.spice build/netlist/bias.spice spice/aalsig_core.spice
+	{ echo "* Aalsig core, for LVS"; \
+	  sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/%,$^); \
+	  sed -e '1d' spice/aalsig_core.spice; } > $@
+
+# drawn core
+VIEW ?= core
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/aalsig_core.gds
+
+build/layout/aalsig_core.gds: layout/aalsig_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	@test -s $@
+
+extract: layout netlist
+	signoff extract signoff/$(VIEW).toml
 
 sparams: netlist
 	@# keep the Touchstone file even where a row misses, then pass on the status
