@@ -33,14 +33,17 @@ set rr2_w 5.0;  set rr2_l 1.3
 # three fingers), MP1, MP2 and MPD (one unit each), with a dummy (d) at each end
 set pmos_row {d b2 b1 b2 b1 b2 b2 b1 b2 b1 b2 mp1 mpd mp2 b2 b2 b1 b2 b1 b2 b2 b1 b2 b1 b2 d}
 
-# Floorplan (um): core outline, RF row and the anchors of each group
+# Floorplan (um): the core outline and the centre line of the RF row. The rest
+# follows from the device sizes: the RF row runs from the left edge, the VSS
+# rail sits under it, the decoupling hangs from the rail, and the VDD bus and
+# the bias hang from the decoupling.
 set core_w 300.0
 set core_h 300.0
 set rf_y 262.0
-set m1_x 86.0
-set m2_x 161.0
-set rail_y 229.0
-set gap 3.0
+set rail_y [tcl::mathfunc::min \
+    [expr {$rf_y - [tcl::mathfunc::max $cin_side $cmid_side $cout_side] / 2.0 - 3.1}] \
+    [expr {$rf_y - $cmid_side / 2.0 - 7.1 - [tcl::mathfunc::max $rdq1_l $rdq2_l]}] \
+    [expr {$rf_y - 12.0 - $rg2_l}]]
 
 # Output
 set out_dir [file normalize [file join [file dirname [info script]] .. build layout]]
@@ -176,6 +179,12 @@ proc mos {name type x y w l nf rail} {
         left $left right $right]
 }
 
+# Outer half-width of the ring that mos draws
+proc mos_reach {l nf} {
+    set pitch [finger_pitch $l]
+    return [expr {$nf * $pitch / 2.0 + $pitch + 0.56 + 0.15 + 0.6 + 0.6}]
+}
+
 # Gate column beside a MOS: Metal2 from both gate bars to a pad stacked up to TopMetal1
 proc gate_column {geometry x y side} {
     set gate [dict get $geometry gate]
@@ -283,6 +292,7 @@ rect m6 $s1_left [expr {$rf_y - 14.0}] $s1_right $core_h
 pin S1 m6 $s1_left [expr {$core_h - 1.0}] $s1_right $core_h
 
 # M1, the common-gate device: S1 leaves below, D1 above, G1 on the right
+set m1_x [expr {$s1_right + 2.0 + [mos_reach $m1_l $m1_nf]}]
 set m1 [mos m1 sg13_lv_nmos $m1_x $rf_y $m1_w $m1_l $m1_nf VSS]
 lassign [dict get $m1 ring] - m1_ring_bottom m1_ring_right m1_ring_top
 set m1_left [dict get $m1 left]
@@ -310,6 +320,7 @@ lassign [plate $cmid_x $rf_y $cmid_side] cmid_left cmid_bottom cmid_right -
 rect m6 $m1_right $d1_y [expr {[lindex $cmid_top 0] + 1.0}] [expr {$d1_y + 2.0}]
 
 # M2, the common-source device: G2 from the left, D2 above, its source below
+set m2_x [expr {$cmid_right + 7.54 + 1.2 + [mos_reach $m2_l $m2_nf]}]
 set m2 [mos m2 sg13_lv_nmos $m2_x $rf_y $m2_w $m2_l $m2_nf VSS]
 lassign [dict get $m2 ring] m2_ring_left m2_ring_bottom m2_ring_right m2_ring_top
 set m2_left [dict get $m2 left]
@@ -369,21 +380,23 @@ rect m6 [expr {$g1_column - 0.9}] [expr {[lindex $cg1_top 3] - 1.0}] [expr {$g1_
 
 # Rdq1 from VDD1 to D1, under the left edge of Cmid
 set rdq1_x [expr {$cmid_left + 5.5}]
-set rdq1_y [expr {$rail_y + 5.0}]
-set reach [resistor rdq1 rppd $rdq1_x $rdq1_y $rdq1_w $rdq1_l]
+set reach [expr {$rdq1_l / 2.0 + 0.28}]
+set rdq1_y [expr {$rail_y + 3.2 + $reach}]
+resistor rdq1 rppd $rdq1_x $rdq1_y $rdq1_w $rdq1_l
 set top [expr {$rdq1_y + $reach}]
 stack [expr {$rdq1_x - 1.8}] [expr {$top - 0.18}] [expr {$rdq1_x + 1.8}] [expr {$top + 1.9}] 2 6
 rect m6 [expr {$rdq1_x - 1.8}] [expr {$top - 0.18}] [expr {$rdq1_x + 1.8}] [expr {[lindex $cmid_top 1] + 1.0}]
 set bottom [expr {$rdq1_y - $reach}]
 stack [expr {$rdq1_x - 1.4}] [expr {$rail_y + 2.6}] [expr {$rdq1_x + 1.4}] [expr {$bottom + 0.18}] 2 4
-set vdd1_x [expr {[lindex $c5_top 2] - 9.0}]
+set vdd1_x [expr {$cin_right + 2.3}]
 rect m4 $vdd1_x [expr {$rail_y + 2.6}] [expr {$rdq1_x + 1.4}] [expr {$bottom + 0.18}]
 rect m6 $vdd1_x [expr {[lindex $c5_top 3] - 1.0}] [expr {$vdd1_x + 4.0}] [expr {$bottom + 0.18}]
-stack $vdd1_x [expr {$rail_y + 2.0}] [expr {$vdd1_x + 4.0}] [expr {$bottom + 0.18}] 4 6
+stack $vdd1_x [expr {$bottom - 1.7}] [expr {$vdd1_x + 4.0}] [expr {$bottom + 0.18}] 4 6
 
-# Rs2 from the source of M2 to VSS
-set rs2_x [expr {$m2_x + 15.5}]
-set rs2_y [expr {$rail_y + 5.0}]
+# Rs2 from the source of M2 to VSS, right of Rg2
+set rg2_x [expr {$g2_column - 3.8}]
+set rs2_x [expr {$rg2_x + 2.0 + $rs2_w / 2.0}]
+set rs2_y [expr {$rail_y + 4.0}]
 set reach [resistor rs2 rppd $rs2_x $rs2_y $rs2_w $rs2_l]
 set top [expr {$rs2_y + $reach}]
 set half [expr {$rs2_w / 2.0 - 0.1}]
@@ -392,9 +405,10 @@ stack $m2_left [expr {$top - 0.18}] $m2_right [expr {$top + 1.8}] 2 5
 rect m2 [expr {$rs2_x - $half}] [expr {$rail_y + 1.0}] [expr {$rs2_x + $half}] [expr {$rs2_y - $reach + 0.18}]
 
 # Rdq2 from VDD2 to D2, right of Rs2
-set rdq2_x [expr {$rs2_x + $rs2_w / 2.0 + 9.5}]
-set rdq2_y [expr {$rail_y + 5.0}]
-set reach [resistor rdq2 rppd $rdq2_x $rdq2_y $rdq2_w $rdq2_l]
+set rdq2_x [expr {$rs2_x + $rs2_w / 2.0 + 3.0 + $rdq2_w / 2.0}]
+set reach [expr {$rdq2_l / 2.0 + 0.28}]
+set rdq2_y [expr {$rail_y + 3.2 + $reach}]
+resistor rdq2 rppd $rdq2_x $rdq2_y $rdq2_w $rdq2_l
 set top [expr {$rdq2_y + $reach}]
 set half [expr {$rdq2_w / 2.0}]
 stack [expr {$rdq2_x - $half}] [expr {$top - 0.18}] [expr {$rdq2_x + $half}] [expr {$top + 1.9}] 2 6
@@ -406,10 +420,9 @@ stack [expr {$rdq2_x - $half + 0.3}] [expr {$rail_y + 2.6}] [expr {$rdq2_x + $ha
 set vdd2_x [expr {$c6_left + 3.0}]
 rect m4 [expr {$rdq2_x - $half + 0.3}] [expr {$rail_y + 2.6}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}]
 rect m6 $vdd2_x [expr {[lindex $c6_top 3] - 1.0}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}]
-stack $vdd2_x [expr {$rail_y + 2.0}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}] 4 6
+stack $vdd2_x [expr {$bottom - 1.7}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}] 4 6
 
 # Rg2 from VB2 up to the G2 tab
-set rg2_x [expr {$g2_column - 3.8}]
 set reach [expr {$rg2_l / 2.0 + 0.28}]
 set rg2_y [expr {$rf_y - 8.0 - $reach}]
 resistor rg2 rppd $rg2_x $rg2_y $rg2_w $rg2_l
@@ -419,7 +432,7 @@ set vb2_top [expr {$rg2_y - $reach}]
 stack [expr {$vb2_x - 0.3}] [expr {$vb2_top - 1.2}] [expr {$vb2_x + 0.3}] [expr {$vb2_top + 0.18}] 2 4
 
 # Supply filters: Rf1 and Rf2 under C5 and C6 feed them from the VDD bus
-set bus_y 140.5
+set bus_y [expr {$c5_bottom - 8.8}]
 rect m4 0 [expr {$bus_y - 1.5}] [expr {$core_w - 4.0}] [expr {$bus_y + 1.5}]
 pin VDD m4 0 [expr {$bus_y - 1.5}] 1.0 [expr {$bus_y + 1.5}]
 foreach name {rf1 rf2} x [list $c5_x $c6_x] w [list $rf1_w $rf2_w] l [list $rf1_l $rf2_l] top_plate [list $c5_top $c6_top] {
