@@ -625,9 +625,15 @@ vwire m4 $mpw_source $mpw_y [expr {$bus_y - 1.5}] 0.3
 stack [expr {$mpw_source - 0.4}] [expr {$tap_y - 0.4}] [expr {$mpw_source + 0.4}] [expr {$tap_y + 0.4}] 1 4
 rect nwell [expr {$row_left - 1.5}] [expr {$pmos_top - 10.8}] [expr {$row_right + 26.0}] [expr {$tap_y + 1.0}]
 
+# Columns right of the bias: IDET down to its pin, Rg1 with VB1, then VB2 going up
+set bias_right [expr {$mpw_source + 3.0}]
+set idet_x [expr {$bias_right + 3.1}]
+set rg1_x [tcl::mathfunc::max [expr {$idet_x + 4.0}] [expr {$cg1_right + 2.8}]]
+set vb2_column [expr {$vb2_x >= $rg1_x + 3.4 ? $vb2_x : $rg1_x + 3.5}]
+
 # tracks
 set ends [dict create pgate [expr {$ms_x + 0.99}] ngate [expr {$mns_x + 0.3}] \
-    VB1 [expr {$cg1_right + 3.1}] VB2 [expr {$vb2_x + 0.3}] IDET [expr {$cg1_right - 4.2}]]
+    VB1 [expr {$rg1_x + 0.3}] VB2 [expr {$vb2_column + 0.3}] IDET $idet_x]
 dict for {net y} $tracks {
     set xs [list [expr {$gate_x - 0.2}]]
     foreach {name drop} $drains {
@@ -638,7 +644,7 @@ dict for {net y} $tracks {
 
 # NMOS section inside its own ptap ring
 set nmos_top [expr {$link_y - 6.0}]
-set ring_box [ring [expr {$bias_left - 2.0}] [expr {$nmos_top - 28.0}] [expr {$cg1_right - 7.0}] [expr {$nmos_top + 4.5}]]
+set ring_box [ring [expr {$bias_left - 2.0}] [expr {$nmos_top - 28.0}] $bias_right [expr {$nmos_top + 4.5}]]
 lassign $ring_box - ring_bottom - ring_top
 set ring_inner [expr {$ring_bottom + 0.6}]
 foreach x [list 20.0 60.0 100.0] {
@@ -763,7 +769,6 @@ vwire m3 $mpw_x [expr {$ring_top - 0.6}] $y
 stack [expr {$mpw_x - 0.3}] [expr {$ring_top - 0.6}] [expr {$mpw_x + 0.3}] $ring_top 1 3
 
 # Bias outputs: VB1 down to Rg1, VB2 up to Rg2, IDET to the edge
-set rg1_x [expr {$cg1_right + 2.8}]
 set reach [expr {$rg1_l / 2.0 + 0.2}]
 set rg1_top [expr {$cg1_bottom + 4.5}]
 set rg1_y [expr {$rg1_top - $reach}]
@@ -777,12 +782,13 @@ vwire m3 $rg1_x [expr {$rg1_bottom - 0.3}] [expr {$vb1_y + 0.3}]
 stack [expr {$rg1_x - 0.3}] [expr {$rg1_bottom - 0.3}] [expr {$rg1_x + 0.3}] [expr {$rg1_bottom + 0.18}] 2 3
 
 set vb2_y [dict get $tracks VB2]
-rect via3 [expr {$vb2_x - 0.15}] [expr {$vb2_y - 0.3}] [expr {$vb2_x + 0.15}] [expr {$vb2_y + 0.3}]
-vwire m3 $vb2_x [expr {$vb2_y - 0.3}] [expr {$bus_y + 3.0}] 0.3
-stack [expr {$vb2_x - 0.3}] [expr {$bus_y + 2.4}] [expr {$vb2_x + 0.3}] [expr {$bus_y + 3.0}] 3 4
-vwire m4 $vb2_x [expr {$bus_y + 2.4}] [expr {$vb2_top - 1.2}] 0.3
+rect via3 [expr {$vb2_column - 0.15}] [expr {$vb2_y - 0.3}] [expr {$vb2_column + 0.15}] [expr {$vb2_y + 0.3}]
+vwire m3 $vb2_column [expr {$vb2_y - 0.3}] [expr {$bus_y + 3.0}] 0.3
+stack [expr {$vb2_column - 0.3}] [expr {$bus_y + 2.4}] [expr {$vb2_column + 0.3}] [expr {$bus_y + 3.0}] 3 4
+vwire m4 $vb2_column [expr {$bus_y + 2.4}] [expr {$vb2_top - 0.9}] 0.3
+rect m4 [tcl::mathfunc::min $vb2_x $vb2_column] [expr {$vb2_top - 1.2}] \
+    [tcl::mathfunc::max $vb2_x $vb2_column] [expr {$vb2_top - 0.6}]
 
-set idet_x [dict get $ends IDET]
 vwire m4 [expr {$idet_x - 0.3}] 0 [expr {[dict get $tracks IDET] + 0.3}] 0.3
 pin IDET m4 [expr {$idet_x - 0.6}] 0 $idet_x 1.0
 
