@@ -137,7 +137,7 @@ proc via_span {w l} {
 # Multi-finger MOS with a shorted dummy at each end. The even diffusion strips
 # (ends included) get vias on their lower part and the odd ones on their upper
 # part, and a Metal2 band across each part joins them. Returns the geometry.
-proc mos {name type x y w l nf rail} {
+proc mos {name type x y w l nf} {
     device $name $type $x $y w $w l $l nf $nf guard 0 conn_gates 1 \
         viagate 100 viadrn +30 viasrc -30
     set pitch [finger_pitch $l]
@@ -153,7 +153,7 @@ proc mos {name type x y w l nf rail} {
     rect m2 {*}$low
     rect m2 {*}$high
 
-    # dummies, each under one Metal1 plate tied to the rail
+    # dummies, each under one Metal1 plate
     set offset [expr {$half + $pitch / 2.0 + 0.56}]
     set plate_x [expr {$pitch / 2.0 + 0.13}]
     set plate_y [expr {$w / 2.0 + 0.37}]
@@ -230,237 +230,7 @@ proc resistor {name type x y w l} {
     return [expr {$l / 2.0 + ($type eq "rsil" ? 0.2 : 0.28)}]
 }
 
-# Minimal GDS writer for one cell of rectangles on one layer
-proc gds_record {type datatype {data ""}} {
-    return [binary format Scc [expr {4 + [string length $data]}] $type $datatype]$data
-}
-
-proc gds_text {text} {
-    if {[string length $text] % 2} {append text "\0"}
-    return $text
-}
-
-proc write_gds_rects {path name layer datatype rects} {
-    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
-    set units [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A53]
-    set out [gds_record 0 2 [binary format S 600]]
-    append out [gds_record 1 2 $stamp] [gds_record 2 6 [gds_text $name]] [gds_record 3 5 $units]
-    append out [gds_record 5 2 $stamp] [gds_record 6 6 [gds_text $name]]
-    foreach rect $rects {
-        lassign [lmap value $rect {expr {round($value * 1000)}}] x1 y1 x2 y2
-        append out [gds_record 8 0] [gds_record 13 2 [binary format S $layer]] \
-            [gds_record 14 2 [binary format S $datatype]]
-        append out [gds_record 16 3 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
-        append out [gds_record 17 0]
-    }
-    append out [gds_record 7 0] [gds_record 4 0]
-    set file [open $path wb]
-    puts -nonewline $file $out
-    close $file
-}
-
-
-# Start the layout
-cellname rename (UNNAMED) aalsig_core
-load aalsig_core
-box values 0 0 0 0
-
-# Edge ring on Metal1 to Metal3, and the VSS rail between the RF row and the decoupling
-ring 2.6 2.6 [expr {$core_w - 2.6}] [expr {$core_h - 2.6}] 2.0
-foreach {x1 y1 x2 y2} [list 0.6 0.6 [expr {$core_w - 0.6}] 2.6 \
-        0.6 [expr {$core_h - 2.6}] [expr {$core_w - 0.6}] [expr {$core_h - 0.6}] \
-        0.6 0.6 2.6 [expr {$core_h - 0.6}] \
-        [expr {$core_w - 2.6}] 0.6 [expr {$core_w - 0.6}] [expr {$core_h - 0.6}]] {
-    stack $x1 $y1 $x2 $y2 1 3
-}
-foreach level {m2 m3} {
-    rect $level 2.0 [expr {$rail_y - 2.0}] [expr {$core_w - 2.0}] [expr {$rail_y + 2.0}]
-}
-
-# Cin, with RFIN on its top plate and S1 on its bottom plate
-set cin_x [expr {8.0 + 0.6 + $cin_side / 2.0}]
-set cin_top [mim cin $cin_x $rf_y $cin_side]
-lassign [plate $cin_x $rf_y $cin_side] - - cin_right -
-rect m6 0 [expr {$rf_y - 4.0}] [expr {[lindex $cin_top 0] + 1.0}] [expr {$rf_y + 4.0}]
-pin RFIN m6 0 [expr {$rf_y - 4.0}] 1.0 [expr {$rf_y + 4.0}]
-
-set s1_left [expr {$cin_right + 2.3}]
-set s1_right [expr {$s1_left + 4.0}]
-rect m5 $cin_right [expr {$rf_y - 14.0}] $s1_right [expr {$rf_y - 4.0}]
-stack $s1_left [expr {$rf_y - 14.0}] $s1_right [expr {$rf_y - 4.0}] 5 6
-rect m6 $s1_left [expr {$rf_y - 14.0}] $s1_right $core_h
-pin S1 m6 $s1_left [expr {$core_h - 1.0}] $s1_right $core_h
-
-# M1, the common-gate device: S1 leaves below, D1 above, G1 on the right
-set m1_x [expr {$s1_right + 2.0 + [mos_reach $m1_l $m1_nf]}]
-set m1 [mos m1 sg13_lv_nmos $m1_x $rf_y $m1_w $m1_l $m1_nf VSS]
-lassign [dict get $m1 ring] - m1_ring_bottom m1_ring_right m1_ring_top
-set m1_left [dict get $m1 left]
-set m1_right [dict get $m1 right]
-foreach band {low high} {
-    stack {*}[dict get $m1 $band] 2 5
-}
-set s1_y [expr {$m1_ring_bottom - 1.0}]
-rect m5 $m1_left [expr {$s1_y - 2.0}] $m1_right [lindex [dict get $m1 low] 3]
-stack $m1_left [expr {$s1_y - 2.0}] $m1_right $s1_y 5 6
-rect m6 $s1_left [expr {$s1_y - 2.0}] $m1_right $s1_y
-
-set d1_y [expr {$m1_ring_top + 1.5}]
-rect m5 $m1_left [lindex [dict get $m1 high] 1] $m1_right [expr {$d1_y + 2.0}]
-stack $m1_left $d1_y $m1_right [expr {$d1_y + 2.0}] 5 6
-set d1_bar [expr {$m1_x - 2.0}]
-rect m6 $d1_bar $d1_y [expr {$d1_bar + 4.0}] $core_h
-pin D1 m6 $d1_bar [expr {$core_h - 1.0}] [expr {$d1_bar + 4.0}] $core_h
-set g1_column [gate_column $m1 $m1_x $rf_y 1]
-
-# Cmid between D1 and G2
-set cmid_x [expr {$g1_column + 0.9 + 1.9 + 0.6 + $cmid_side / 2.0}]
-set cmid_top [mim cmid $cmid_x $rf_y $cmid_side]
-lassign [plate $cmid_x $rf_y $cmid_side] cmid_left cmid_bottom cmid_right -
-rect m6 $m1_right $d1_y [expr {[lindex $cmid_top 0] + 1.0}] [expr {$d1_y + 2.0}]
-
-# M2, the common-source device: G2 from the left, D2 above, its source below
-set m2_x [expr {$cmid_right + 7.54 + 1.2 + [mos_reach $m2_l $m2_nf]}]
-set m2 [mos m2 sg13_lv_nmos $m2_x $rf_y $m2_w $m2_l $m2_nf VSS]
-lassign [dict get $m2 ring] m2_ring_left m2_ring_bottom m2_ring_right m2_ring_top
-set m2_left [dict get $m2 left]
-set m2_right [dict get $m2 right]
-foreach band {low high} {
-    stack {*}[dict get $m2 $band] 2 5
-}
-set g2_column [gate_column $m2 $m2_x $rf_y -1]
-set g2_left [expr {[lindex $cmid_top 2] + 2.6}]
-rect m5 $cmid_right [expr {$rf_y - 6.0}] [expr {$g2_column - 0.9}] [expr {$rf_y + 2.0}]
-stack $g2_left [expr {$rf_y - 6.0}] [expr {$g2_column - 0.9}] [expr {$rf_y + 2.0}] 5 6
-rect m6 $g2_left [expr {$rf_y - 6.0}] [expr {$g2_column + 0.9}] [expr {$rf_y + 2.0}]
-
-set d2_y [expr {$m2_ring_top + 1.5}]
-rect m5 $m2_left [lindex [dict get $m2 high] 1] $m2_right [expr {$d2_y + 2.0}]
-stack $m2_left $d2_y $m2_right [expr {$d2_y + 2.0}] 5 6
-set d2_bar [expr {$m2_x - 2.0}]
-rect m6 $d2_bar $d2_y [expr {$d2_bar + 4.0}] $core_h
-pin D2 m6 $d2_bar [expr {$core_h - 1.0}] [expr {$d2_bar + 4.0}] $core_h
-
-# Cout from D2 to RFOUT
-set cout_x [expr {$m2_ring_right + 2.5 + 0.6 + $cout_side / 2.0}]
-set cout_top [mim cout $cout_x $rf_y $cout_side]
-lassign [plate $cout_x $rf_y $cout_side] - cout_bottom cout_right -
-rect m6 $m2_right $d2_y [expr {[lindex $cout_top 0] + 1.0}] [expr {$d2_y + 2.0}]
-set rfout_left [expr {[lindex $cout_top 2] + 2.6}]
-rect m5 $cout_right [expr {$rf_y - 4.0}] [expr {$rfout_left + 4.0}] [expr {$rf_y + 4.0}]
-stack $rfout_left [expr {$rf_y - 4.0}] [expr {$rfout_left + 4.0}] [expr {$rf_y + 4.0}] 5 6
-rect m6 $rfout_left [expr {$rf_y - 4.0}] $core_w [expr {$rf_y + 4.0}]
-pin RFOUT m6 [expr {$core_w - 1.0}] [expr {$rf_y - 4.0}] $core_w [expr {$rf_y + 4.0}]
-
-# Decoupling and Cg1 below the RF row, their bottom plates on VSS
-set plate_top [expr {$rail_y - 2.0 - 1.5}]
-set c5_x [expr {4.0 + 0.6 + $c5_side / 2.0}]
-set c5_y [expr {$plate_top - 0.6 - $c5_side / 2.0}]
-set c5_top [mim c5 $c5_x $c5_y $c5_side]
-lassign [plate $c5_x $c5_y $c5_side] - c5_bottom c5_right -
-set cg1_x [expr {$c5_right + 2.8 + 0.6 + $cg1_side / 2.0}]
-set cg1_y [expr {$plate_top - 0.6 - $cg1_side / 2.0}]
-set cg1_top [mim cg1 $cg1_x $cg1_y $cg1_side]
-lassign [plate $cg1_x $cg1_y $cg1_side] - cg1_bottom cg1_right -
-set c6_x [expr {$core_w - 4.0 - 0.6 - $c6_side / 2.0}]
-set c6_y [expr {$plate_top - 0.6 - $c6_side / 2.0}]
-set c6_top [mim c6 $c6_x $c6_y $c6_side]
-lassign [plate $c6_x $c6_y $c6_side] c6_left c6_bottom - -
-
-foreach x [list $c5_x [expr {$cg1_x + 18.0}] $c6_x] {
-    rect m5 [expr {$x - 8.0}] $plate_top [expr {$x + 8.0}] [expr {$rail_y + 1.6}]
-    stack [expr {$x - 8.0}] [expr {$rail_y - 1.6}] [expr {$x + 8.0}] [expr {$rail_y + 1.6}] 3 5
-}
-
-pin VDD1 m6 0 [expr {$c5_y - 4.0}] [expr {[lindex $c5_top 0] + 1.0}] [expr {$c5_y + 4.0}]
-pin VDD2 m6 [expr {[lindex $c6_top 2] - 1.0}] [expr {$c6_y - 4.0}] $core_w [expr {$c6_y + 4.0}]
-
-# G1 from the gate column down to the top plate of Cg1
-rect m6 [expr {$g1_column - 0.9}] [expr {[lindex $cg1_top 3] - 1.0}] [expr {$g1_column + 0.9}] [expr {$rf_y - [dict get $m1 gate] - 0.1}]
-
-# Rdq1 from VDD1 to D1, under the left edge of Cmid
-set rdq1_x [expr {$cmid_left + 5.5}]
-set reach [expr {$rdq1_l / 2.0 + 0.28}]
-set rdq1_y [expr {$rail_y + 3.2 + $reach}]
-resistor rdq1 rppd $rdq1_x $rdq1_y $rdq1_w $rdq1_l
-set top [expr {$rdq1_y + $reach}]
-stack [expr {$rdq1_x - 1.8}] [expr {$top - 0.18}] [expr {$rdq1_x + 1.8}] [expr {$top + 1.9}] 2 6
-rect m6 [expr {$rdq1_x - 1.8}] [expr {$top - 0.18}] [expr {$rdq1_x + 1.8}] [expr {[lindex $cmid_top 1] + 1.0}]
-set bottom [expr {$rdq1_y - $reach}]
-stack [expr {$rdq1_x - 1.4}] [expr {$rail_y + 2.6}] [expr {$rdq1_x + 1.4}] [expr {$bottom + 0.18}] 2 4
-set vdd1_x [expr {$cin_right + 2.3}]
-rect m4 $vdd1_x [expr {$rail_y + 2.6}] [expr {$rdq1_x + 1.4}] [expr {$bottom + 0.18}]
-rect m6 $vdd1_x [expr {[lindex $c5_top 3] - 1.0}] [expr {$vdd1_x + 4.0}] [expr {$bottom + 0.18}]
-stack $vdd1_x [expr {$bottom - 1.7}] [expr {$vdd1_x + 4.0}] [expr {$bottom + 0.18}] 4 6
-
-# Rs2 from the source of M2 to VSS, right of Rg2
-set rg2_x [expr {$g2_column - 3.8}]
-set rs2_x [expr {$rg2_x + 2.0 + $rs2_w / 2.0}]
-set rs2_y [expr {$rail_y + 4.0}]
-set reach [resistor rs2 rppd $rs2_x $rs2_y $rs2_w $rs2_l]
-set top [expr {$rs2_y + $reach}]
-set half [expr {$rs2_w / 2.0 - 0.1}]
-rect m5 $m2_left [expr {$top - 0.18}] $m2_right [lindex [dict get $m2 low] 3]
-stack $m2_left [expr {$top - 0.18}] $m2_right [expr {$top + 1.8}] 2 5
-rect m2 [expr {$rs2_x - $half}] [expr {$rail_y + 1.0}] [expr {$rs2_x + $half}] [expr {$rs2_y - $reach + 0.18}]
-
-# Rdq2 from VDD2 to D2, right of Rs2
-set rdq2_x [expr {$rs2_x + $rs2_w / 2.0 + 3.0 + $rdq2_w / 2.0}]
-set reach [expr {$rdq2_l / 2.0 + 0.28}]
-set rdq2_y [expr {$rail_y + 3.2 + $reach}]
-resistor rdq2 rppd $rdq2_x $rdq2_y $rdq2_w $rdq2_l
-set top [expr {$rdq2_y + $reach}]
-set half [expr {$rdq2_w / 2.0}]
-stack [expr {$rdq2_x - $half}] [expr {$top - 0.18}] [expr {$rdq2_x + $half}] [expr {$top + 1.9}] 2 6
-set d2_tab [expr {[lindex $cout_top 2] - 3.5}]
-rect m6 $d2_tab [expr {$top - 0.18}] [expr {$rdq2_x + $half}] [expr {$top + 1.9}]
-rect m6 $d2_tab [expr {$top - 0.18}] [expr {$d2_tab + 3.0}] [expr {[lindex $cout_top 1] + 1.0}]
-set bottom [expr {$rdq2_y - $reach}]
-stack [expr {$rdq2_x - $half + 0.3}] [expr {$rail_y + 2.6}] [expr {$rdq2_x + $half - 0.3}] [expr {$bottom + 0.18}] 2 4
-set vdd2_x [expr {$c6_left + 3.0}]
-rect m4 [expr {$rdq2_x - $half + 0.3}] [expr {$rail_y + 2.6}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}]
-rect m6 $vdd2_x [expr {[lindex $c6_top 3] - 1.0}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}]
-stack $vdd2_x [expr {$bottom - 1.7}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}] 4 6
-
-# Rg2 from VB2 up to the G2 tab
-set reach [expr {$rg2_l / 2.0 + 0.28}]
-set rg2_y [expr {$rf_y - 8.0 - $reach}]
-resistor rg2 rppd $rg2_x $rg2_y $rg2_w $rg2_l
-stack [expr {$rg2_x - 0.6}] [expr {$rg2_y + $reach - 0.18}] [expr {$rg2_x + 0.6}] [expr {$rf_y - 5.0}] 2 5
-set vb2_x [expr {$rg2_x + 0.0}]
-set vb2_top [expr {$rg2_y - $reach}]
-stack [expr {$vb2_x - 0.3}] [expr {$vb2_top - 1.2}] [expr {$vb2_x + 0.3}] [expr {$vb2_top + 0.18}] 2 4
-
-# Supply filters: Rf1 and Rf2 under C5 and C6 feed them from the VDD bus
-set bus_y [expr {$c5_bottom - 8.8}]
-rect m4 0 [expr {$bus_y - 1.5}] [expr {$core_w - 4.0}] [expr {$bus_y + 1.5}]
-pin VDD m4 0 [expr {$bus_y - 1.5}] 1.0 [expr {$bus_y + 1.5}]
-foreach name {rf1 rf2} x [list $c5_x $c6_x] w [list $rf1_w $rf2_w] l [list $rf1_l $rf2_l] top_plate [list $c5_top $c6_top] {
-    set y [expr {$bus_y + 3.5}]
-    set reach [resistor $name rppd $x $y $w $l]
-    set half [expr {$w / 2.0}]
-    stack [expr {$x - $half}] [expr {$y + $reach - 0.18}] [expr {$x + $half}] [expr {$y + $reach + 2.0}] 2 6
-    rect m6 [expr {$x - $half}] [expr {$y + $reach - 0.18}] [expr {$x + $half}] [expr {[lindex $top_plate 1] + 1.0}]
-    stack [expr {$x - $half}] [expr {$bus_y - 1.5}] [expr {$x + $half}] [expr {$y - $reach + 0.18}] 2 4
-}
-
-# C7 with its damping resistor R8, right of the bias
-set c7_x $c6_x
-set c7_y [expr {$bus_y - 7.5 - 0.6 - $c7_side / 2.0}]
-set c7_top [mim c7 $c7_x $c7_y $c7_side]
-lassign [plate $c7_x $c7_y $c7_side] c7_left c7_bottom c7_right c7_plate_top
-rect m6 [expr {$c7_x - 8.0}] [expr {[lindex $c7_top 3] - 1.0}] [expr {$c7_x + 8.0}] [expr {$bus_y + 1.5}]
-stack [expr {$c7_x - 8.0}] [expr {$c7_plate_top + 2.0}] [expr {$c7_x + 8.0}] [expr {$bus_y + 1.5}] 4 6
-set r8_y [expr {$c7_bottom - 4.5}]
-set reach [resistor r8 rppd $c7_x $r8_y $r8_w $r8_l]
-set half [expr {$r8_w / 2.0 - 0.1}]
-rect m5 [expr {$c7_x - $half}] [expr {$r8_y + $reach - 0.18}] [expr {$c7_x + $half}] [expr {$c7_bottom + 0.5}]
-stack [expr {$c7_x - $half}] [expr {$r8_y + $reach - 0.18}] [expr {$c7_x + $half}] [expr {$r8_y + $reach + 2.0}] 2 5
-foreach offset {-30 0 30} {
-    rect m2 [expr {$c7_x + $offset - 5.0}] 2.0 [expr {$c7_x + $offset + 5.0}] [expr {$r8_y - $reach + 0.18}]
-}
-
-# Bias: PMOS mirror row under the VDD bus, the tracks that leave it, and the NMOS below
+# Round a finger width to the 10 nm that keeps its centre on the grid
 proc finger_width {total fingers} {
     return [expr {round($total / $fingers * 100.0) / 100.0}]
 }
@@ -522,6 +292,249 @@ proc uplink {x y track} {
     stack [expr {$x - 0.3}] [expr {$track - 0.3}] [expr {$x + 0.3}] [expr {$track + 0.3}] 4 5
 }
 
+# Metal2 from a point down to the bottom of the NMOS ring
+proc to_ring {x y} {
+    global ring_bottom
+    vwire m2 $x [expr {$ring_bottom + 0.1}] $y 0.1
+    stack [expr {$x - 0.25}] [expr {$ring_bottom + 0.05}] [expr {$x + 0.25}] [expr {$ring_bottom + 0.55}] 1 2
+}
+
+# Minimal GDS writer for one cell of rectangles on one layer
+proc gds_record {type datatype {data ""}} {
+    return [binary format Scc [expr {4 + [string length $data]}] $type $datatype]$data
+}
+
+proc gds_text {text} {
+    if {[string length $text] % 2} {append text "\0"}
+    return $text
+}
+
+proc write_gds_rects {path name layer datatype rects} {
+    set stamp [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
+    set units [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A53]
+    set out [gds_record 0 2 [binary format S 600]]
+    append out [gds_record 1 2 $stamp] [gds_record 2 6 [gds_text $name]] [gds_record 3 5 $units]
+    append out [gds_record 5 2 $stamp] [gds_record 6 6 [gds_text $name]]
+    foreach rect $rects {
+        lassign [lmap value $rect {expr {round($value * 1000)}}] x1 y1 x2 y2
+        append out [gds_record 8 0] [gds_record 13 2 [binary format S $layer]] \
+            [gds_record 14 2 [binary format S $datatype]]
+        append out [gds_record 16 3 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
+        append out [gds_record 17 0]
+    }
+    append out [gds_record 7 0] [gds_record 4 0]
+    set file [open $path wb]
+    puts -nonewline $file $out
+    close $file
+}
+
+# Start the layout
+cellname rename (UNNAMED) aalsig_core
+load aalsig_core
+box values 0 0 0 0
+
+puts "aalsig_core: RF row"
+
+# Draw the edge ring on Metal1 to Metal3 and the VSS rail under the RF row
+ring 2.6 2.6 [expr {$core_w - 2.6}] [expr {$core_h - 2.6}] 2.0
+foreach {x1 y1 x2 y2} [list 0.6 0.6 [expr {$core_w - 0.6}] 2.6 \
+        0.6 [expr {$core_h - 2.6}] [expr {$core_w - 0.6}] [expr {$core_h - 0.6}] \
+        0.6 0.6 2.6 [expr {$core_h - 0.6}] \
+        [expr {$core_w - 2.6}] 0.6 [expr {$core_w - 0.6}] [expr {$core_h - 0.6}]] {
+    stack $x1 $y1 $x2 $y2 1 3
+}
+foreach level {m2 m3} {
+    rect $level 2.0 [expr {$rail_y - 2.0}] [expr {$core_w - 2.0}] [expr {$rail_y + 2.0}]
+}
+
+# Place Cin with RFIN on its top plate and S1 on its bottom plate
+set cin_x [expr {8.0 + 0.6 + $cin_side / 2.0}]
+set cin_top [mim cin $cin_x $rf_y $cin_side]
+lassign [plate $cin_x $rf_y $cin_side] - - cin_right -
+rect m6 0 [expr {$rf_y - 4.0}] [expr {[lindex $cin_top 0] + 1.0}] [expr {$rf_y + 4.0}]
+pin RFIN m6 0 [expr {$rf_y - 4.0}] 1.0 [expr {$rf_y + 4.0}]
+
+set s1_left [expr {$cin_right + 2.3}]
+set s1_right [expr {$s1_left + 4.0}]
+rect m5 $cin_right [expr {$rf_y - 14.0}] $s1_right [expr {$rf_y - 4.0}]
+stack $s1_left [expr {$rf_y - 14.0}] $s1_right [expr {$rf_y - 4.0}] 5 6
+rect m6 $s1_left [expr {$rf_y - 14.0}] $s1_right $core_h
+pin S1 m6 $s1_left [expr {$core_h - 1.0}] $s1_right $core_h
+
+# Place M1 (CG) with S1 below, D1 above and G1 on the right
+set m1_x [expr {$s1_right + 2.0 + [mos_reach $m1_l $m1_nf]}]
+set m1 [mos m1 sg13_lv_nmos $m1_x $rf_y $m1_w $m1_l $m1_nf]
+lassign [dict get $m1 ring] - m1_ring_bottom m1_ring_right m1_ring_top
+set m1_left [dict get $m1 left]
+set m1_right [dict get $m1 right]
+foreach band {low high} {
+    stack {*}[dict get $m1 $band] 2 5
+}
+set s1_y [expr {$m1_ring_bottom - 1.0}]
+rect m5 $m1_left [expr {$s1_y - 2.0}] $m1_right [lindex [dict get $m1 low] 3]
+stack $m1_left [expr {$s1_y - 2.0}] $m1_right $s1_y 5 6
+rect m6 $s1_left [expr {$s1_y - 2.0}] $m1_right $s1_y
+
+set d1_y [expr {$m1_ring_top + 1.5}]
+rect m5 $m1_left [lindex [dict get $m1 high] 1] $m1_right [expr {$d1_y + 2.0}]
+stack $m1_left $d1_y $m1_right [expr {$d1_y + 2.0}] 5 6
+set d1_bar [expr {$m1_x - 2.0}]
+rect m6 $d1_bar $d1_y [expr {$d1_bar + 4.0}] $core_h
+pin D1 m6 $d1_bar [expr {$core_h - 1.0}] [expr {$d1_bar + 4.0}] $core_h
+set g1_column [gate_column $m1 $m1_x $rf_y 1]
+
+# Place Cmid between D1 and G2
+set cmid_x [expr {$g1_column + 0.9 + 1.9 + 0.6 + $cmid_side / 2.0}]
+set cmid_top [mim cmid $cmid_x $rf_y $cmid_side]
+lassign [plate $cmid_x $rf_y $cmid_side] cmid_left cmid_bottom cmid_right -
+rect m6 $m1_right $d1_y [expr {[lindex $cmid_top 0] + 1.0}] [expr {$d1_y + 2.0}]
+
+# Place M2 (CS) with G2 from the left, D2 above and its source below
+set m2_x [expr {$cmid_right + 7.54 + 1.2 + [mos_reach $m2_l $m2_nf]}]
+set m2 [mos m2 sg13_lv_nmos $m2_x $rf_y $m2_w $m2_l $m2_nf]
+lassign [dict get $m2 ring] m2_ring_left m2_ring_bottom m2_ring_right m2_ring_top
+set m2_left [dict get $m2 left]
+set m2_right [dict get $m2 right]
+foreach band {low high} {
+    stack {*}[dict get $m2 $band] 2 5
+}
+set g2_column [gate_column $m2 $m2_x $rf_y -1]
+set g2_left [expr {[lindex $cmid_top 2] + 2.6}]
+rect m5 $cmid_right [expr {$rf_y - 6.0}] [expr {$g2_column - 0.9}] [expr {$rf_y + 2.0}]
+stack $g2_left [expr {$rf_y - 6.0}] [expr {$g2_column - 0.9}] [expr {$rf_y + 2.0}] 5 6
+rect m6 $g2_left [expr {$rf_y - 6.0}] [expr {$g2_column + 0.9}] [expr {$rf_y + 2.0}]
+
+set d2_y [expr {$m2_ring_top + 1.5}]
+rect m5 $m2_left [lindex [dict get $m2 high] 1] $m2_right [expr {$d2_y + 2.0}]
+stack $m2_left $d2_y $m2_right [expr {$d2_y + 2.0}] 5 6
+set d2_bar [expr {$m2_x - 2.0}]
+rect m6 $d2_bar $d2_y [expr {$d2_bar + 4.0}] $core_h
+pin D2 m6 $d2_bar [expr {$core_h - 1.0}] [expr {$d2_bar + 4.0}] $core_h
+
+# Place Cout from D2 to RFOUT
+set cout_x [expr {$m2_ring_right + 2.5 + 0.6 + $cout_side / 2.0}]
+set cout_top [mim cout $cout_x $rf_y $cout_side]
+lassign [plate $cout_x $rf_y $cout_side] - cout_bottom cout_right -
+rect m6 $m2_right $d2_y [expr {[lindex $cout_top 0] + 1.0}] [expr {$d2_y + 2.0}]
+set rfout_left [expr {[lindex $cout_top 2] + 2.6}]
+rect m5 $cout_right [expr {$rf_y - 4.0}] [expr {$rfout_left + 4.0}] [expr {$rf_y + 4.0}]
+stack $rfout_left [expr {$rf_y - 4.0}] [expr {$rfout_left + 4.0}] [expr {$rf_y + 4.0}] 5 6
+rect m6 $rfout_left [expr {$rf_y - 4.0}] $core_w [expr {$rf_y + 4.0}]
+pin RFOUT m6 [expr {$core_w - 1.0}] [expr {$rf_y - 4.0}] $core_w [expr {$rf_y + 4.0}]
+
+puts "aalsig_core: decoupling and supply filters"
+
+# Place Cg1 and the stage decoupling under the rail, bottom plates on VSS
+set plate_top [expr {$rail_y - 2.0 - 1.5}]
+set c5_x [expr {4.0 + 0.6 + $c5_side / 2.0}]
+set c5_y [expr {$plate_top - 0.6 - $c5_side / 2.0}]
+set c5_top [mim c5 $c5_x $c5_y $c5_side]
+lassign [plate $c5_x $c5_y $c5_side] - c5_bottom c5_right -
+set cg1_x [expr {$c5_right + 2.8 + 0.6 + $cg1_side / 2.0}]
+set cg1_y [expr {$plate_top - 0.6 - $cg1_side / 2.0}]
+set cg1_top [mim cg1 $cg1_x $cg1_y $cg1_side]
+lassign [plate $cg1_x $cg1_y $cg1_side] - cg1_bottom cg1_right -
+set c6_x [expr {$core_w - 4.0 - 0.6 - $c6_side / 2.0}]
+set c6_y [expr {$plate_top - 0.6 - $c6_side / 2.0}]
+set c6_top [mim c6 $c6_x $c6_y $c6_side]
+lassign [plate $c6_x $c6_y $c6_side] c6_left c6_bottom - -
+
+foreach x [list $c5_x [expr {$cg1_x + 18.0}] $c6_x] {
+    rect m5 [expr {$x - 8.0}] $plate_top [expr {$x + 8.0}] [expr {$rail_y + 1.6}]
+    stack [expr {$x - 8.0}] [expr {$rail_y - 1.6}] [expr {$x + 8.0}] [expr {$rail_y + 1.6}] 3 5
+}
+
+pin VDD1 m6 0 [expr {$c5_y - 4.0}] [expr {[lindex $c5_top 0] + 1.0}] [expr {$c5_y + 4.0}]
+pin VDD2 m6 [expr {[lindex $c6_top 2] - 1.0}] [expr {$c6_y - 4.0}] $core_w [expr {$c6_y + 4.0}]
+
+# Run G1 down to the top plate of Cg1
+rect m6 [expr {$g1_column - 0.9}] [expr {[lindex $cg1_top 3] - 1.0}] [expr {$g1_column + 0.9}] [expr {$rf_y - [dict get $m1 gate] - 0.1}]
+
+# Place Rdq1 (VDD1 to D1) under the left edge of Cmid
+set rdq1_x [expr {$cmid_left + 5.5}]
+set reach [expr {$rdq1_l / 2.0 + 0.28}]
+set rdq1_y [expr {$rail_y + 3.2 + $reach}]
+resistor rdq1 rppd $rdq1_x $rdq1_y $rdq1_w $rdq1_l
+set top [expr {$rdq1_y + $reach}]
+stack [expr {$rdq1_x - 1.8}] [expr {$top - 0.18}] [expr {$rdq1_x + 1.8}] [expr {$top + 1.9}] 2 6
+rect m6 [expr {$rdq1_x - 1.8}] [expr {$top - 0.18}] [expr {$rdq1_x + 1.8}] [expr {[lindex $cmid_top 1] + 1.0}]
+set bottom [expr {$rdq1_y - $reach}]
+stack [expr {$rdq1_x - 1.4}] [expr {$rail_y + 2.6}] [expr {$rdq1_x + 1.4}] [expr {$bottom + 0.18}] 2 4
+set vdd1_x [expr {$cin_right + 2.3}]
+rect m4 $vdd1_x [expr {$rail_y + 2.6}] [expr {$rdq1_x + 1.4}] [expr {$bottom + 0.18}]
+rect m6 $vdd1_x [expr {[lindex $c5_top 3] - 1.0}] [expr {$vdd1_x + 4.0}] [expr {$bottom + 0.18}]
+stack $vdd1_x [expr {$bottom - 1.7}] [expr {$vdd1_x + 4.0}] [expr {$bottom + 0.18}] 4 6
+
+# Place Rs2 from the source of M2 to VSS, right of Rg2
+set rg2_x [expr {$g2_column - 3.8}]
+set rs2_x [expr {$rg2_x + 2.0 + $rs2_w / 2.0}]
+set rs2_y [expr {$rail_y + 4.0}]
+set reach [resistor rs2 rppd $rs2_x $rs2_y $rs2_w $rs2_l]
+set top [expr {$rs2_y + $reach}]
+set half [expr {$rs2_w / 2.0 - 0.1}]
+rect m5 $m2_left [expr {$top - 0.18}] $m2_right [lindex [dict get $m2 low] 3]
+stack $m2_left [expr {$top - 0.18}] $m2_right [expr {$top + 1.8}] 2 5
+rect m2 [expr {$rs2_x - $half}] [expr {$rail_y + 1.0}] [expr {$rs2_x + $half}] [expr {$rs2_y - $reach + 0.18}]
+
+# Place Rdq2 (VDD2 to D2) right of Rs2
+set rdq2_x [expr {$rs2_x + $rs2_w / 2.0 + 3.0 + $rdq2_w / 2.0}]
+set reach [expr {$rdq2_l / 2.0 + 0.28}]
+set rdq2_y [expr {$rail_y + 3.2 + $reach}]
+resistor rdq2 rppd $rdq2_x $rdq2_y $rdq2_w $rdq2_l
+set top [expr {$rdq2_y + $reach}]
+set half [expr {$rdq2_w / 2.0}]
+stack [expr {$rdq2_x - $half}] [expr {$top - 0.18}] [expr {$rdq2_x + $half}] [expr {$top + 1.9}] 2 6
+set d2_tab [expr {[lindex $cout_top 2] - 3.5}]
+rect m6 $d2_tab [expr {$top - 0.18}] [expr {$rdq2_x + $half}] [expr {$top + 1.9}]
+rect m6 $d2_tab [expr {$top - 0.18}] [expr {$d2_tab + 3.0}] [expr {[lindex $cout_top 1] + 1.0}]
+set bottom [expr {$rdq2_y - $reach}]
+stack [expr {$rdq2_x - $half + 0.3}] [expr {$rail_y + 2.6}] [expr {$rdq2_x + $half - 0.3}] [expr {$bottom + 0.18}] 2 4
+set vdd2_x [expr {$c6_left + 3.0}]
+rect m4 [expr {$rdq2_x - $half + 0.3}] [expr {$rail_y + 2.6}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}]
+rect m6 $vdd2_x [expr {[lindex $c6_top 3] - 1.0}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}]
+stack $vdd2_x [expr {$bottom - 1.7}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}] 4 6
+
+# Place Rg2 from VB2 up to the G2 tab
+set reach [expr {$rg2_l / 2.0 + 0.28}]
+set rg2_y [expr {$rf_y - 8.0 - $reach}]
+resistor rg2 rppd $rg2_x $rg2_y $rg2_w $rg2_l
+stack [expr {$rg2_x - 0.6}] [expr {$rg2_y + $reach - 0.18}] [expr {$rg2_x + 0.6}] [expr {$rf_y - 5.0}] 2 5
+set vb2_x [expr {$rg2_x + 0.0}]
+set vb2_top [expr {$rg2_y - $reach}]
+stack [expr {$vb2_x - 0.3}] [expr {$vb2_top - 1.2}] [expr {$vb2_x + 0.3}] [expr {$vb2_top + 0.18}] 2 4
+
+# Feed C5 and C6 from the VDD bus through Rf1 and Rf2
+set bus_y [expr {$c5_bottom - 8.8}]
+rect m4 0 [expr {$bus_y - 1.5}] [expr {$core_w - 4.0}] [expr {$bus_y + 1.5}]
+pin VDD m4 0 [expr {$bus_y - 1.5}] 1.0 [expr {$bus_y + 1.5}]
+foreach name {rf1 rf2} x [list $c5_x $c6_x] w [list $rf1_w $rf2_w] l [list $rf1_l $rf2_l] top_plate [list $c5_top $c6_top] {
+    set y [expr {$bus_y + 3.5}]
+    set reach [resistor $name rppd $x $y $w $l]
+    set half [expr {$w / 2.0}]
+    stack [expr {$x - $half}] [expr {$y + $reach - 0.18}] [expr {$x + $half}] [expr {$y + $reach + 2.0}] 2 6
+    rect m6 [expr {$x - $half}] [expr {$y + $reach - 0.18}] [expr {$x + $half}] [expr {[lindex $top_plate 1] + 1.0}]
+    stack [expr {$x - $half}] [expr {$bus_y - 1.5}] [expr {$x + $half}] [expr {$y - $reach + 0.18}] 2 4
+}
+
+# Place C7 and its damping resistor R8 right of the bias
+set c7_x $c6_x
+set c7_y [expr {$bus_y - 7.5 - 0.6 - $c7_side / 2.0}]
+set c7_top [mim c7 $c7_x $c7_y $c7_side]
+lassign [plate $c7_x $c7_y $c7_side] c7_left c7_bottom c7_right c7_plate_top
+rect m6 [expr {$c7_x - 8.0}] [expr {[lindex $c7_top 3] - 1.0}] [expr {$c7_x + 8.0}] [expr {$bus_y + 1.5}]
+stack [expr {$c7_x - 8.0}] [expr {$c7_plate_top + 2.0}] [expr {$c7_x + 8.0}] [expr {$bus_y + 1.5}] 4 6
+set r8_y [expr {$c7_bottom - 4.5}]
+set reach [resistor r8 rppd $c7_x $r8_y $r8_w $r8_l]
+set half [expr {$r8_w / 2.0 - 0.1}]
+rect m5 [expr {$c7_x - $half}] [expr {$r8_y + $reach - 0.18}] [expr {$c7_x + $half}] [expr {$c7_bottom + 0.5}]
+stack [expr {$c7_x - $half}] [expr {$r8_y + $reach - 0.18}] [expr {$c7_x + $half}] [expr {$r8_y + $reach + 2.0}] 2 5
+foreach offset {-30 0 30} {
+    rect m2 [expr {$c7_x + $offset - 5.0}] 2.0 [expr {$c7_x + $offset + 5.0}] [expr {$r8_y - $reach + 0.18}]
+}
+
+puts "aalsig_core: bias"
+
+# Set the bias rows and tracks under the VDD bus
 set pmos_top [expr {$bus_y - 9.5}]
 set bias_left 14.0
 set tracks [dict create]
@@ -538,7 +551,7 @@ set kinds [dict create \
     mp1 [list $mp_fw $mp_nf pgate] mp2 [list $mp_fw $mp_nf ngate] mpd [list $mp_fw $mp_nf IDET] \
     d [list $b2_w 1 VDD]]
 
-# check that the row holds every finger of the schematic
+# Check that the row holds every finger of the schematic
 set fingers [dict create b1 0 b2 0]
 foreach kind $pmos_row {
     if {[dict exists $fingers $kind]} {
@@ -590,19 +603,20 @@ foreach kind $pmos_row {
 set row_left $bias_left
 set row_right $x
 
-# VDD strap of the row, its links up to the bus, and the well tap
+# Strap the sources to VDD and tap the well
 rect m3 $row_left [expr {$pmos_top - 2.4}] $row_right [expr {$pmos_top - 0.6}]
 set tap_y [expr {$pmos_top + 2.0}]
-rect nsd [expr {$row_left - 0.5}] [expr {$tap_y - 0.4}] [expr {$row_right + 25.0}] [expr {$tap_y + 0.4}]
-rect nsc [expr {$row_left - 0.3}] [expr {$tap_y - 0.1}] [expr {$row_right + 24.8}] [expr {$tap_y + 0.1}]
-rect m1 [expr {$row_left - 0.5}] [expr {$tap_y - 0.4}] [expr {$row_right + 25.0}] [expr {$tap_y + 0.4}]
+set tap_right [expr {$row_right + 24.0 + [finger_pitch $mpw_l]}]
+rect nsd [expr {$row_left - 0.5}] [expr {$tap_y - 0.4}] $tap_right [expr {$tap_y + 0.4}]
+rect nsc [expr {$row_left - 0.3}] [expr {$tap_y - 0.1}] [expr {$tap_right - 0.2}] [expr {$tap_y + 0.1}]
+rect m1 [expr {$row_left - 0.5}] [expr {$tap_y - 0.4}] $tap_right [expr {$tap_y + 0.4}]
 foreach center $vdd_x {
     stack [expr {$center - 0.4}] [expr {$pmos_top - 2.4}] [expr {$center + 0.4}] [expr {$pmos_top - 0.6}] 3 4
     vwire m4 $center [expr {$pmos_top - 2.4}] [expr {$bus_y - 1.5}] 0.4
     stack [expr {$center - 0.4}] [expr {$tap_y - 0.4}] [expr {$center + 0.4}] [expr {$tap_y + 0.4}] 1 4
 }
 
-# gates of the row on Metal1, down to the pgate track on Metal4
+# Join the gates on Metal1 and take them to the pgate track
 set first [lindex $row_strips 0]
 set last [lindex $row_strips end]
 rect m1 $first [expr {$pmos_top + 0.14}] $last [expr {$pmos_top + 0.3}]
@@ -610,7 +624,7 @@ set gate_x [expr {$first + $pitch / 2.0}]
 gate_tap $gate_x $pmos_top 4
 vwire m4 $gate_x [expr {[dict get $tracks pgate] - 0.3}] [expr {$pmos_top + 0.8}] 0.2
 
-# MPW, the weak start-up pull-up, right of the row in the same well
+# Place MPW, the weak start-up pull-up, right of the row in the same well
 set ms_x [expr {$row_right + 10.0}]
 set mns_x [expr {$ms_x + 6.0}]
 set mpw_pitch [finger_pitch $mpw_l]
@@ -623,15 +637,15 @@ foreach strip [list $mpw_drain $mpw_source] hi {3 4} {
 }
 vwire m4 $mpw_source $mpw_y [expr {$bus_y - 1.5}] 0.3
 stack [expr {$mpw_source - 0.4}] [expr {$tap_y - 0.4}] [expr {$mpw_source + 0.4}] [expr {$tap_y + 0.4}] 1 4
-rect nwell [expr {$row_left - 1.5}] [expr {$pmos_top - 10.8}] [expr {$row_right + 26.0}] [expr {$tap_y + 1.0}]
+rect nwell [expr {$row_left - 1.5}] [expr {$pmos_top - 10.8}] [expr {$tap_right + 1.0}] [expr {$tap_y + 1.0}]
 
-# Columns right of the bias: IDET down to its pin, Rg1 with VB1, then VB2 going up
+# Set the columns right of the bias for IDET, Rg1 with VB1, and VB2
 set bias_right [expr {$mpw_source + 3.0}]
 set idet_x [expr {$bias_right + 3.1}]
 set rg1_x [tcl::mathfunc::max [expr {$idet_x + 4.0}] [expr {$cg1_right + 2.8}]]
 set vb2_column [expr {$vb2_x >= $rg1_x + 3.4 ? $vb2_x : $rg1_x + 3.5}]
 
-# tracks
+# Draw the tracks
 set ends [dict create pgate [expr {$ms_x + 0.99}] ngate [expr {$mns_x + 0.3}] \
     VB1 [expr {$rg1_x + 0.3}] VB2 [expr {$vb2_column + 0.3}] IDET $idet_x]
 dict for {net y} $tracks {
@@ -642,7 +656,7 @@ dict for {net y} $tracks {
     rect m4 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.3}] [dict get $ends $net] [expr {$y + 0.3}]
 }
 
-# NMOS section inside its own ptap ring
+# Ring the NMOS section
 set nmos_top [expr {$link_y - 6.0}]
 set ring_box [ring [expr {$bias_left - 2.0}] [expr {$nmos_top - 28.0}] $bias_right [expr {$nmos_top + 4.5}]]
 lassign $ring_box - ring_bottom - ring_top
@@ -650,13 +664,8 @@ set ring_inner [expr {$ring_bottom + 0.6}]
 foreach x [list 20.0 60.0 100.0] {
     rect m1 $x 2.0 [expr {$x + 1.0}] $ring_inner
 }
-proc to_ring {x y} {
-    global ring_bottom
-    vwire m2 $x [expr {$ring_bottom + 0.1}] $y 0.1
-    stack [expr {$x - 0.25}] [expr {$ring_bottom + 0.05}] [expr {$x + 0.25}] [expr {$ring_bottom + 0.55}] 1 2
-}
 
-# MN1 between the two halves of MN2, with a dummy at each end; RB on the left
+# Place MN1 between the halves of MN2, dummies at the ends and RB on the left
 set npitch [finger_pitch $mn_l]
 set fw [finger_width $mn2_w $mn2_nf]
 set rb_x [expr {$bias_left + 1.5}]
@@ -666,6 +675,7 @@ set mn2_odd {}
 set mn2_even {}
 foreach kind {d mn2 mn1 mn2 d} {
     set nf [expr {$kind eq "mn2" ? $mn2_nf / 2 : 1}]
+    set w [expr {$kind eq "mn1" ? $mn1_w : $fw}]
     set half [expr {$nf * $npitch / 2.0 + 0.4}]
     set center [expr {$x + $half}]
     incr count
@@ -674,11 +684,11 @@ foreach kind {d mn2 mn1 mn2 d} {
         stack [expr {$center - 0.3}] [lindex $plate 1] [expr {$center + 0.3}] [expr {[lindex $plate 1] + 0.6}] 1 2
         to_ring $center [expr {[lindex $plate 1] + 0.6}]
     } else {
-        set strips [unit n${kind}_$count sg13_lv_nmos $center $nmos_top $fw $mn_l $nf]
+        set strips [unit n${kind}_$count sg13_lv_nmos $center $nmos_top $w $mn_l $nf]
         if {$kind eq "mn1"} {
             lassign $strips mn1_source mn1_drain
             diode $mn1_drain $nmos_top
-            to_ring $mn1_source [expr {$nmos_top - $fw + 0.1}]
+            to_ring $mn1_source [expr {$nmos_top - $w + 0.1}]
             set mn1_x $center
         } else {
             foreach strip $strips k [lsearch -all $strips *] {
@@ -704,7 +714,7 @@ resistor rb rppd $rb_x $rb_y $rb_w $rb_l
 stack [expr {$rb_x - 0.3}] [expr {$nmos_top - 3.4}] [expr {$rb_x + 0.3}] [expr {$nmos_top - 2.4}] 2 3
 to_ring $rb_x [expr {$rb_y - $reach + 0.18}]
 
-# Replicas MR1 and MR2 side by side between dummies, RR1 left and RR2 right of them
+# Place the replicas MR1 and MR2 between dummies, RR1 left and RR2 right
 set x [expr {$x + 4.0}]
 set rpitch [finger_pitch $mr_l]
 set count 0
@@ -744,7 +754,7 @@ foreach kind {mr1 mr2} name {rr1 rr2} w [list $rr1_w $rr2_w] l [list $rr1_l $rr2
     to_ring $rx [expr {$ry - $reach + 0.18}]
 }
 
-# Start-up: MS and MNS under MPW, joined to it by the start net on Metal2
+# Place MS and MNS under MPW and join them on the start net
 set ms_strips [unit ms sg13_lv_nmos $ms_x $nmos_top $ms_w $mn_l 1]
 set mns_strips [unit mns sg13_lv_nmos $mns_x $nmos_top $mns_w $mn_l 1]
 set start_y [expr {$nmos_top + 1.3}]
@@ -768,7 +778,7 @@ set y [gate_tap $mpw_x $pmos_top 3 -1 $mpw_w]
 vwire m3 $mpw_x [expr {$ring_top - 0.6}] $y
 stack [expr {$mpw_x - 0.3}] [expr {$ring_top - 0.6}] [expr {$mpw_x + 0.3}] $ring_top 1 3
 
-# Bias outputs: VB1 down to Rg1, VB2 up to Rg2, IDET to the edge
+# Take VB1 down to Rg1, VB2 up to Rg2 and IDET to the edge
 set reach [expr {$rg1_l / 2.0 + 0.2}]
 set rg1_top [expr {$cg1_bottom + 4.5}]
 set rg1_y [expr {$rg1_top - $reach}]
@@ -792,11 +802,11 @@ rect m4 [tcl::mathfunc::min $vb2_x $vb2_column] [expr {$vb2_top - 1.2}] \
 vwire m4 [expr {$idet_x - 0.3}] 0 [expr {[dict get $tracks IDET] + 0.3}] 0.3
 pin IDET m4 [expr {$idet_x - 0.6}] 0 $idet_x 1.0
 
-# VSS pin on the edge ring
+# Pin VSS on the edge ring
 rect m3 0 100.0 2.6 104.0
 pin VSS m3 0 100.0 1.0 104.0
 
-# Probe labels on the inner bias nets
+# Label the bias nets that the benches probe
 foreach net {pgate ngate VB1 VB2} {
     set y [dict get $tracks $net]
     set x [expr {[dict get $ends $net] - 1.0}]
@@ -804,7 +814,9 @@ foreach net {pgate ngate VB1 VB2} {
     label $net c m4
 }
 
-# EXTBlock over every rppd
+puts "aalsig_core: EXTBlock over [llength $extblock] rppd"
+
+# Add EXTBlock over every rppd
 set extblock_gds [file join $out_dir aalsig_core_extblock.gds]
 write_gds_rects $extblock_gds aalsig_core_extblock 111 0 $extblock
 gds readonly true
@@ -813,9 +825,12 @@ load aalsig_core
 box values 0 0 0 0
 getcell aalsig_core_extblock child 0 0 parent 0 0
 
-# Write
+# Write the GDS
 select top cell
 gds write [file join $out_dir aalsig_core.gds]
-for {set k 1} {$k <= [feedback count]} {incr k} {feedback find $k; puts "feedback $k: [box values]"}
+for {set k 1} {$k <= [feedback count]} {incr k} {
+    feedback find $k
+    puts "aalsig_core: warning at [box values]: [feedback why]"
+}
 puts "aalsig_core: wrote [file join $out_dir aalsig_core.gds]"
 quit -noprompt
