@@ -807,9 +807,9 @@ rect m3 0 100.0 2.6 104.0
 pin VSS m3 0 100.0 1.0 104.0
 
 # Label the bias nets that the benches probe
-foreach net {pgate ngate VB1 VB2} text {xbias_pgate xbias_ngate VB1 VB2} {
+foreach net {pgate ngate VB1 VB2} text {xbias_pgate xbias_ngate VB1 VB2} k {0 1 2 3} {
     set y [dict get $tracks $net]
-    set x [expr {[dict get $ends $net] - 1.0}]
+    set x [expr {$gate_x + 30.0 + 16.0 * $k}]
     box values [expr {$x}]um [expr {$y - 0.1}]um [expr {$x + 0.2}]um [expr {$y + 0.1}]um
     label $text c m4
 }
