@@ -76,7 +76,7 @@ calibrate: netlist
 test:
 	python3 -m pytest -v tests
 
-check: netlist test
+check: netlist layout test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
