@@ -39,9 +39,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/aalsig_core.gds
 
+# Magic ends with status 0 after a script error, so the old GDS goes first and its absence fails the rule
 build/layout/aalsig_core.gds: layout/aalsig_core.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $<
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@
 
 extract: layout netlist

@@ -574,7 +574,7 @@ foreach kind $pmos_row {
     set center [expr {$x + $half}]
     incr count
     if {$kind eq "d"} {
-        set plate [dummy_unit pd$count sg13_lv_pmos $center $pmos_top $w $mp_l]
+        dummy_unit pd$count sg13_lv_pmos $center $pmos_top $w $mp_l
         stack [expr {$center - 0.4}] [expr {$pmos_top - 2.3}] [expr {$center + 0.4}] [expr {$pmos_top - 0.7}] 1 3
     } else {
         set strips [unit p${kind}_$count sg13_lv_pmos $center $pmos_top $w $mp_l $nf]
@@ -673,6 +673,7 @@ set x [expr {$rb_x + 2.0}]
 set count 0
 set mn2_odd {}
 set mn2_even {}
+set nrow_strips {}
 foreach kind {d mn2 mn1 mn2 d} {
     set nf [expr {$kind eq "mn2" ? $mn2_nf / 2 : 1}]
     set w [expr {$kind eq "mn1" ? $mn1_w : $fw}]
@@ -680,9 +681,9 @@ foreach kind {d mn2 mn1 mn2 d} {
     set center [expr {$x + $half}]
     incr count
     if {$kind eq "d"} {
-        set plate [dummy_unit nd$count sg13_lv_nmos $center $nmos_top $fw $mn_l]
-        stack [expr {$center - 0.3}] [lindex $plate 1] [expr {$center + 0.3}] [expr {[lindex $plate 1] + 0.6}] 1 2
-        to_ring $center [expr {[lindex $plate 1] + 0.6}]
+        set cover [dummy_unit nd$count sg13_lv_nmos $center $nmos_top $fw $mn_l]
+        stack [expr {$center - 0.3}] [lindex $cover 1] [expr {$center + 0.3}] [expr {[lindex $cover 1] + 0.6}] 1 2
+        to_ring $center [expr {[lindex $cover 1] + 0.6}]
     } else {
         set strips [unit n${kind}_$count sg13_lv_nmos $center $nmos_top $w $mn_l $nf]
         if {$kind eq "mn1"} {
@@ -723,9 +724,9 @@ foreach kind {d mr1 mr2 d} {
     set center [expr {$x + $half}]
     incr count
     if {$kind eq "d"} {
-        set plate [dummy_unit rd$count sg13_lv_nmos $center $nmos_top $mr_w $mr_l]
-        stack [expr {$center - 0.3}] [lindex $plate 1] [expr {$center + 0.3}] [expr {[lindex $plate 1] + 0.6}] 1 2
-        to_ring $center [expr {[lindex $plate 1] + 0.6}]
+        set cover [dummy_unit rd$count sg13_lv_nmos $center $nmos_top $mr_w $mr_l]
+        stack [expr {$center - 0.3}] [lindex $cover 1] [expr {$center + 0.3}] [expr {[lindex $cover 1] + 0.6}] 1 2
+        to_ring $center [expr {[lindex $cover 1] + 0.6}]
         if {$count == 1} {set replica_left $center} else {set replica_right $center}
     } else {
         lassign [unit $kind sg13_lv_nmos $center $nmos_top $mr_w $mr_l 1] source drain
