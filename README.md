@@ -25,7 +25,7 @@ Aalsig is a 3.0 to 5.0 GHz low-noise amplifier for the receive path of a sub-6 G
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aalsig.toml` on the schematic netlists (transistors, kit passives, estimated wire loads and the bench's own pad estimate of 50 fF). The core is not drawn yet, so no figure is from an extracted layout, and the Verilog-A model is not built yet.
+Every figure below comes from `signoff run signoff/aalsig.toml` on the schematic netlists (transistors, kit passives, estimated wire loads and the bench's own pad estimate of 50 fF). The core is drawn and passes DRC, LVS and extraction in `signoff run signoff/core.toml` (doc/layout.md), but no figure below is from the extracted layout yet, and the Verilog-A model is not built yet.
 
 | Figure | Limit | tt | Worst of tt, ss_hot, ss_cold, ff_cold |
 |--------|-------|----|---------------------------------------|
