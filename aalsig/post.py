@@ -152,6 +152,7 @@ def post_startup(directory, args):
 
 
 PACKAGE_CASES = 15
+RING_WINDOW = (180e-9, 200e-9)
 
 
 def post_package(directory, args):
@@ -177,13 +178,23 @@ def post_package(directory, args):
         k_least, b1_least = min(k_least, k_min), min(b1_least, b1_min)
 
     # ringing on the die's supply after the step
-    ring = read_named_values(directory / "package_ring.txt", ["ring_mode0_mv", "ring_mode1_mv"])
+    rings = {}
+    for mode in ("0", "1"):
+        table = read_columns(directory / f"package_ring_{mode}.txt", 2)
+        time, supply = table[:, 0], table[:, 1]
+        if time[-1] < RING_WINDOW[1] * (1 - 1e-6):
+            raise ValueError(f"package_ring_{mode}.txt ends at {time[-1]:g} s, before {RING_WINDOW[1]:g} s")
+        window = (time >= RING_WINDOW[0]) & (time <= RING_WINDOW[1] * (1 + 1e-6))
+        if np.count_nonzero(window) < 100:
+            raise ValueError(f"package_ring_{mode}.txt holds too few points in the ringing window")
+        rings[mode] = float(np.ptp(supply[window])) * 1e3
+        progress(f"mode {mode}: {rings[mode]:.4g} mV peak to peak after the step")
     return [
         ("k_package_min", k_least),
         ("b1_package_min", b1_least),
-        ("ring_mv", max(ring["ring_mode0_mv"], ring["ring_mode1_mv"])),
-        ("ring_normal_mv", ring["ring_mode0_mv"]),
-        ("ring_test_mv", ring["ring_mode1_mv"]),
+        ("ring_mv", max(rings.values())),
+        ("ring_normal_mv", rings["0"]),
+        ("ring_test_mv", rings["1"]),
     ]
 
 

@@ -59,10 +59,7 @@ if inside
     reset
     tran 20p 200n 0 20p
     let die = v(vdd_die) - v(vss_die)
-    meas tran ring_max max die from=180n to=200n
-    meas tran ring_min min die from=180n to=200n
-    let ring = (ring_max - ring_min) * 1000
-    echo "ring_mode{$mode}_mv = $&ring" >> package_ring.txt
+    wrdata package_ring_{$mode}.txt die
     destroy
   end
 else

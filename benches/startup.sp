@@ -20,7 +20,7 @@ cdet vdet 0 10p
 
 * The second run holds the beta multiplier in its zero-current state for the
 * operating point and releases it at t = 0, so only the start-up device can wake it.
-.ic v(xdut.xcore.xbias.pgate)={vdd*steady} v(xdut.xcore.xbias.ngate)=0
+.ic v(xdut.xcore.xbias_pgate)={vdd*steady} v(xdut.xcore.xbias_ngate)=0
 
 .control
 tran 5n 10u 0 20n

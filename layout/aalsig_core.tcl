@@ -5,28 +5,28 @@ set m1_w 5.0;   set m1_l 0.13;  set m1_nf 24
 set m2_w 5.0;   set m2_l 0.13;  set m2_nf 20
 set cin_side 58.0
 set cg1_side 58.0
-set cmid_side 45.0
-set cout_side 32.0
+set cmid_side 18.75
+set cout_side 30.2
 set c5_side 75.0
 set c6_side 75.0
 set c7_side 75.0
 set rg1_w 0.5;  set rg1_l 142.0
 set rg2_w 0.5;  set rg2_l 19.0
-set rdq1_w 2.0; set rdq1_l 2.4
-set rdq2_w 4.0; set rdq2_l 2.3
+set rdq1_w 2.0; set rdq1_l 2.18
+set rdq2_w 2.0; set rdq2_l 1.41
 set rs2_w 50.0; set rs2_l 0.5
 set rf1_w 20.0; set rf1_l 0.5
 set rf2_w 40.0; set rf2_l 0.5
 set r8_w 70.0;  set r8_l 0.5
 set mp_w 20.0;      set mp_l 0.5;   set mp_nf 2
-set mpb1_w 148.896; set mpb1_nf 16
+set mpb1_w 179.2;   set mpb1_nf 16
 set mpb2_w 356.0;   set mpb2_nf 39
 set mpw_w 0.5;      set mpw_l 20.0
 set mn_l 1.0;       set mn1_w 4.0;  set mn2_w 16.0; set mn2_nf 4
 set mns_w 2.0;      set ms_w 1.0
 set mr_w 5.0;       set mr_l 0.13
 set rb_w 1.0;   set rb_l 20.5
-set rr1_w 2.0;  set rr1_l 2.05
+set rr1_w 2.0;  set rr1_l 3.03
 set rr2_w 5.0;  set rr2_l 1.3
 
 # PMOS mirror row, left to right: units of MPB1 (b1, two fingers), MPB2 (b2,

@@ -9,9 +9,17 @@ xinj TESTIN TEST_EN S1 VSS injector
 xdet VDD VSS RFOUT IDET VDET detector
 
 * coils, outside the drawn core
-xls1 S1 VSS coil l=5.1n
-xld1 VDD1 D1 coil l=5.9n
-xld2 VDD2 D2 coil l=3.8n
+xls1 S1 VSS coil l=7n
+xld1 VDD1 D1 coil l=6.7n
+xld2 VDD2 D2 coil l=3.6n
+
+* estimated wire loads of the runs from the core's edge to the coils, pads and detector
+xw4 RFIN VSS cparasitic c=10f
+xw5 S1 VSS cparasitic c=10f
+xw6 D1 VSS cparasitic c=10f
+xw7 D2 VSS cparasitic c=10f
+xw8 RFOUT VSS cparasitic c=10f
+xw9 IDET VSS cparasitic c=10f
 
 * estimated wire loads of the test path
 xw1 TESTIN VSS cparasitic c=20f

@@ -58,22 +58,22 @@ C {lab_pin.sym} 420 180 0 1 {name=l29 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 420 150 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {start-up, off in operation} 460 140 0 0 0.2 0.2 {}
 T {VB1 replica} 780 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPB1 l=0.5u w=148.896u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPB1 l=0.5u w=179.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -170 0 1 {name=l31 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 780 -200 0 0 {name=l32 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 820 -230 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -200 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {trims M1 to 4.0 mA at tt} 860 -210 0 0 0.2 0.2 {}
+T {trims M1 to 4.6 mA at tt} 860 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -50 0 0 {name=MR1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -80 0 1 {name=l35 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 780 -50 0 0 {name=l36 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 820 -20 0 1 {name=l37 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 820 -50 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {one M1 finger, N1=24} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 100 0 0 {name=RR1 w=2u l=2.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 100 0 0 {name=RR1 w=2u l=3.03u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 70 0 1 {name=l39 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 820 130 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {Ls1 DC resistance x 24} 860 90 0 0 0.2 0.2 {}
+T {Ls1 DC resistance x 24, 422 ohm} 860 90 0 0 0.2 0.2 {}
 T {VB2 replica} 1180 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPB2 l=0.5u w=356u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -170 0 1 {name=l41 sig_type=std_logic lab=VB2}
