@@ -16,7 +16,7 @@ corner_name = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter ss,$(1
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --samples 0 $(conditions) $(2)
 
-.PHONY: all netlist layout extract sparams nf p1db testmode startup power calibrate test check clean
+.PHONY: all netlist layout extract sparams nf p1db testmode startup power package calibrate crossings test check clean
 
 all: netlist
 
@@ -49,31 +49,40 @@ build/layout/aalsig_core.gds: layout/aalsig_core.tcl
 extract: layout netlist
 	signoff extract signoff/$(VIEW).toml
 
-sparams: netlist
+sparams: netlist layout
 	@# keep the Touchstone file even where a row misses, then pass on the status
 	@status=0; $(call simulate,sparams) || status=$$?; \
 	cp "$$(ls -t build/signoff/aalsig.sim.sparams/spec/sparams/*/aalsig.s2p | head -n 1)" build/aalsig_$(CORNER).s2p && \
 	echo "wrote build/aalsig_$(CORNER).s2p" && exit $$status
 
-nf: netlist
+nf: netlist layout
 	$(call simulate,nf)
 
-p1db: netlist
+p1db: netlist layout
 	$(call simulate,p1db) --at freq=$(FREQ)
 
-testmode: netlist
+testmode: netlist layout
 	$(call simulate,testmode) --at tone=$(TONE)
 
-startup: netlist
+startup: netlist layout
 	$(call simulate,startup)
 
-power: netlist
+power: netlist layout
 	$(call simulate,power)
 
-calibrate: netlist
+package: netlist layout
+	$(call simulate,package)
+
+calibrate: netlist layout
 	@# the post fails here while there is no calibration yet, so its status is ignored
 	-signoff sim $(CONFIG) testmode --corner tt --samples 0
 	python3 -m aalsig.calibrate --dir build/signoff/aalsig.sim.testmode/spec/testmode/tt --out data/testmode_calibration.toml
+
+# crossings of process, passives, supply and temperature, outside CI
+CROSSINGS := tt_lv_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lv_hot
+BENCHES ?= sparams nf testmode package startup
+crossings: netlist layout
+	signoff sim signoff/crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 test:
 	python3 -m pytest -v tests

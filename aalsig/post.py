@@ -14,7 +14,7 @@ from .benchfiles import read_columns, read_named_values, read_spectrum, read_spa
 from .compression import input_p1db
 from .noise import noise_figure_db
 from .stability import rollett
-from .startup import settled
+from .startup import final_current, settled
 from .testmode import gain_error_db, predicted_gain_db, read_calibration
 from .touchstone import read_touchstone, write_touchstone
 
@@ -135,20 +135,33 @@ def post_startup(directory, args):
         for column in (2, 4, 6):
             if not np.allclose(table[:, column], time, rtol=1e-9, atol=0):
                 raise ValueError(f"{source}: time columns disagree")
-        current, ready = settled(time, table[:, 1])
+        current = final_current(time, table[:, 1])
+
+        # A current still moving at the end has no settling time, so ready_us is left out.
+        try:
+            ready = settled(time, table[:, 1])[1]
+        except ValueError as error:
+            if "not settled" not in str(error):
+                raise
+            ready = None
         supply, vb1, vb2 = table[-1, 7], table[-1, 3], table[-1, 5]
-        progress(f"{case}: {current * 1e3:.3f} mA, settled at {ready * 1e6:.3f} us, VB1 {vb1:.3f} V, VB2 {vb2:.3f} V")
+        when = f"settled at {ready * 1e6:.3f} us" if ready is not None else "not settled by the end"
+        progress(f"{case}: {current * 1e3:.4g} mA, {when}, VB1 {vb1:.3f} V, VB2 {vb2:.3f} V")
         runs[case] = (current, ready, supply - vb1, supply - vb2)
 
     # report the worse of the two runs
-    return [
+    figures = [
         ("idd_ma", min(run[0] for run in runs.values()) * 1e3),
         ("idd_ramp_ma", runs["ramp"][0] * 1e3),
         ("idd_hold_ma", runs["hold"][0] * 1e3),
-        ("ready_us", max(run[1] for run in runs.values()) * 1e6),
+    ]
+    if all(run[1] is not None for run in runs.values()):
+        figures.append(("ready_us", max(run[1] for run in runs.values()) * 1e6))
+    figures += [
         ("vb1_headroom_v", min(run[2] for run in runs.values())),
         ("vb2_headroom_v", min(run[3] for run in runs.values())),
     ]
+    return figures
 
 
 PACKAGE_CASES = 15

@@ -3,8 +3,8 @@
 import numpy as np
 
 
-def settled(time, current, tolerance=0.05, tail=0.5e-6):
-    """Final current (mean over the tail) and the time after which the current stays within tolerance of it."""
+def final_current(time, current, tail=0.5e-6):
+    """Mean current over the tail of the run, weighted by time step."""
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     if time.shape != current.shape or time.ndim != 1 or time.size < 3:
@@ -14,9 +14,15 @@ def settled(time, current, tolerance=0.05, tail=0.5e-6):
     if time[-1] - time[0] <= tail:
         raise ValueError(f"the run ({time[-1] - time[0]:g} s) is no longer than its tail ({tail:g} s)")
 
-    # average the tail, weighting by time step
     window = time >= time[-1] - tail
-    final = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    return np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def settled(time, current, tolerance=0.05, tail=0.5e-6):
+    """Final current (mean over the tail) and the time after which the current stays within tolerance of it."""
+    final = final_current(time, current, tail)
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
 
     # find the last sample outside the band
     outside = np.abs(current - final) > tolerance * abs(final)

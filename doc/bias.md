@@ -18,7 +18,7 @@ VB1 and VB2 carry no DC current. They must reach the RF gates through the series
 
 The multiplier is MP1/MP2 (1:1 PMOS mirror) over MN1 (diode) and MN2 (four fingers of MN1) with RB in the MN2 source. The NMOS pair uses L = 1 um for matching. The PMOS devices use L = 0.5 um and 10 um fingers, with two fingers per unit, so that their saturation voltage stays low enough for the replica stacks at 1.08 V. RB is an rppd of about 5.3 kohm because its low temperature coefficient (+170 ppm/K) keeps the reference close to constant gm.
 
-The replica for M1 is MR1, a single 5 um finger of M1 (N1 = 24) at L = 0.13 um, with RR1 = 24 times the 12.6 ohm DC resistance of the 5 nH input coil in its source. The replica for M2 is MR2, a single M2 finger (N2 = 40), with RR2 = 40 x Rs2 (about 608 ohm). RR1 is an rppd because the coil model's series resistance has no temperature coefficient, and rppd has almost none either, so it tracks that value best. Each replica runs at VDS = VGS while its RF device sits near 1.15 V, so the feeding PMOS (MPB1, MPB2) was trimmed on the whole amplifier until M1 and M2 gave 4.00 mA and 7.00 mA at tt (design review R9). This is why MPB1 and MPB2 use 9.31 um and 9.20 um fingers instead of the 10 um unit.
+The replica for M1 is MR1, a single 5 um finger of M1 (N1 = 24) at L = 0.13 um, with RR1 = 24 times the 17.6 ohm DC resistance of the 7 nH input coil in its source. The replica for M2 is MR2, a single M2 finger (N2 = 20), with RR2 = 20 x Rs2 (about 81 ohm). RR1 is an rppd because the coil model's series resistance has no temperature coefficient, and rppd has almost none either, so it tracks that value best. Each replica runs at VDS = VGS while its RF device sits near 1.1 V, so the feeding PMOS (MPB1, MPB2) was trimmed on the whole amplifier with the extracted core until M1 and M2 gave 4.55 mA and 7.2 mA at tt (design review R9). This is why MPB1 and MPB2 use 11.2 um and 9.13 um fingers instead of the 10 um unit. Fingers much wider than the unit must be avoided, because the kit's PMOS model gives less current per micron there: at the same bias, 18 fingers of 25.75 um carried only 46 % of what 50 fingers of 9.27 um did.
 
 The start-up circuit is MPW, MNS and MS. MPW is a long, weak PMOS that pulls the node `start` up to VDD. MNS copies the MN1 current and pulls `start` down once the multiplier conducts. While the multiplier is in its zero state, `start` is high, and MS conducts from `pgate` to `ngate`, which turns on both the PMOS mirror and the NMOS pair. In operation MS sits at a VGS of -0.35 V to -0.47 V and carries less than 0.1 pA at every corner. The only standing start-up current is the MPW pull-up (0.5 uA to 1.35 uA).
 
@@ -31,32 +31,32 @@ The start-up circuit is MPW, MNS and MS. MPW is a long, weak PMOS that pulls the
 | MPW | pmos w=0.5u l=20u | weak pull-up, under 1.4 uA |
 | MNS | nmos w=2u l=1u | senses MN1 current, overrides MPW |
 | MS | nmos w=1u l=1u | start-up device, off in operation |
-| MPB1 | pmos w=148.9u l=0.5u ng=16 | sets M1 to 4.0 mA at tt |
+| MPB1 | pmos w=179.2u l=0.5u ng=16 | sets M1 to 4.55 mA at tt |
 | MR1 | nmos w=5u l=0.13u ng=1 | one M1 finger, N1 = 24 |
-| RR1 | rppd w=2u l=2.05u | about 302 ohm, 24 x 12.6 ohm |
-| MPB2 | pmos w=165.5u l=0.5u ng=18 | sets M2 to 7.0 mA at tt |
-| MR2 | nmos w=5u l=0.13u ng=1 | one M2 finger, N2 = 40 |
-| RR2 | rppd w=2u l=4.41u | about 608 ohm, 40 x Rs2 |
+| RR1 | rppd w=2u l=3.03u | about 422 ohm, 24 x 17.6 ohm |
+| MPB2 | pmos w=356u l=0.5u ng=39 | sets M2 to 7.2 mA at tt |
+| MR2 | nmos w=5u l=0.13u ng=1 | one M2 finger, N2 = 20 |
+| RR2 | rppd w=5u l=1.3u | about 81 ohm, 20 x Rs2 |
 | MPD | pmos w=20u l=0.5u ng=2 | one unit, 20 uA into IDET |
 
 ## Results on the whole amplifier
 
-The operating points below come from plain ngspice on the schematic netlists of the whole amplifier (every cell, the coils and the wire loads in place), one run at each corner and crossing. The supply current is the whole amplifier's, test mode off.
+The operating points below come from plain ngspice on the tt-deck copies of the sparams bench that `signoff sim signoff/crossings/crossings.toml sparams` writes for each corner and crossing, with the extracted core in the whole amplifier. The supply current is the whole amplifier's, test mode off, and M1 and M2 are read as the currents of Ls1 and Ld2.
 
 | Corner | MOS, passives, VDD, T | M1 (mA) | M2 (mA) | VB1 (V) | VB2 (V) | VDD - VB1 (V) | VDD - VB2 (V) | Supply (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typ, 1.20 V, 27 C | 4.00 | 7.00 | 0.662 | 0.732 | 0.538 | 0.468 | 11.61 |
-| ss_hot | ss, wcs, 1.08 V, 85 C | 3.85 | 6.67 | 0.690 | 0.764 | 0.390 | 0.316 | 11.10 |
-| ss_cold | ss, wcs, 1.08 V, -40 C | 2.37 | 4.08 | 0.677 | 0.722 | 0.403 | 0.358 | 6.80 |
-| ff_cold | ff, bcs, 1.32 V, -40 C | 3.97 | 7.04 | 0.636 | 0.699 | 0.684 | 0.621 | 11.65 |
-| ss_bcs_hot | ss, bcs, 1.08 V, 85 C | 4.64 | 8.40 | 0.725 | 0.803 | 0.355 | 0.277 | 13.78 |
-| ss_bcs_cold | ss, bcs, 1.08 V, -40 C | 2.87 | 5.14 | 0.702 | 0.750 | 0.378 | 0.330 | 8.46 |
-| ff_wcs_cold | ff, wcs, 1.32 V, -40 C | 3.33 | 5.63 | 0.608 | 0.667 | 0.712 | 0.653 | 9.46 |
-| ff_hot_lowv | ff, bcs, 1.08 V, 85 C | 5.21 | 9.40 | 0.633 | 0.719 | 0.447 | 0.361 | 15.44 |
+| tt | tt, typ, 1.20 V, 27 C | 4.55 | 7.21 | 0.714 | 0.749 | 0.486 | 0.451 | 12.89 |
+| ss_hot | ss, wcs, 1.08 V, 85 C | 4.45 | 6.79 | 0.745 | 0.783 | 0.335 | 0.297 | 12.27 |
+| ss_cold | ss, wcs, 1.08 V, -40 C | 2.74 | 4.19 | 0.712 | 0.746 | 0.368 | 0.334 | 7.56 |
+| ff_cold | ff, bcs, 1.32 V, -40 C | 4.47 | 7.36 | 0.683 | 0.718 | 0.637 | 0.602 | 13.01 |
+| tt_lv_cold | tt, typ, 1.08 V, -40 C | 3.21 | 5.06 | 0.687 | 0.722 | 0.393 | 0.358 | 9.06 |
+| ss_bcs_cold | ss, bcs, 1.08 V, -40 C | 3.26 | 5.27 | 0.740 | 0.778 | 0.340 | 0.302 | 9.38 |
+| ss_bcs_hot | ss, bcs, 1.08 V, 85 C | 5.26 | 8.51 | 0.784 | 0.830 | 0.296 | 0.250 | 15.15 |
+| ff_wcs_cold | ff, wcs, 1.32 V, -40 C | 3.80 | 5.88 | 0.652 | 0.682 | 0.668 | 0.638 | 10.57 |
+| ff_wcs_hot | ff, wcs, 1.32 V, 85 C | 5.78 | 8.93 | 0.682 | 0.713 | 0.638 | 0.607 | 16.05 |
+| ff_lv_hot | ff, bcs, 1.08 V, 85 C | 5.86 | 9.62 | 0.696 | 0.736 | 0.384 | 0.344 | 17.04 |
 
-The startup bench (`signoff run signoff/aalsig.toml`, schematic) shows the start-up at the four corners in two runs: a 1 us supply ramp from 0 V, and a run in which the multiplier is held in its zero-current state for the operating point and released at t = 0 with VDD steady. The supply current settles within 0.96 us in every case. With the start-up device open (the planted fault in tests/faults/open_startup.patch) the released run stays dead at tt, ss_cold and ff_cold, while the ramp alone still starts the multiplier, because the ramp couples charge into the mirror's gate.
-
-The cell's own figures in the first cut were taken on a harness with ideal coil resistances and the earlier RF sizes (M1 at 160 um, Rs2 at 22 ohm). They showed an IDET node between 0.43 V and 0.58 V, 0.335 mA of cell current at tt, and a margin of 41 mV above the saturation voltage of MPB2 at ss_bcs_hot.
+The startup bench (`signoff run signoff/aalsig.toml`, extracted core) shows the start-up at the four corners in two runs: a 1 us supply ramp from 0 V, and a run in which the multiplier is held in its zero-current state for the operating point and released at t = 0 with VDD steady. With the start-up device open (the planted layout fault in tests/faults/open_startup_layout.patch) the released run stays near zero at tt, ss_cold and ff_cold for the 10 us of the run, and at ss_hot the junction leakage alone starts it after about 6.8 us.
 
 ## Supply and temperature
 
@@ -68,10 +68,9 @@ At 1.20 V and typical process, M1 is 3.13 mA at -40 C and 4.88 mA at 85 C (-22 %
 
 You should be aware of the following before using the cell:
 
-- The constant-gm reference lets the RF currents fall to about 60 % of their tt value at ss with wcs passives and -40 C (M1 2.37 mA, M2 4.08 mA), which costs S21 at the band edges there.
-- The MPB2 margin above its saturation voltage was 41 mV at ss_bcs_hot in the first-cut harness, below the 50 mV aimed for.
+- The constant-gm reference lets the RF currents fall to about 60 % of their tt value at ss with wcs passives and -40 C (M1 2.74 mA, M2 4.19 mA). The RF cell's rppd loads keep the gain there within about 1.3 dB of tt at 4 GHz.
 - If the coil model is given a metal temperature coefficient, RR1 should become an rsil, because an rppd replica would then let M1 drift by about 12 % over temperature.
-- The bias mismatch is only seen through the mismatch rows of the whole amplifier, and no layout-extracted run has been made. MPB1 and MPB2 use finger widths that differ from the 10 um unit, which adds a small systematic error once layout is done.
+- The bias mismatch is seen only through the mismatch rows of the whole amplifier (s21_mismatch and testmode_mismatch, 10 samples each at tt).
 
 ## Rerunning
 

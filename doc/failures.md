@@ -29,3 +29,23 @@ Three bench failures came from ngspice itself. A vector made in the operating-po
 ## The bias schematic did not netlist in make
 
 xschem exited with status 10 on the first bias schematic, for two reasons. Its pins were iopins while its symbol declared them as outputs, and the shell's PDK variable named another kit, so the kit's xschemrc failed to source. The schematic now uses opins, and the Makefile exports PDK=ihp-sg13g2 for xschem.
+
+## The layout's capacitance cost the band's upper edge
+
+With the drain loads moved to rppd and the resonances spread, the first retune was done on the schematic alone. Once the expected layout capacitance was added (about 80 fF more at D1, 30 fF at S1 and D2, and 50 fF at G2 for the finger-by-finger RF devices), S21 at tt fell from 17.5 to 12.6 dB at 4 GHz and to 7.6 dB at 5 GHz, and no retune of the coils and loads gave more than 10.6 dB over the band with S11 below -10 dB (plain ngspice, tt). The cause is the capacitance at D1, which bounds Z2 over a 2 GHz band, and M2 at 200 um was most of it. The fix was M2 at 100 um, a Cmid of 0.55 pF that divides with the CS input, and a retune on the extracted core, where the finger-by-finger devices add about 38 fF at G2 and 24 fF at D1.
+
+## Flat gain cost noise in the hot corner
+
+The first flat-gain tuning on the extracted core held the ripple under 2.5 dB but gave an NF of 4.6 dB at ss_hot, beyond the 4.5 dB limit, because a lower Z2 lets the load's noise reach the input. Allowing S11 down to -9.5 dB and raising M1 from 3.9 to 4.55 mA (gm1 + gmb1 from 38 to 42 mS), together with the small Cmid, brought the worst NF to 4.07 dB at ss_hot with S11 of -9.6 dB or better at every corner (signoff sim, extracted core).
+
+## One shared decoupling capacitor made the amplifier oscillate behind a package
+
+During the retune the amplifier still had its single 7.4 pF decoupling capacitor. Behind 0.3 nH of supply inductance it had K = -3.2 at tt, and 0.1 nH of supply with 0.1 nH of ground gave K = -0.26 (plain ngspice, package sweep). The bond wire and the shared capacitor formed a tank inside the band that both stages drove. The fix was a filtered supply for each stage (Rf1 with C5, Rf2 with C6), so that each stage's RF current closes on the die, and a damped capacitor (C7 with R8) on VDD. K behind the package is now above 1.13 at every corner.
+
+## A wide PMOS finger gave less current
+
+The first attempt to feed the narrower M2 scaled MPB2 to 464 um in 18 fingers, and M2's current fell from 4.9 mA to 2.0 mA instead of rising. The kit's PMOS model gives much less current per micron in fingers of 25 um than in fingers of 9 um (46 % at the same bias, plain ngspice). The fix was to keep the fingers near the 10 um unit and add fingers instead: MPB2 is 356 um in 39 fingers.
+
+## The start-up fault made the post crash instead of failing a row
+
+With the start-up device's drain cut in the layout, the released run at tt crept up from 0.2 to 0.4 uA over 10 us, so the settling-time code raised an error and the startup post printed no figure at all. The faults check counts a crash as no catch. The post now prints the current at the end of the run whether or not it has settled and leaves out ready_us when it has not, so startup_current fails with 0.0004 mA and startup_time is not measured.

@@ -1,6 +1,6 @@
 # RF cell
 
-The `lna_rf` cell holds the two RF transistors and the passives around them. M1 is a common-gate (CG) stage that takes the 50-ohm input at its source S1, and M2 is a common-source (CS) stage that drives the 50-ohm output. The three coils (Ls1 from S1 to VSS, Ld1 and Ld2 from VDD to the drains) are outside the cell and outside the drawn core. They are the project's lumped model, an inductance with a series resistance that gives Q = 10 at 4 GHz.
+The `lna_rf` cell holds the two RF transistors and the passives around them. M1 is a common-gate (CG) stage that takes the 50-ohm input at its source S1, and M2 is a common-source (CS) stage that drives the 50-ohm output. The three coils (Ls1 from S1 to VSS, Ld1 from VDD1 to D1 and Ld2 from VDD2 to D2) are outside the cell and outside the drawn core. They are the project's lumped model, an inductance with a series resistance that gives Q = 10 at 4 GHz.
 
 ## Ports
 
@@ -10,11 +10,13 @@ The `lna_rf` cell holds the two RF transistors and the passives around them. M1 
 | VSS | inout | ground and substrate |
 | RFIN | in | 50-ohm input, through Cin to S1 |
 | RFOUT | out | 50-ohm output, through Cout from D2 |
-| S1 | inout | source of M1, to Ls1 (5 nH) and the test injector |
-| D1 | inout | drain of M1, to Ld1 (5.5 nH) |
-| D2 | inout | drain of M2, to Ld2 (2.5 nH) |
+| S1 | inout | source of M1, to Ls1 (7.0 nH) and the test injector |
+| D1 | inout | drain of M1, to Ld1 (6.7 nH) |
+| D2 | inout | drain of M2, to Ld2 (3.6 nH) |
 | VB1 | in | gate bias of M1 from the bias cell |
 | VB2 | in | gate bias of M2 from the bias cell |
+| VDD1 | inout | filtered supply of the CG stage, where Ld1 returns |
+| VDD2 | inout | filtered supply of the CS stage, where Ld2 returns |
 
 ## Loading-effect match
 
@@ -22,38 +24,58 @@ M1 runs at about 40 mS, well above the 20 mS that a plain 1/gm match would allow
 
 Re(Zin1) = ((Rds1 + R2)^2 + X2^2) / ((1 + gm1 Rds1)(Rds1 + R2)), with Z2 = R2 + jX2.
 
-The numbers at tt and 4 GHz come from an operating point and two ac probes of the whole amplifier (plain ngspice on the schematic netlists, bias cell in place):
+The numbers below are at tt and 4 GHz on the extracted core. They come from plain ngspice on the tt deck that `signoff sim signoff/aalsig.toml sparams --corner tt` writes: the 24 fingers of M1 were probed for gm, gmb and gds at the operating point, Z2 was read with an AC current into D1 and M1 removed, and Zin1 with an AC current into S1, Ls1 replaced by a 1 H choke and RFIN left open.
 
 | Quantity | Value |
 |----------|-------|
-| Id1 | 4.00 mA |
-| gm1 | 34.8 mS, plus 3.8 mS of body transconductance |
-| Rds1 | 765 ohm |
-| Z2 at D1 | 453 + j136 ohm |
-| Re(Zin1) from the formula, with gm1 + gmb1 | 40.5 ohm |
-| Zin1 simulated at S1, M1 alone | 39.7 - j12.0 ohm |
-| 1/(gm1 + gmb1), the plain CG value | 26 ohm |
+| Id1 | 4.55 mA |
+| gm1 | 37.9 mS, plus 4.1 mS of body transconductance |
+| Rds1 | 665 ohm |
+| Z2 at D1 | 235 + j36 ohm |
+| Re(Zin1) from the formula, with gm1 + gmb1 | 31.2 ohm |
+| Zin1 simulated at S1 | 25.4 - j4.4 ohm |
+| 1/(gm1 + gmb1), the plain CG value | 23.8 ohm |
 
-Rds1 of an sg13_lv device at L = 0.13 um and 4 mA is about three times the 250 ohm of the reference design, so 1 + gm1 Rds1 is large and Z2 must be large too. Rdq1 (980 ohm) is therefore much higher than a plain broadband load would use. The price is a peaked gain (17 dB at 4 GHz, 12 dB at the band edges), and Re(Zin1) falls to about 28 to 32 ohm at 3 and 5 GHz, which sets the worst S11 of about -9.6 dB at tt.
+The formula leaves out the capacitance at S1 (Cgs1, the junctions, Cin and the wiring) and the injector's off-state path, which take the simulated value below it. Ls1 resonates the capacitance at S1 near the bottom of the band, and the match that results is S11 of -10.4 dB or better over 3.0 to 5.0 GHz at tt.
+
+Rds1 of an sg13_lv device at L = 0.13 um is about 665 ohm, nearly three times the 250 ohm of the reference design, so 1 + gm1 Rds1 is near 29 and the loading effect can lift Re(Zin1) only by as much as Z2 allows. Z2 is held near 240 ohm by the flat-gain requirement below, so the loading effect takes Re(Zin1) from 23.8 ohm to about 31 ohm, and Ls1 and Cin do the rest of the match.
+
+## Flat gain
+
+The gain of the CG stage is set by Z2, and the capacitance at D1 limits the bandwidth over which Z2 can stay high. That capacitance is the drain of M1, the input of M2 with its Miller part, Cmid's plates and the wiring, and it grows once the RF devices are extracted finger by finger. Three choices keep the gain within 3 dB from 3.0 to 5.0 GHz at every corner:
+
+- M2 is 100 um wide rather than 200 um, which halves its gate and Miller capacitance. Its 7.2 mA still keeps VB2 at least 0.25 V below VDD at the slow crossings.
+- Cmid is only 0.55 pF. In series with the input of M2 (about 0.3 pF with its Miller part and wiring) it costs about 4 dB of swing at G2, but D1 then sees only about 0.2 pF of the CS stage, so Rdq1 can stay at 310 ohm and keep the load's noise down.
+- Ld1 (6.7 nH) centres the D1 tank near 3.8 GHz with a Q of about 1.3, and the output stage (Ld2 3.6 nH, Rdq2 210 ohm, Cout 1.4 pF) rises towards 5 GHz, so the two responses spread over the band.
+
+The drain loads Rdq1 and Rdq2 and the source resistor Rs2 are rppd, like the resistor of the bias cell's constant-gm reference. Their product with gm then stays nearly constant over temperature and over the resistor corners, where the rsil loads of the first design gave 3.4 dB of gain change from -40 to 85 C.
+
+## Supply filtering and decoupling
+
+Each stage has its own filtered supply. Rf1 (10 ohm) feeds VDD1 and Rf2 (5 ohm) feeds VDD2, and each node holds 8.4 pF of cap_cmim (C5, C6), so the RF currents of a stage close their loop on the die and the stages couple only weakly through VDD. C7 (8.4 pF) with R8 (3 ohm) in series damps the resonance of the die's capacitance with the bond wire of the supply. The package bench sweeps 0.1 to 1.5 nH of supply and 0 to 0.2 nH of ground inductance: K stays above 1 at every corner, and the die's supply settles within a microvolt after a 0.1 V step of the board supply. The first design shared one 7.4 pF capacitor between both stages and had K = -1.7 behind 0.3 nH of supply inductance (design review, case L3).
 
 ## Devices
 
 | Device | Size | Reason |
 |--------|------|--------|
-| M1 | sg13_lv_nmos w=120u l=0.13u ng=24 | 4 mA at 33 uA/um gives gm1 near 40 mS with body effect |
-| M2 | sg13_lv_nmos w=200u l=0.13u ng=40 | 7 mA at 35 uA/um keeps VGS2 and VB2 low at ss and 1.08 V |
+| M1 | sg13_lv_nmos w=120u l=0.13u ng=24 | 4.55 mA gives gm1 + gmb1 of 42 mS, the CG stage of the technique |
+| M2 | sg13_lv_nmos w=100u l=0.13u ng=20 | 7.2 mA, half the old width halves its load on D1 |
 | C1 (Cin) | cap_cmim 58 x 58 um, 5 pF | 8 ohm at 4 GHz |
 | C2 (Cg1) | cap_cmim 58 x 58 um, 5 pF | grounds the CG gate |
-| C3 (Cmid) | cap_cmim 36.5 x 36.5 um, 2 pF | well above the CS input capacitance |
-| C4 (Cout) | cap_cmim 45 x 45 um, 3 pF | output coupling |
-| C5 | cap_cmim 70 x 70 um, 7.4 pF | supply decoupling where the coils return |
-| R1 (Rg1), R2 (Rg2) | rsil w=0.5u l=142u, 2 kohm | gate feeds that carry no DC current and load D1 lightly |
-| R3 (Rdq1) | rsil w=1u l=140u, 980 ohm | sets Z2 for the loading-effect match |
-| R4 (Rdq2) | rsil w=2u l=28u, 100 ohm | output match with Ld2 |
-| R5 (Rs2) | rppd w=20u l=0.9u, 15 ohm | degeneration for linearity; rppd keeps it flat over temperature |
+| C3 (Cmid) | cap_cmim 18.75 x 18.75 um, 0.55 pF | divides with the CS input to unload D1 |
+| C4 (Cout) | cap_cmim 30.2 x 30.2 um, 1.4 pF | series arm of the output match |
+| C5, C6 | cap_cmim 75 x 75 um, 8.4 pF each | return of each stage's RF current on the die |
+| C7 | cap_cmim 75 x 75 um, 8.4 pF | supply decoupling, damped by R8 |
+| R1 (Rg1) | rsil w=0.5u l=142u, 2 kohm | isolates VB1 from G1 |
+| R2 (Rg2) | rppd w=0.5u l=19u, 10 kohm | keeps its noise off D1 |
+| R3 (Rdq1) | rppd w=2u l=2.18u, 310 ohm | sets Re(Z2) and the Q of the D1 tank |
+| R4 (Rdq2) | rppd w=2u l=1.41u, 210 ohm | output match with Ld2 and Cout |
+| R5 (Rs2) | rppd w=50u l=0.5u, 4.6 ohm | light degeneration, flat over temperature |
+| R6 (Rf1) | rppd w=20u l=0.5u, 10 ohm | filter of the CG stage's supply, 4.6 mA |
+| R7 (Rf2) | rppd w=40u l=0.5u, 5 ohm | filter of the CS stage's supply, 7.2 mA |
+| R8 | rppd w=70u l=0.5u, 3 ohm | damps C7 against the bond wire |
 
 ## Notes
 
 - The resistor bodies are tied to VSS in the schematic, so simulation and LVS both see the substrate there.
-- A 100 um M1 (gm1 plus gmb1 of about 34.6 mS) with a 5.5 nH Ls1 reaches S11 of -10.4 dB at tt for 0.1 dB more NF. The 120 um device was kept, because it stays closer to the 40 mS that the loading-effect technique is built on.
-- The gain peak at 4 GHz leaves a large margin on input P1dB, so Rs2 was lowered from the planned 22 ohm to 15 ohm to lift the band edges.
+- The figures of the whole amplifier are in the README, each with its run. The tuning was done on the extracted core, because the finger-by-finger extraction of M1 and M2 adds about 24 fF at D1, 38 fF at G2 and 22 fF at S1 over the schematic's single devices.
