@@ -13,7 +13,7 @@ vdd vdd 0 {vdd}
 * tester: TEST_EN driven high through its driver, tone from a 50-ohm source
 vten ten_drive 0 pwl(0 0 1n {vdd})
 rten ten_drive test_en 1k
-vtone tone_source 0 dc 0 sin(0 {tone_peak} {freq} 300n)
+vtone tone_source 0 dc 0 sin(0 {tone_peak} {freq} 60n)
 rtone tone_source testin 50
 
 * fixture: RFIN and RFOUT terminated in 50 ohm, the tester's DC channel on VDET
@@ -51,10 +51,12 @@ if inside
   let s21 = db(2*v(rfout))
   echo "s21_db = $&s21" >> testmode.txt
 
-  * tone off, then on at 300 ns, reading VDET over the last 30 ns of each
-  tran 10p 650n 0 20p
-  meas tran vdet_off avg v(vdet) from=270n to=300n
-  meas tran vdet_on avg v(vdet) from=620n to=650n
+  * tone off, then on at 60 ns, reading VDET over the last 30 ns of each
+  * Cap the step at 8 ps. At 20 ps gear damps the 4 GHz tone by 2 to 3 dB, by a
+  * different amount at each corner, and that error lands in the prediction.
+  tran 10p 410n 0 8p
+  meas tran vdet_off avg v(vdet) from=30n to=60n
+  meas tran vdet_on avg v(vdet) from=380n to=410n
   echo "vdet_off_v = $&vdet_off" >> testmode.txt
   echo "vdet_on_v = $&vdet_on" >> testmode.txt
 else
