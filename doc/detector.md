@@ -1,8 +1,6 @@
 # Detector
 
-The detector turns the 4 GHz test tone on RFOUT into a DC step at VDET. A PMOS device (MD) runs in weak inversion with its gate coupled to RFOUT through a 150 fF cap_cmim (CC) and biased through a 50 kohm rppd (RG1). The tone raises its mean drain current in proportion to the tone power. A replica (MR) carries the same bias and sees no tone. Both currents flow into 45 kohm rsil loads to VSS, so OUT_DET and OUT_REP differ only by the rectified step. Two degenerated PMOS pairs with NMOS mirror loads amplify that difference by about 30, and a PMOS source follower drives VDET. The follower output resistance (about 2 kohm) and the 10 pF tester load form the output RC filter.
-
-To measure the gain, you read VDET once with the tone off and once with it on. The step dV = VDET(on) - VDET(off) is positive and scales with the square of the tone amplitude A. The conversion k = dV / A^2 is calibrated once at tt and 27 C.
+The detector turns the 4 GHz test tone on RFOUT into a DC step at VDET. A PMOS source follower in weak inversion (MD) rectifies the tone, and a tone-free replica (MR) gives the reference. Two PMOS pairs amplify the difference between their sources, and a transimpedance amplifier drives the tester's DC channel. The gain after the rectifier is set by rsil resistors against rppd resistors and a PTAT current from the cell's own beta multiplier, so it carries the temperature slope that the injected tone needs. Nothing in the cell is trimmed or switched.
 
 ## Ports
 
@@ -10,69 +8,192 @@ To measure the gain, you read VDET once with the tone off and once with it on. T
 |------|-----------|-------------|
 | VDD | inout | 1.08 to 1.32 V supply |
 | VSS | inout | ground |
-| RFOUT | in | LNA output at 0 V DC, loaded by 17 fF and 19 uS at 4 GHz |
-| IDET | in | 20 uA bias current flowing into the pin, node at 0.36 to 0.49 V |
-| VDET | out | DC output for the tester, 0.52 to 0.90 V over corners and tone levels |
+| RFOUT | in | LNA output at 0 V DC, loaded by 31 fF and 1 uS at 4 GHz |
+| IDET | in | about 20 uA flowing into the pin, node at 0.37 to 0.49 V |
+| VDET | out | DC output for the tester, 0.42 to 0.57 V with the tone off over corners |
 
-## Bias and current
+## Reading the detector
 
-IDET is taken into the diode MB0. MB1 copies it 1:1 into the PMOS diode MP0, which biases the four 40 uA tail sources and the 20 uA follower source. MB2 copies a quarter of IDET into MP1, which is the same device as MD and MR. Note that MD and MR carry about 6.7 uA rather than 5 uA, because their source-drain voltage is higher than that of the diode MP1 and the 0.2 um channel shows some DIBL. The cell draws 239 uA from VDD at tt, excluding IDET.
+You read VDET once with the tone off and once with it on. The step dV = VDET(on) - VDET(off) is positive and grows as the square of the tone amplitude at RFOUT, so the gain is predicted as 10 log10(dV) - P_tone + C, with C from one calibration at tt and 27 C (`make calibrate`). The static offset of the replica and of every stage after it drops out of the difference, because each stage stays linear over four sigma of that offset.
 
-Because IDET comes from an rppd beta multiplier, every current in the cell rises about as T^1.5.
+The conversion is square law from -30 to -20 dBm of tone. Over that range the prediction at tt moves by 0.06 dB, and at -20 dBm the step reaches 160 mV at ff with wcs passives and 85 C. At -30 dBm the step at ss_cold is 5.9 mV, so a 0.1 mV reading error costs about 0.07 dB there.
 
-## Temperature behaviour
+RFOUT must sit at 0 V DC during the test. It is AC-coupled inside the LNA and held at 0 V by the tester's 50-ohm termination, and the gate of MD is tied to it directly.
 
-The tone reaching RFOUT falls by about 2.9 dB from -40 to 85 C, since it is injected through an rsil resistor. The detector is meant to rise by the same amount, so the target for k is taken as that 2.9 dB spread in proportion to 20 log10 of the rsil resistance (-1.69 dB at -40 C and +1.21 dB at 85 C relative to 27 C). The LNA's own gain drift is left for the prediction to see.
+## Signal path
 
-The rectified step at OUT_DET is nearly flat over temperature. The weak-inversion gain falls about as 1/T^2, which the T^1.5 bias and the rsil load (+3100 ppm/K) almost cancel. The rest of the slope comes from the two pairs. Their transconductance rises with the bias current, and the second stage has an rsil output resistor (RO2) against rhigh degeneration (RS2).
+MD carries 1.3 uA from MCD, and CD holds its source at 4 GHz. Because its current is fixed, the tone moves its source down by n UT ln I0(A / n UT), about A^2 / (4 n UT) for a tone of amplitude A. This step depends on neither the current nor the threshold of MD. Its n-well is tied to its source, so the body does not divide the tone. MR is four MD fingers at four times the current, with its gate at VSS, so it matches MD's gate-source voltage with half the mismatch of a single copy. For a 13.4 mV tone (tt, -25 dBm) the step between RECTIFIER and REPLICA is 0.88 mV.
+
+The first stage is a PMOS pair (MA, MB) in weak inversion with one 26 uA tail and 15 kohm rsil loads to VSS. Its gain is gm RL, about 5.0 at tt. Its input offset of four sigma is 4.3 mV, and the pair is linear over that range without degeneration. The rsil loads drop only 0.19 V at tt, because the drop rises as PTAT current times rsil and must leave MA in saturation at 85 C with fast devices.
+
+The second stage is a PMOS pair (MC, ME) with separate 51 uA tails and 3.4 kohm of rppd degeneration between them. ME feeds the mirror diode ML1, and ML2 returns its current to the node SUM, where MC delivers its own. Each mirror device has 65 mV of rppd degeneration, which keeps the mirror's mismatch small against the pair's. The op-amp (M1 to M7) holds SUM at the mirror node MIRROR, so both mirror devices see the same drain voltage, and sends the difference current through RF (22 kohm rsil) to AMP_OUT. RSH from SUM to VSS lifts VDET to about 0.5 V. RISO (2 kohm) isolates the 10 pF of the tester from the loop, and CF across RF keeps the loop stable. A loop-gain analysis at tt gives a 16 MHz crossover with about 78 degrees of phase margin, and the closed-loop response shows no peaking at tt, ss_cold, ff_cold or ff at 1.08 V and 85 C.
+
+The gain from the replica gate to VDET is 40.5 at tt, 28.6 at ss_cold and 57.3 at ss_hot.
+
+## Bias and supply current
+
+The detector makes its own bias current. MQ1 and MQ2 (ratio 4) run in weak inversion, and RQ carries UT ln 4, which makes 2.6 uA proportional to absolute temperature and inverse to rppd. MQ3 and MQ4 hold the drains of MQ2 and MQ1 at the same voltage, so the current moves by about 1.5 % over the MOS corners and 0.6 % over the supply. IDET serves only the start-up branch and the op-amp's output stage. MNC pulls START low until the multiplier runs, MPK then feeds MQ4, and MPC lifts START to within 0.05 V of VDD in operation, which leaves MPK off. MB0 sinks IDET and holds the pin at 0.37 to 0.49 V. MP7 is a separate line for M7, because the output swing coupled through M7's gate capacitance into BIAS_P and took about 750 ns to recover there.
+
+Branch currents at tt, 1.20 V, 27 C (plain ngspice operating point, the bias cell feeding IDET):
+
+| Branch | Current (uA) |
+|--------|--------------|
+| MP0 bias diode and MPB copy | 2.6 + 2.6 |
+| MCD and MCR rectifier sources | 1.3 + 5.2 |
+| MT1 first-stage tail | 25.6 |
+| MTC and MTE second-stage tails | 51.3 + 51.3 |
+| MT5 op-amp tail | 12.7 |
+| M7 output stage | 40.6 |
+| MB7 output line, MNC start-up | 5.4 + 0.25 |
+| Total from VDD, IDET excluded | 199 |
+
+The total is 132 uA at ss_cold, 188 uA at ff_cold and 200 uA at ss_hot, with 249 uA at most (ss with bcs passives at 85 C).
+
+## Temperature and process tracking
+
+The injected tone does not follow S21 exactly, because the injector's rsil resistors and switch change its level. An AC analysis of the whole amplifier (S21 against the transfer from TESTIN to RFOUT with TEST_EN high) gives the conversion k = dV / A^2 that a perfect detector needs, relative to tt:
+
+| Condition | Needed k (dB) |
+|-----------|---------------|
+| tt, -40 C | -0.67 |
+| tt, 85 C | +0.60 |
+| tt, wcs passives | +0.46 |
+| tt, bcs passives | -0.48 |
+| tt, 1.08 V | +0.09 |
+| ss or ff devices | within 0.03 |
+
+The follower's step falls as 1/T, which adds 1.1 dB at -40 C and takes 0.8 dB at 85 C. Both gain stages scale as rsil over rppd, because gm = I / (n UT) with I proportional to UT over RQ, and because the second stage's degeneration is also rppd. Their product falls 1.75 dB at -40 C and rises 1.20 dB at 85 C, and rises 0.35 dB with wcs passives. The sum follows the table within 0.3 dB over temperature at tt. The prediction reads low at 85 C, by 0.26 dB at tt and by 0.4 to 0.5 dB at the slow, low-supply and passive corners. Near 85 C the stages move towards moderate inversion and their gain rises less than rsil over rppd, and over the resistor corners rsil spreads only about 4 % more than rppd while the injected tone moves by about 1 dB.
+
+## Devices
+
+| Device | Size (W/L, fingers) | Reason |
+|--------|---------------------|--------|
+| MB0 | 4u/1u, 4 | IDET sink, pin inside its 0.3 V window |
+| MNC | 0.5u/20u | about 0.25 uA pulls START low while the multiplier is off |
+| MPC | 1u/4u | one bias unit, lifts START once the multiplier runs |
+| MPK | 0.5u/4u | start-up current into MQ4, off in operation |
+| MP0, MPB | 4u/4u, 4 each | bias diode and its copy, four 0.64 uA units of 1u/4u |
+| MQ1, MQ4 | 20u/1u, 4 each | weak inversion at 2.6 uA, MQ4 matches the cascode MQ3 |
+| MQ2 | 80u/1u, 16 | four MQ1, the ratio behind UT ln 4 |
+| MQ3 | 20u/1u, 4 | cascode, holds MQ2's drain at MQ1's |
+| RQ | rppd 0.5u/31u | 16 kohm, sets 2.6 uA |
+| MCD, MCR | 1u/4u units, 2 and 8 | rectifier sources in the ratio 1:4 of MD and MR |
+| MD | 12u/0.5u, 2 | weak inversion at 1.3 uA, 31 fF on RFOUT, 0.5 um for matching |
+| MR | 48u/0.5u, 8 | four MD fingers, gate at VSS |
+| CD, CR | cap_cmim 18u x 18u, 36u x 36u | 0.49 and 1.94 pF hold the sources, same settling time |
+| MT1 | 1u/4u units, 40 | 26 uA first-stage tail |
+| MA, MB | 200u/0.5u, 16 each | weak inversion at 13 uA, 0.22 mV sigma each |
+| RLA, RLB | rsil 0.5u/1072u | 15 kohm loads, first temperature slope |
+| MTC, MTE | 1u/4u units, 80 each | 51 uA tails |
+| MC, ME | 120u/0.5u, 16 each | near weak inversion at 51 uA |
+| RS2 | rppd 1u/13u | 3.4 kohm, linear over four sigma at the stage input |
+| ML1, ML2 | 40u/2u, 4 each | mirror into SUM |
+| RM1, RM2 | rppd 2u/9.6u | 1.25 kohm, 65 mV of degeneration for matching |
+| RSH | rppd 0.5u/150u | 78 kohm, sets VDET near 0.5 V |
+| MT5 | 1u/4u units, 20 | 13 uA op-amp tail |
+| M1, M2 | 20u/1u, 2 each | op-amp input pair in its own well |
+| M3, M4 | 10u/2u | op-amp mirror load |
+| M6 | 16u/0.5u, 4 | output stage |
+| M7 | 1u/4u units, 60 | 41 uA output source on its own line |
+| MB7, MP7 | 1u/1u and 1u/4u units, 8 | 5.4 uA line for M7 from IDET |
+| RZ, CC | rppd 1u/8u, cap_cmim 15u x 15u | 2.1 kohm and 0.34 pF Miller compensation |
+| RF | rsil 0.5u/1550u | 22 kohm, second temperature slope |
+| CF | cap_cmim 25u x 25u | 0.94 pF across RF, phase margin |
+| RISO | rppd 1u/7.7u | 2 kohm, isolates the 10 pF tester load |
 
 ## Results
 
-All figures come from plain ngspice on the schematic netlist. The testbench drives RFOUT from a 4 GHz sine through 25 ohm at 0 V DC, feeds IDET from an ideal 20 uA source scaled as (T / 300.15 K)^1.5, and loads VDET with 1 Mohm in parallel with 10 pF. The transient uses `.option method=gear reltol=1e-4` and a 10 ps maximum step. The tone starts at 5 ns and stops 400 ns later, and settling is the last time VDET is more than 0.1 mV from its final value after each edge.
+Every figure below comes from the schematic with the kit's models. The whole-amplifier figures come from the testmode bench after `make calibrate`, and the signed error is the predicted gain less S21.
 
-Amplitude sweep (plain ngspice, schematic, tt, 1.20 V, 27 C):
+Corners (`signoff sim signoff/aalsig.toml testmode --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3`):
 
-| A (mV peak) | dV (mV) | k relative to 9 mV |
-|-------------|---------|--------------------|
-| 6 | 18.95 | 0.00 dB |
-| 9 | 42.66 | 0.00 dB |
-| 12 | 75.79 | 0.00 dB |
+| Corner | VDET off (V) | dV (mV) | S21 (dB) | Error (dB) |
+|--------|--------------|---------|----------|------------|
+| tt | 0.493 | 35.7 | 17.30 | 0.00 |
+| ss_hot | 0.557 | 37.3 | 17.99 | -0.50 |
+| ss_cold | 0.506 | 19.0 | 14.61 | -0.04 |
+| ff_cold | 0.429 | 23.2 | 15.38 | +0.03 |
 
-Corners at A = 9 mV (plain ngspice, schematic). The error column is k minus the temperature target.
+Temperature at tt (`signoff sim signoff/aalsig.toml testmode --corner tt --at temp=-40,85 --samples 0 -j 3`):
 
-| Corner | MOS, passives, VDD, T | VDET off (V) | VDET on (V) | dV (mV) | k (dB) | Error (dB) | Settling on/off (ns) |
-|--------|-----------------------|--------------|-------------|---------|--------|------------|----------------------|
-| tt | tt, typ, 1.20 V, 27 C | 0.672 | 0.715 | 42.7 | 0.00 | 0.00 | 186 / 185 |
-| tt_cold | tt, typ, 1.20 V, -40 C | 0.723 | 0.754 | 30.9 | -1.40 | +0.28 | 165 / 160 |
-| tt_hot | tt, typ, 1.20 V, 85 C | 0.626 | 0.680 | 54.6 | +1.08 | -0.14 | 214 / 214 |
-| ss_hot | ss, wcs, 1.08 V, 85 C | 0.727 | 0.785 | 58.4 | +1.36 | +0.15 | 233 / 232 |
-| ss_cold | ss, wcs, 1.08 V, -40 C | 0.821 | 0.854 | 33.2 | -1.09 | +0.59 | 181 / 174 |
-| ff_cold | ff, bcs, 1.32 V, -40 C | 0.631 | 0.659 | 28.5 | -1.75 | -0.06 | 152 / 147 |
-| ss_bcs | ss, bcs, 1.08 V, 27 C | 0.772 | 0.807 | 35.0 | -0.86 | -0.86 | 170 / 167 |
-| ss_bcs_hot | ss, bcs, 1.08 V, 85 C | 0.727 | 0.772 | 45.2 | +0.25 | -0.96 | 191 / 190 |
-| ss_bcs_cold | ss, bcs, 1.08 V, -40 C | 0.821 | 0.846 | 25.2 | -2.29 | -0.61 | 159 / 151 |
-| ff_wcs | ff, wcs, 1.32 V, 27 C | 0.579 | 0.627 | 48.9 | +0.59 | +0.59 | 202 / 201 |
-| ff_wcs_hot | ff, wcs, 1.32 V, 85 C | 0.531 | 0.592 | 61.8 | +1.61 | +0.40 | 233 / 234 |
-| ff_wcs_cold | ff, wcs, 1.32 V, -40 C | 0.631 | 0.666 | 35.6 | -0.79 | +0.90 | 173 / 170 |
-| ff_hot_lv | ff, typ, 1.08 V, 85 C | 0.520 | 0.572 | 51.6 | +0.83 | -0.39 | 214 / 214 |
+| Condition | VDET off (V) | dV (mV) | S21 (dB) | Error (dB) |
+|-----------|--------------|---------|----------|------------|
+| tt, 1.20 V, -40 C | 0.466 | 21.9 | 15.07 | +0.11 |
+| tt, 1.20 V, 85 C | 0.518 | 44.1 | 18.47 | -0.26 |
 
-Edge cases (plain ngspice, schematic):
+Crossings (`signoff sim` on a copy of the project configuration with these six corners added, `--samples 0 -j 3`):
 
-| Check | Corner | Result |
-|-------|--------|--------|
-| Smallest step, A = 6 mV | ss_bcs_cold | dV = 11.2 mV |
-| Highest VDET, A = 14 mV | ss_cold | 0.901 V |
-| Largest step, A = 14 mV | ff_wcs_hot | dV = 148 mV, settles in 262 ns |
-| 8 GHz ripple at VDET, A = 9 mV | all | below 1 uV peak to peak |
-| Supply ramp 0 to 1.2 V in 1 us | tt | settles at the DC operating point |
-| CPU time of one 805 ns transient | tt | 13 s |
+| Devices, passives, VDD, T | VDET off (V) | dV (mV) | S21 (dB) | Error (dB) |
+|---------------------------|--------------|---------|----------|------------|
+| tt, typ, 1.08 V, -40 C | 0.465 | 17.9 | 14.38 | -0.09 |
+| ss, bcs, 1.08 V, -40 C | 0.513 | 15.1 | 13.92 | -0.36 |
+| ss, bcs, 1.08 V, 85 C | 0.574 | 34.5 | 17.58 | -0.43 |
+| ff, wcs, 1.32 V, -40 C | 0.420 | 29.2 | 16.14 | +0.27 |
+| ff, wcs, 1.32 V, 85 C | 0.459 | 50.7 | 19.24 | -0.43 |
+| ff, bcs, 1.08 V, 85 C | 0.473 | 35.1 | 17.73 | -0.51 |
 
-MOS corners alone move k by less than 0.05 dB and the supply by about 0.25 dB. The passive corners move it by about 0.5 dB, mostly through the rsil loads.
+Tone level (`signoff sim` with `--corner tt,ss_cold,ff_wcs_hot --at tone=-30,-20` on the configuration copy with the crossings):
 
-## Mismatch
+| Corner | dV at -30 dBm (mV) | dV at -20 dBm (mV) | Error at -30 / -20 dBm (dB) |
+|--------|--------------------|--------------------|-----------------------------|
+| tt | 11.2 | 112 | -0.05 / -0.02 |
+| ss_cold | 5.9 | 60.3 | -0.16 / -0.04 |
+| ff, wcs, 1.32 V, 85 C | 15.8 | 160 | -0.49 / -0.44 |
 
-Mismatch is not absorbed by this first cut, and you must treat it as open. The offset between OUT_DET and OUT_REP is about 7 mV (1 sigma, 12 seeds at tt with the mismatch model sections). Offsets above about 8 mV drive the second stage out of its linear range, and the step then collapses to about 9 mV. In a transient run with mismatch at tt, three of six seeds gave dV near 9 mV instead of 40 mV. The ratio of rectified step to offset is set by A^2 / (4 n UT) against the threshold mismatch of MD and MR, so larger gain cannot fix it. An offset trim on the replica current or an offset-cancelling loop is needed before the cell can be used in production.
+### Mismatch
+
+Ten samples at tt (`signoff sim signoff/aalsig.toml testmode --corner tt --samples 10 -j 3`) give dV of 33.9 to 39.8 mV and an error of 0.24 dB at most. Thirty samples at each of three corners (`--corner tt --samples 30`, and the same with ss_cold and ff_cold):
+
+| Corner | VDET off, mean and sigma (V) | VDET off range (V) | dV mean and sigma (mV) | dV range (mV) | Error mean and sigma (dB) | Error range (dB) |
+|--------|------------------------------|--------------------|------------------------|---------------|---------------------------|------------------|
+| tt | 0.508, 0.044 | 0.413 to 0.594 | 36.0, 1.6 | 32.4 to 39.8 | 0.00, 0.11 | -0.25 to +0.20 |
+| ss_cold | 0.516, 0.030 | 0.453 to 0.579 | 19.2, 1.3 | 16.0 to 22.3 | -0.04, 0.14 | -0.38 to +0.21 |
+| ff_cold | 0.438, 0.026 | 0.384 to 0.492 | 23.3, 1.2 | 20.6 to 26.1 | +0.03, 0.13 | -0.27 to +0.25 |
+
+The spread of VDET with the tone off, divided by the gain from the replica gate, gives an input-referred offset of 1.07 mV (one sigma) at tt and 1.05 mV at ss_cold and ff_cold. The error spread also carries the LNA's own mismatch, because S21 moves with it.
+
+### Forced offset of four sigma
+
+A DC source of -4.4, 0 and +4.4 mV was placed in series with the gate of MR in a copy of the bench's netlist, which stands for four sigma of threshold mismatch between MD and MR. The bench ran as it is otherwise (plain ngspice on the deck that signoff wrote).
+
+| Corner | Offset (mV) | VDET off (V) | dV (mV) | Error (dB) |
+|--------|-------------|--------------|---------|------------|
+| tt, typ, 1.08 V, -40 C | -4.4 | 0.347 | 18.07 | -0.04 |
+| tt, typ, 1.08 V, -40 C | 0 | 0.465 | 18.06 | -0.04 |
+| tt, typ, 1.08 V, -40 C | +4.4 | 0.582 | 17.78 | -0.11 |
+| ss_cold | -4.4 | 0.380 | 19.28 | +0.01 |
+| ss_cold | 0 | 0.506 | 19.28 | +0.01 |
+| ss_cold | +4.4 | 0.631 | 18.95 | -0.06 |
+
+The same run at ss_hot with the tone at -20 dBm and +4.4 mV puts VDET at 0.808 V off and 0.925 V on, and moves the prediction by 0.09 dB.
+
+A DC sweep of that source (plain ngspice, detector with the bias cell, RFOUT through 25 ohm) shows how the small-signal gain from the replica gate to VDET changes over +-4.4 mV. The change is 0.14 dB at most in the gain itself, or 0.07 dB in the prediction:
+
+| Corner | Gain at 0 mV | VDET at -4.4 / +4.4 mV (V) | Gain change (dB) |
+|--------|--------------|------------------------------|------------------|
+| tt | 40.5 | 0.315 / 0.671 | -0.09 |
+| ss_hot | 57.3 | 0.304 / 0.808 | -0.09 |
+| ss_cold | 28.6 | 0.380 / 0.631 | -0.14 |
+| ff_cold | 24.6 | 0.320 / 0.536 | -0.12 |
+| tt, typ, 1.08 V, -40 C | 26.7 | 0.347 / 0.582 | -0.13 |
+| ss, bcs, 1.08 V, -40 C | 23.6 | 0.409 / 0.617 | -0.13 |
+| ss, bcs, 1.08 V, 85 C | 47.5 | 0.365 / 0.782 | -0.09 |
+| ff, wcs, 1.32 V, -40 C | 29.8 | 0.289 / 0.550 | -0.12 |
+| ff, wcs, 1.32 V, 85 C | 56.3 | 0.212 / 0.707 | -0.06 |
+| ff, bcs, 1.08 V, 85 C | 51.0 | 0.238 / 0.686 | -0.07 |
+
+### Settling, start-up and load
+
+The bench turns the tone on at 60 ns and reads VDET over 380 to 410 ns. Run on to 1 us, VDET moves by a further 19 uV at tt and 18 uV at ss_cold, which is 0.004 dB at most. One tt run takes 30.5 s of CPU.
+
+After a 1 us supply ramp from 0 V, VDET is within 1 mV of its final value 4.1 to 6.2 us after the start of the ramp at tt, ss_cold, ff_cold, ss_hot, ff with bcs at 1.08 V and 85 C, and tt at 1.08 V and -40 C (plain ngspice, detector with the bias cell). The ramp alone starts the multiplier in simulation too, so the start-up branch is there for a slow supply.
+
+RFOUT sees 31 fF and 1 uS at 4 GHz (30 to 33 fF over tt, ss_cold and ff_cold). S21 at 4 GHz in the testmode bench is 17.30 dB against 17.32 dB with the previous detector.
+
+## Testbench timing
+
+The testmode bench caps the transient step at 8 ps. With a 20 ps step, gear integration damped the 4 GHz tone at RFOUT by 2.1 to 3.1 dB in amplitude against the AC result, by a different amount at each corner, which moved the predicted gain by up to 1 dB between corners. At 8 ps the damping is 0.22 to 0.41 dB. To keep the run near 30 s, the tone starts at 60 ns and the windows are 30 to 60 ns and 380 to 410 ns. The detector's DC state does not depend on TEST_EN, and VDET moves by less than 3 uV after its edge.
 
 ## Layout notes
 
-RD1 and RD2 are 3.28 mm of 0.5 um rsil each and RO2 is 1.89 mm. They must be meandered. MD and MR, RD1 and RD2, and the two halves of each pair should be placed as common-centroid groups, because their matching sets the offset. MA, MB, MC, ME and the follower MS1 sit in their own n-wells with the body tied to the source.
+RLA and RLB are 1.07 mm of 0.5 um rsil each and RF is 1.55 mm, so they must be meandered. Place MD and MR, MCD and MCR, CD and CR, MA and MB, RLA and RLB, MC and ME, MTC and MTE, and ML1 and ML2 as common-centroid groups, because their matching sets the offset. MD, MR, MA, MB, MC, ME, M1 and M2 sit in their own n-wells with the body tied to the source. Keep the wire from RFOUT to the gate of MD short, since the 31 fF of load is mostly the gate. MQ1 to MQ4 should share one common-centroid group, because their matching sets the bias current.
