@@ -80,3 +80,74 @@ Cases from a second review
      - high
      - The startup bench makes a second run in which the multiplier is held in its zero-current state for the operating point and released at t = 0 with VDD steady. It reports the lower current and the longer time of the two runs.
      - Project row startup_released and row startup_current: at least 6.80 mA at every corner. With the start-up device open the released run stays dead at tt, ss_cold and ff_cold (plain ngspice), and the planted fault is caught.
+
+Cases from the review of the first landing
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - L1
+     - s21_band was 9.70 dB at ss_cold, and S21 was one 17.7 dB peak at 3.8 GHz with 5.6 dB less at both band edges. The rsil drain loads made the gain rise 3.4 dB from -40 to 85 C against an rppd reference.
+     - high
+     - Drain loads and Rs2 in rppd, like the reference. M2 halved to 100 um, Cmid cut to 0.55 pF, and the D1 and output tanks spread over the band. Tuned on the extracted core.
+     - Row s21_band and project row s21_ripple on the extracted core: RESULT_L1
+   * - L2
+     - testmode_mismatch was 13.5 dB, because the common-source rectifier's offset was about five times its step and saturated the stage after it.
+     - high
+     - Source-follower rectifier with a tone-free replica, and a gain chain that stays linear over its offset, so the tester's two readings remove it (doc/detector.md).
+     - Row testmode_mismatch: RESULT_L2
+   * - L3
+     - K > 1 held only with an ideal supply and ground. 0.3 nH of supply gave K = -1.7.
+     - high
+     - Separate RC supply filters for the two stages with on-die return capacitors, and a damped capacitor on VDD, drawn in the core.
+     - Bench package, project rows k_package, b1_package and ring_mv: RESULT_L3
+   * - L4
+     - S22 was -4.5 dB at 3.5 GHz at ss_hot, and no row bounds it.
+     - low
+     - Output stage retuned with the rest (Rdq2 210 ohm, Ld2 3.6 nH, Cout 1.4 pF).
+     - README table: RESULT_L4
+
+Cases from the review of the plan for corners and the drawn core
+----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - P1
+     - One package inductance cannot show stability, because K is not monotonic in it, and a high-Q decoupling tank makes a mode that K cannot see.
+     - high
+     - The package bench sweeps 0.1 to 1.5 nH of supply and 0 to 0.2 nH of ground, and steps the board supply in normal and test mode at 1.5 nH and 0.2 nH. C7 is damped by R8.
+     - Project rows k_package, b1_package and ring_mv: RESULT_P1
+   * - P2
+     - A source-follower rectifier's step rises 1.1 dB from 27 to -40 C and the rsil tone 1.7 dB, so a flat gain after it gives about +2.8 dB of error in the cold.
+     - high
+     - The gain after the rectifier carries the temperature slope through its bias (doc/detector.md).
+     - Row testmode_error at every corner and the crossings at -40 C: RESULT_P2
+   * - P3
+     - About 80 fF of layout at D1 and RF devices extracted finger by finger can cost 2 to 4 dB at 5 GHz.
+     - high
+     - RF devices and routes drawn first, the interstage tuned on the extracted core. The estimates of the undrawn runs from the core's edge to the coils stay in spice/aalsig.spice.
+     - Rows s21_band and s21_ripple on the extracted core: RESULT_P3
+   * - P4
+     - The planted fault edited bias.sch, which no longer reaches the simulation once the core is extracted, and only nets labelled in the core's top cell can be probed under a layout fault.
+     - high
+     - The open start-up device is a patch to the layout script (tests/faults/open_startup_layout.patch). VB1, VB2 and the bias nets xbias_pgate and xbias_ngate are labelled in the top cell. A circuit fault in the injector, which stays schematic (tests/faults/short_injector_resistor.patch).
+     - Faults check of the whole-amplifier configuration, and LVS in the core configuration: RESULT_P4
+   * - P5
+     - Gain, and the risk to K, is highest with fast devices, wcs passives and 85 C, and a +-4 sigma offset after the detector's gain may clip at 1.08 V and -40 C.
+     - medium
+     - Crossings run outside CI, ff with wcs passives at 85 C included; 30 mismatch samples at tt, ss_cold and ff_cold and a forced +-4 sigma offset recorded.
+     - doc/crossings.md and doc/detector.md: RESULT_P5
