@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. The table keeps each fault that they showed, its fix, and the test or run that covers it, with the result of that run. Results name their run: ``signoff run signoff/aalsig.toml`` on the schematic netlists at the four corners, unless stated.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. The table keeps each fault that they showed, its fix, and the test or run that covers it, with the result of that run. Results name their run: ``signoff run signoff/aalsig.toml`` at the four corners, with the drawn core simulated from its extraction and the injector and detector as schematics, unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -15,28 +15,28 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R1
      - M1 at 40 um and 4 mA runs at about 25 mS, so Re(Zin1) rises to about 68 ohm and S21 and NF miss at ss_hot.
      - high
-     - M1 widened. The design uses 120 um (33 uA/um), giving gm1 = 34.8 mS plus 3.8 mS of body transconductance at 4.00 mA.
-     - Rows s21_band, s11_band and nf_band. S11 is -9.3 dB or better and NF 3.81 dB or better at every corner. s21_band misses at ss_cold (9.70 dB) and is listed in signoff/pending. W1, Id1 and gm1 at tt are recorded in the RF cell's notes.
+     - M1 widened. The design uses 120 um (38 uA/um), giving gm1 = 37.9 mS plus 4.1 mS of body transconductance at 4.55 mA on the extracted core.
+     - Rows s21_band, s11_band and nf_band: S21 at least 11.60 dB, S11 -9.59 dB or better and NF 4.07 dB or better at every corner. W1, Id1 and gm1 at tt are recorded in the RF cell's notes.
    * - R2
      - The VB2 replica stack runs out of headroom at ss_hot, so Id2 follows VDD.
      - high
-     - M2 at 200 um (35 uA/um) with an rppd Rs2 of 15 ohm, so VB2 stays near 0.76 V at ss_hot.
-     - Project rows vb1_headroom and vb2_headroom at every corner: at least 0.390 V and 0.316 V (ss_hot). The crossing of slow devices with bcs passives gives 0.355 V and 0.277 V (plain ngspice, whole amplifier, run outside CI).
+     - M2 at 100 um with an rppd Rs2 of 4.6 ohm. The narrower M2 raises VGS2, and the small Rs2 takes most of that back, so VB2 stays near 0.78 V at ss_hot.
+     - Project rows vb1_headroom and vb2_headroom at every corner: at least 0.335 V and 0.297 V (ss_hot). The crossing of slow devices with bcs passives at 85 C gives 0.296 V and 0.250 V (doc/crossings.md).
    * - R3
      - The terminated pad halves the tone, which leaves a detector step of about 0.26 mV.
      - high
      - 60-ohm shunt and 200-ohm series rsil in the injector. Weak-inversion detector with a tone-free replica and a two-stage difference amplifier.
-     - Project row testmode_step: at least 22.3 mV (ss_cold), 54.4 mV at tt.
+     - Project row testmode_step: at least 17.9 mV (ss_cold), 24.1 mV at tt, and at least 14.2 mV at the crossings.
    * - R4
      - A strong-inversion detector cannot follow the temperature drift of the tone, and the plan's budget summed correlated terms as root-sum-square.
      - high
-     - Weak-inversion detector biased from the rppd beta multiplier, rsil loads and an rsil-loaded second stage. Corner terms added linearly.
-     - Row testmode_error: at most 1.18 dB (ss_cold). Row testmode_mismatch misses (13.5 dB in one of ten samples) because the detector's offset saturates its second stage; it is listed in signoff/pending.
+     - Weak-inversion source-follower rectifier, and gain stages whose gain goes as rsil over rppd with a PTAT bias of the detector's own (doc/detector.md). Corner terms added linearly.
+     - Row testmode_error: at most 0.67 dB (ss_hot). Row testmode_mismatch: at most 0.17 dB over ten samples.
    * - R5
      - The switch's on-resistance was missing from the budget and moves the injected current by up to 0.7 dB.
      - medium
      - Switch on the pad side of the series resistor, 40 um wide (15.6 ohm at tt).
-     - Row testmode_error (as above) and row nf_band. The off-state injector costs 0.05 dB of NF at 4 GHz (plain ngspice, tt).
+     - Row testmode_error (as above) and row nf_band. The off-state injector cost 0.05 dB of NF at 4 GHz in the first landing (plain ngspice, tt).
    * - R6
      - With RFIN and RFOUT open the prediction depends on Zin1 and the output load.
      - medium
@@ -51,12 +51,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Two rows pass on a dead bias: power at 0.02 mW and a p1db sweep that never compresses.
      - medium
      - Every deck writes its data only while VB1, VB2 and the supply current are in their windows. The P1dB code fails without 1 dB of compression or with a gain more than 0.5 dB from the deck's own S21. Power comes from a transient after a supply ramp.
-     - Planted fault tests/faults/open_startup.patch fails row startup_current (caught). pytest cases for the P1dB code with no compression and with a 0.6 dB gain mismatch, both passed.
+     - Planted layout fault tests/faults/open_startup_layout.patch fails row startup_current (caught), and the startup post prints the dead bias's current rather than failing to run. pytest cases for the P1dB code with no compression and with a 0.6 dB gain mismatch, both passed.
    * - R9
      - The M1 replica diode sits at a lower VDS than M1, which adds about 20 % to Id1.
      - low
      - The feeding PMOS was trimmed on the whole amplifier at tt, with the replica at its own VDS.
-     - M1 at 4.00 mA and M2 at 7.00 mA at tt (plain ngspice operating point, whole amplifier). Row power_tt: 13.93 mW.
+     - M1 at 4.55 mA and M2 at 7.21 mA at tt (plain ngspice operating point, whole amplifier with the extracted core, doc/bias.md). Row power_tt: 15.41 mW.
 
 Cases from a second review
 --------------------------
@@ -74,12 +74,12 @@ Cases from a second review
      - The binding rows are judged on the schematic, although the requirements hold them on the extracted core. 80 fF more at D1 from the layout would move the interstage peak down and cost S21 at 5 GHz.
      - high
      - A configuration of kind analog for aalsig_core runs the sparams, nf, startup, testmode and power rows with the extracted core inside the amplifier.
-     - Not built yet: the core layout and that configuration are listed in signoff/pending.
+     - Built: the whole-amplifier configuration simulates the extracted core in every row, and signoff/core.toml of kind analog passes DRC, LVS and extraction with its own row. s21_band at least 11.60 dB on the extracted core.
    * - S2
      - A 1 us supply ramp can start the beta multiplier even when its start-up device is open, while a supply that rises over milliseconds leaves it dead.
      - high
      - The startup bench makes a second run in which the multiplier is held in its zero-current state for the operating point and released at t = 0 with VDD steady. It reports the lower current and the longer time of the two runs.
-     - Project row startup_released and row startup_current: at least 6.80 mA at every corner. With the start-up device open the released run stays dead at tt, ss_cold and ff_cold (plain ngspice), and the planted fault is caught.
+     - Project row startup_released and row startup_current: at least 7.56 mA at every corner. With the start-up device cut in the layout the released run stays near zero at tt, ss_cold and ff_cold for 10 us, and the planted fault is caught.
 
 Cases from the review of the first landing
 ------------------------------------------
@@ -97,22 +97,22 @@ Cases from the review of the first landing
      - s21_band was 9.70 dB at ss_cold, and S21 was one 17.7 dB peak at 3.8 GHz with 5.6 dB less at both band edges. The rsil drain loads made the gain rise 3.4 dB from -40 to 85 C against an rppd reference.
      - high
      - Drain loads and Rs2 in rppd, like the reference. M2 halved to 100 um, Cmid cut to 0.55 pF, and the D1 and output tanks spread over the band. Tuned on the extracted core.
-     - Row s21_band and project row s21_ripple on the extracted core: RESULT_L1
+     - Row s21_band and project row s21_ripple on the extracted core: s21_band at least 11.60 dB (ss_cold) and s21_ripple at most 2.51 dB (ss_cold) at the four corners; at least 11.24 dB and at most 2.38 dB at the six crossings (doc/crossings.md). S21 at 4 GHz at tt moves from 14.10 dB at 1.08 V and -40 C to 16.63 dB with fast devices at 85 C.
    * - L2
      - testmode_mismatch was 13.5 dB, because the common-source rectifier's offset was about five times its step and saturated the stage after it.
      - high
      - Source-follower rectifier with a tone-free replica, and a gain chain that stays linear over its offset, so the tester's two readings remove it (doc/detector.md).
-     - Row testmode_mismatch: RESULT_L2
+     - Row testmode_mismatch: at most 0.17 dB over 10 samples at tt. 30 samples at each of tt, ss_cold and ff_cold give at most 0.38 dB (doc/detector.md, with the LNA of the first landing).
    * - L3
      - K > 1 held only with an ideal supply and ground. 0.3 nH of supply gave K = -1.7.
      - high
      - Separate RC supply filters for the two stages with on-die return capacitors, and a damped capacitor on VDD, drawn in the core.
-     - Bench package, project rows k_package, b1_package and ring_mv: RESULT_L3
+     - Bench package, project rows k_package, b1_package and ring_mv: K behind the package at least 1.15 (ff_cold) at the corners and 1.07 (ff with wcs at 85 C) at the crossings; B1 above 0; supply ringing below 0.0001 mV.
    * - L4
      - S22 was -4.5 dB at 3.5 GHz at ss_hot, and no row bounds it.
      - low
      - Output stage retuned with the rest (Rdq2 210 ohm, Ld2 3.6 nH, Cout 1.4 pF).
-     - README table: RESULT_L4
+     - README table: S22 is -8.33 dB or better at the four corners and -8.00 dB or better at the crossings.
 
 Cases from the review of the plan for corners and the drawn core
 ----------------------------------------------------------------
@@ -130,24 +130,24 @@ Cases from the review of the plan for corners and the drawn core
      - One package inductance cannot show stability, because K is not monotonic in it, and a high-Q decoupling tank makes a mode that K cannot see.
      - high
      - The package bench sweeps 0.1 to 1.5 nH of supply and 0 to 0.2 nH of ground, and steps the board supply in normal and test mode at 1.5 nH and 0.2 nH. C7 is damped by R8.
-     - Project rows k_package, b1_package and ring_mv: RESULT_P1
+     - Project rows k_package, b1_package and ring_mv: as L3, at every corner and crossing.
    * - P2
      - A source-follower rectifier's step rises 1.1 dB from 27 to -40 C and the rsil tone 1.7 dB, so a flat gain after it gives about +2.8 dB of error in the cold.
      - high
      - The gain after the rectifier carries the temperature slope through its bias (doc/detector.md).
-     - Row testmode_error at every corner and the crossings at -40 C: RESULT_P2
+     - Row testmode_error at every corner and the crossings at -40 C: testmode_error at most 0.67 dB (ss_hot) at the corners and 0.52 dB at the crossings, the two at -40 C included.
    * - P3
      - About 80 fF of layout at D1 and RF devices extracted finger by finger can cost 2 to 4 dB at 5 GHz.
      - high
      - RF devices and routes drawn first, the interstage tuned on the extracted core. The estimates of the undrawn runs from the core's edge to the coils stay in spice/aalsig.spice.
-     - Rows s21_band and s21_ripple on the extracted core: RESULT_P3
+     - Rows s21_band and s21_ripple on the extracted core: s21_band at least 11.60 dB and s21_ripple at most 2.51 dB on the extracted core, as L1. The extraction adds about 24 fF at D1, 38 fF at G2 and 22 fF at S1 through the finger-by-finger RF devices (doc/layout.md).
    * - P4
      - The planted fault edited bias.sch, which no longer reaches the simulation once the core is extracted, and only nets labelled in the core's top cell can be probed under a layout fault.
      - high
      - The open start-up device is a patch to the layout script (tests/faults/open_startup_layout.patch). VB1, VB2 and the bias nets xbias_pgate and xbias_ngate are labelled in the top cell. A circuit fault in the injector, which stays schematic (tests/faults/short_injector_resistor.patch).
-     - Faults check of the whole-amplifier configuration, and LVS in the core configuration: RESULT_P4
+     - Faults check of the whole-amplifier configuration, and LVS in the core configuration: both planted faults caught in `signoff run signoff/aalsig.toml`: the layout fault fails startup_current, the injector fault fails testmode_error. LVS in `signoff run signoff/core.toml` reports the layout fault as an open.
    * - P5
      - Gain, and the risk to K, is highest with fast devices, wcs passives and 85 C, and a +-4 sigma offset after the detector's gain may clip at 1.08 V and -40 C.
      - medium
      - Crossings run outside CI, ff with wcs passives at 85 C included; 30 mismatch samples at tt, ss_cold and ff_cold and a forced +-4 sigma offset recorded.
-     - doc/crossings.md and doc/detector.md: RESULT_P5
+     - doc/crossings.md and doc/detector.md: K behind the package 1.07 and start-up 15.97 mA in 0.90 us with fast devices, wcs passives and 85 C. The forced +-4 sigma offset at 1.08 V and -40 C moves the prediction by 0.07 dB at most (doc/detector.md).

@@ -9,7 +9,7 @@ Aalsig is a 3.0 to 5.0 GHz low-noise amplifier for the receive path of a sub-6 G
             | injector: rsil pad, NMOS   |
             +-------------+--------------+
                           | INJ
- RFIN --||--+-------------+---- S1 --+          VDD          VDD
+ RFIN --||--+-------------+---- S1 --+          VDD1         VDD2
        Cin  |                        |         Ld1||Rdq1   Ld2||Rdq2
            Ls1              VB1--Rg1-| M1 (CG)   |            |
             |                   Cg1  |           |            |
@@ -25,30 +25,36 @@ Aalsig is a 3.0 to 5.0 GHz low-noise amplifier for the receive path of a sub-6 G
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aalsig.toml` on the schematic netlists (transistors, kit passives, estimated wire loads and the bench's own pad estimate of 50 fF). The core is drawn and passes DRC, LVS and extraction in `signoff run signoff/core.toml` (doc/layout.md), but no figure below is from the extracted layout yet, and the Verilog-A model is not built yet.
+Every figure below comes from one run of `make check`, which ran `signoff run signoff/aalsig.toml` with the drawn core simulated from its capacitance extraction (build/layout/aalsig_core.gds, extracted by Magic), the injector and the detector as schematics, the estimated wire loads of the runs from the core's edge to the coils, and the bench's own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C). The Verilog-A model is not built yet, so no figure is from the model.
 
-| Figure | Limit | tt | Worst of tt, ss_hot, ss_cold, ff_cold |
-|--------|-------|----|---------------------------------------|
-| S21 at 4 GHz | at least 10 dB | 17.30 dB | |
-| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.09 dB | 9.70 dB at ss_cold (missed, listed) |
-| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -9.58 dB | -9.25 dB at ff_cold |
-| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.30 dB | 3.81 dB at ss_hot |
-| NF at 4 GHz (stretch) | at most 3.5 dB | 2.65 dB | 3.04 dB at ss_hot |
-| Rollett K, least over 0.1 to 20 GHz | above 1 | 2.68 | 1.58 at ss_hot |
-| B1, least over 0.1 to 20 GHz | above 0 | 0.014 | 0.013 at ff_cold |
-| Input P1dB at 4 GHz | at least -21 dBm | -15.8 dBm | -17.0 dBm at ss_cold |
-| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0 dB | 1.18 dB at ss_cold |
-| Test-mode gain error over 10 mismatch samples | at most 2.5 dB | | 13.5 dB (missed, listed) |
-| VDET step for a -25 dBm tone | at least 10 mV (project) | 54.4 mV | 22.3 mV at ss_cold |
-| Supply power, test mode off | at most 18 mW | 13.93 mW | |
-| Start-up current, 10 us after a 1 us ramp or a release | at least 4 mA | 11.6 mA | 6.80 mA at ss_cold |
-| Start-up time | at most 5 us | 0.93 us | 0.96 us at ss_cold |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|--------|-------|----|--------|---------|---------|
+| S21 at 4 GHz | at least 10 dB | 15.31 dB | 14.86 dB | 14.07 dB | 15.27 dB |
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 13.16 dB | 12.55 dB | 11.60 dB | 13.21 dB |
+| S21 ripple over 3.0 to 5.0 GHz | at most 3 dB (project) | 2.19 dB | 2.35 dB | 2.51 dB | 2.08 dB |
+| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -10.38 dB | -11.20 dB | -12.93 dB | -9.59 dB |
+| S22, greatest over 3.0 to 5.0 GHz | none | -8.56 dB | -8.72 dB | -8.54 dB | -8.33 dB |
+| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.50 dB | 4.07 dB | 3.31 dB | 2.90 dB |
+| NF at 4 GHz (stretch) | at most 3.5 dB | 3.07 dB | 3.57 dB (missed) | 2.87 dB | 2.54 dB |
+| Rollett K, least over 0.1 to 20 GHz | above 1 | 7.77 | 7.15 | 9.32 | 9.26 |
+| B1, least over 0.1 to 20 GHz | above 0 | 0.0035 | 0.0045 | 0.0045 | 0.0026 |
+| K behind the package, least of the sweep | at least 1 (project) | 1.18 | 1.27 | 1.45 | 1.15 |
+| Supply ringing after a 0.1 V step | at most 1 mV (project) | 0.00002 mV | 0.00005 mV | 0.00005 mV | 0.00001 mV |
+| Input P1dB at 4 GHz | at least -21 dBm | -11.5 dBm | -12.0 dBm | -12.3 dBm | -10.7 dBm |
+| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0 dB | 0.67 dB | 0.06 dB | 0.00 dB |
+| VDET step for a -25 dBm tone | at least 10 mV (project) | 24.1 mV | 18.7 mV | 17.9 mV | 23.9 mV |
+| Supply power, test mode off | at most 18 mW | 15.41 mW | | | |
+| Start-up current, 10 us after a 1 us ramp or a release | at least 4 mA | 12.8 mA | 12.3 mA | 7.56 mA | 12.9 mA |
+| Start-up time | at most 5 us | 0.93 us | 0.96 us | 1.03 us | 0.92 us |
+| Headroom of the VB1 and VB2 replicas | at least 0.15 V (project) | 0.49, 0.45 V | 0.33, 0.30 V | 0.37, 0.33 V | 0.64, 0.60 V |
 
-The rows that are not met yet, and the parts of the specification that are not built yet (the core layout, the extracted-core configuration, the model and the datasheet), are listed in `signoff/pending`.
+Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.92 dB and the test-mode gain error at or below 0.17 dB. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and tester pins on the board's ground. B1 is least at 0.1 GHz, where Cin and Cout make both ports nearly total reflections. The crossings of the corners, outside CI, are in doc/crossings.md.
+
+`signoff run signoff/core.toml` passes DRC, LVS and capacitance extraction of the core (300 x 300 um, doc/layout.md), and its row core_vb2_headroom on the extracted core alone. The only open item of the whole amplifier is the model and its row model_s21, listed in `signoff/pending` with the datasheet.
 
 ## Setting up and running
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending list. The Python post-processing needs numpy and scikit-rf.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice, xschem, Magic and `signoff`, the project's sign-off tool. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the pending list. The Python post-processing needs numpy and scikit-rf.
 
 Install the Python packages once with `python3 -m pip install numpy scikit-rf pytest`. Then two commands do the rest. The first runs the main job, the S-parameters of the whole amplifier at tt, and writes build/aalsig_tt.s2p:
 
@@ -77,6 +83,8 @@ make check
 | `make testmode TONE=-25` | detector step, predicted gain and its error against S21 at 4 GHz |
 | `make startup` | supply current, start-up time and bias headroom |
 | `make power` | supply power after a supply ramp, test mode off |
+| `make package` | K and B1 over the package sweep and the supply ringing after a step |
+| `make crossings` | the benches at the crossings of signoff/crossings/crossings.toml, outside CI, into build/crossings |
 | `make calibrate` | runs the testmode bench at tt and writes data/testmode_calibration.toml |
 | `make test` | the pytest suite |
 
@@ -90,8 +98,8 @@ CORNER takes tt, ss (ss_hot), ff (ff_cold) or a corner name from the configurati
 | spice/ | aalsig_core and aalsig above the leaves, and the coil model |
 | benches/ | one ngspice deck for each bench |
 | aalsig/ | the Python post-processing of the benches |
-| tests/ | pytest suite, test inputs in tests/cases and the planted fault in tests/faults |
+| tests/ | pytest suite, test inputs in tests/cases and the planted faults in tests/faults |
 | layout/ | the Magic Tcl script that draws the core, and the script that draws doc/layout.png from its GDS |
-| signoff/ | the configurations (aalsig.toml for the whole amplifier, core.toml for the drawn core), the locked limits and the pending list |
+| signoff/ | the configurations (aalsig.toml for the whole amplifier, core.toml for the drawn core), the locked limits, the pending list, and the crossings configuration in signoff/crossings |
 | doc/ | cell notes, design review and design failures |
 | data/ | the test-mode calibration, generated by `make calibrate` |

@@ -103,7 +103,7 @@ The follower's step falls as 1/T, which adds 1.1 dB at -40 C and takes 0.8 dB at
 
 ## Results
 
-Every figure below comes from the schematic with the kit's models. The whole-amplifier figures come from the testmode bench after `make calibrate`, and the signed error is the predicted gain less S21.
+Every figure below comes from the schematic with the kit's models, and they were made with the LNA of the first landing (S21 of 17.3 dB at 4 GHz at tt, schematic core). The figures of the detector in the final amplifier, with the extracted core and the flatter LNA, are in the README and in doc/crossings.md. The whole-amplifier figures come from the testmode bench after `make calibrate`, and the signed error is the predicted gain less S21.
 
 Corners (`signoff sim signoff/aalsig.toml testmode --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3`):
 
