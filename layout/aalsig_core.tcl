@@ -299,6 +299,13 @@ proc to_ring {x y} {
     stack [expr {$x - 0.25}] [expr {$ring_bottom + 0.05}] [expr {$x + 0.25}] [expr {$ring_bottom + 0.55}] 1 2
 }
 
+# Place an NMOS dummy and tie it down to the ring
+proc ring_dummy {name center top w l} {
+    set cover [dummy_unit $name sg13_lv_nmos $center $top $w $l]
+    stack [expr {$center - 0.3}] [lindex $cover 1] [expr {$center + 0.3}] [expr {[lindex $cover 1] + 0.6}] 1 2
+    to_ring $center [expr {[lindex $cover 1] + 0.6}]
+}
+
 # Minimal GDS writer for one cell of rectangles on one layer
 proc gds_record {type datatype {data ""}} {
     return [binary format Scc [expr {4 + [string length $data]}] $type $datatype]$data
@@ -361,6 +368,19 @@ stack $s1_left [expr {$rf_y - 14.0}] $s1_right [expr {$rf_y - 4.0}] 5 6
 rect m6 $s1_left [expr {$rf_y - 14.0}] $s1_right $core_h
 pin S1 m6 $s1_left [expr {$core_h - 1.0}] $s1_right $core_h
 
+# Strap a drain band up to TopMetal1 and run its bar to the pin on the top edge
+proc drain_bar {name device x} {
+    set y [expr {[lindex [dict get $device ring] 3] + 1.5}]
+    set left [dict get $device left]
+    set right [dict get $device right]
+    rect m5 $left [lindex [dict get $device high] 1] $right [expr {$y + 2.0}]
+    stack $left $y $right [expr {$y + 2.0}] 5 6
+    set bar [expr {$x - 2.0}]
+    rect m6 $bar $y [expr {$bar + 4.0}] $::core_h
+    pin $name m6 $bar [expr {$::core_h - 1.0}] [expr {$bar + 4.0}] $::core_h
+    return $y
+}
+
 # Place M1 (CG) with S1 below, D1 above and G1 on the right
 set m1_x [expr {$s1_right + 2.0 + [mos_reach $m1_l $m1_nf]}]
 set m1 [mos m1 sg13_lv_nmos $m1_x $rf_y $m1_w $m1_l $m1_nf]
@@ -375,12 +395,7 @@ rect m5 $m1_left [expr {$s1_y - 2.0}] $m1_right [lindex [dict get $m1 low] 3]
 stack $m1_left [expr {$s1_y - 2.0}] $m1_right $s1_y 5 6
 rect m6 $s1_left [expr {$s1_y - 2.0}] $m1_right $s1_y
 
-set d1_y [expr {$m1_ring_top + 1.5}]
-rect m5 $m1_left [lindex [dict get $m1 high] 1] $m1_right [expr {$d1_y + 2.0}]
-stack $m1_left $d1_y $m1_right [expr {$d1_y + 2.0}] 5 6
-set d1_bar [expr {$m1_x - 2.0}]
-rect m6 $d1_bar $d1_y [expr {$d1_bar + 4.0}] $core_h
-pin D1 m6 $d1_bar [expr {$core_h - 1.0}] [expr {$d1_bar + 4.0}] $core_h
+set d1_y [drain_bar D1 $m1 $m1_x]
 set g1_column [gate_column $m1 $m1_x $rf_y 1]
 
 # Place Cmid between D1 and G2
@@ -404,12 +419,7 @@ rect m5 $cmid_right [expr {$rf_y - 6.0}] [expr {$g2_column - 0.9}] [expr {$rf_y 
 stack $g2_left [expr {$rf_y - 6.0}] [expr {$g2_column - 0.9}] [expr {$rf_y + 2.0}] 5 6
 rect m6 $g2_left [expr {$rf_y - 6.0}] [expr {$g2_column + 0.9}] [expr {$rf_y + 2.0}]
 
-set d2_y [expr {$m2_ring_top + 1.5}]
-rect m5 $m2_left [lindex [dict get $m2 high] 1] $m2_right [expr {$d2_y + 2.0}]
-stack $m2_left $d2_y $m2_right [expr {$d2_y + 2.0}] 5 6
-set d2_bar [expr {$m2_x - 2.0}]
-rect m6 $d2_bar $d2_y [expr {$d2_bar + 4.0}] $core_h
-pin D2 m6 $d2_bar [expr {$core_h - 1.0}] [expr {$d2_bar + 4.0}] $core_h
+set d2_y [drain_bar D2 $m2 $m2_x]
 
 # Place Cout from D2 to RFOUT
 set cout_x [expr {$m2_ring_right + 2.5 + 0.6 + $cout_side / 2.0}]
@@ -681,9 +691,7 @@ foreach kind {d mn2 mn1 mn2 d} {
     set center [expr {$x + $half}]
     incr count
     if {$kind eq "d"} {
-        set cover [dummy_unit nd$count sg13_lv_nmos $center $nmos_top $fw $mn_l]
-        stack [expr {$center - 0.3}] [lindex $cover 1] [expr {$center + 0.3}] [expr {[lindex $cover 1] + 0.6}] 1 2
-        to_ring $center [expr {[lindex $cover 1] + 0.6}]
+        ring_dummy nd$count $center $nmos_top $fw $mn_l
     } else {
         set strips [unit n${kind}_$count sg13_lv_nmos $center $nmos_top $w $mn_l $nf]
         if {$kind eq "mn1"} {
@@ -724,9 +732,7 @@ foreach kind {d mr1 mr2 d} {
     set center [expr {$x + $half}]
     incr count
     if {$kind eq "d"} {
-        set cover [dummy_unit rd$count sg13_lv_nmos $center $nmos_top $mr_w $mr_l]
-        stack [expr {$center - 0.3}] [lindex $cover 1] [expr {$center + 0.3}] [expr {[lindex $cover 1] + 0.6}] 1 2
-        to_ring $center [expr {[lindex $cover 1] + 0.6}]
+        ring_dummy rd$count $center $nmos_top $mr_w $mr_l
         if {$count == 1} {set replica_left $center} else {set replica_right $center}
     } else {
         lassign [unit $kind sg13_lv_nmos $center $nmos_top $mr_w $mr_l 1] source drain
