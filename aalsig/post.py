@@ -130,9 +130,9 @@ def post_startup(directory, args):
     for case in ("ramp", "hold"):
         source = directory / f"startup_{case}.txt"
         progress(f"reading {source}")
-        table = read_columns(source, 8)
+        table = read_columns(source, 10)
         time = table[:, 0]
-        for column in (2, 4, 6):
+        for column in (2, 4, 6, 8):
             if not np.allclose(table[:, column], time, rtol=1e-9, atol=0):
                 raise ValueError(f"{source}: time columns disagree")
         current = final_current(time, table[:, 1])
@@ -144,10 +144,11 @@ def post_startup(directory, args):
             if "not settled" not in str(error):
                 raise
             ready = None
-        supply, vb1, vb2 = table[-1, 7], table[-1, 3], table[-1, 5]
+        supply, vb1, vb2, detector = table[-1, 7], table[-1, 3], table[-1, 5], table[-1, 9]
         when = f"settled at {ready * 1e6:.3f} us" if ready is not None else "not settled by the end"
-        progress(f"{case}: {current * 1e3:.4g} mA, {when}, VB1 {vb1:.3f} V, VB2 {vb2:.3f} V")
-        runs[case] = (current, ready, supply - vb1, supply - vb2)
+        progress(f"{case}: {current * 1e3:.4g} mA, {when}, VB1 {vb1:.3f} V, VB2 {vb2:.3f} V, "
+                 f"detector bias {supply - detector:.3f} V below VDD")
+        runs[case] = (current, ready, supply - vb1, supply - vb2, supply - detector)
 
     # report the worse of the two runs
     figures = [
@@ -160,6 +161,7 @@ def post_startup(directory, args):
     figures += [
         ("vb1_headroom_v", min(run[2] for run in runs.values())),
         ("vb2_headroom_v", min(run[3] for run in runs.values())),
+        ("detector_bias_v", min(run[4] for run in runs.values())),
     ]
     return figures
 

@@ -56,8 +56,9 @@ def test_final_current_is_the_tail_mean():
     assert final_current(TIME, ramp_to(10e-3, 2e-6)) == pytest.approx(10e-3, rel=1e-9)
 
 
-def write_startup(directory, name, current, vb=0.7):
-    rows = [f"{t:.9e} {i:.9e} {t:.9e} {vb:.6f} {t:.9e} {vb:.6f} {t:.9e} 1.2" for t, i in zip(TIME, current)]
+def write_startup(directory, name, current, vb=0.7, detector=0.8):
+    rows = [f"{t:.9e} {i:.9e} {t:.9e} {vb:.6f} {t:.9e} {vb:.6f} {t:.9e} 1.2 {t:.9e} {detector:.6f}"
+            for t, i in zip(TIME, current)]
     (directory / name).write_text("\n".join(rows) + "\n")
 
 
@@ -72,18 +73,20 @@ def run_post(directory):
 def test_creeping_dead_bias_gives_its_current_and_no_ready_time(tmp_path, dead):
     alive = "startup_hold.txt" if dead == "startup_ramp.txt" else "startup_ramp.txt"
     write_startup(tmp_path, alive, ramp_to(12e-3, 1e-6))
-    write_startup(tmp_path, dead, 2e-7 * np.exp(TIME / 4e-6), vb=0.1)
+    write_startup(tmp_path, dead, 2e-7 * np.exp(TIME / 4e-6), vb=0.1, detector=1.19)
     result, figures = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["idd_ma"] == pytest.approx(2e-4 * np.exp(9.75 / 4), rel=0.02)
     assert figures["idd_ma"] < 4
     assert "ready_us" not in figures
+    assert figures["detector_bias_v"] == pytest.approx(0.01, abs=1e-6)
 
 
 def test_both_settled_gives_the_later_ready_time(tmp_path):
     write_startup(tmp_path, "startup_ramp.txt", ramp_to(12e-3, 1e-6))
-    write_startup(tmp_path, "startup_hold.txt", ramp_to(12e-3, 3e-6))
+    write_startup(tmp_path, "startup_hold.txt", ramp_to(12e-3, 3e-6), detector=0.75)
     result, figures = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["idd_ma"] == pytest.approx(12.0, rel=1e-6)
     assert figures["ready_us"] == pytest.approx(2.85, abs=0.01)
+    assert figures["detector_bias_v"] == pytest.approx(0.4, abs=1e-6)

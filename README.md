@@ -46,6 +46,7 @@ Every figure below comes from one run of `make check`, which ran `signoff run si
 | Supply power, test mode off | at most 18 mW | 15.41 mW | | | |
 | Start-up current, 10 us after a 1 us ramp or a release | at least 4 mA | 12.8 mA | 12.3 mA | 7.56 mA | 12.9 mA |
 | Start-up time | at most 5 us | 0.93 us | 0.96 us | 1.03 us | 0.92 us |
+| Detector bias after a ramp or a release, VDD less its mirror gate | at least 0.3 V (project) | 0.57 V | 0.62 V | 0.59 V | 0.51 V |
 | Headroom of the VB1 and VB2 replicas | at least 0.15 V (project) | 0.49, 0.45 V | 0.33, 0.30 V | 0.37, 0.33 V | 0.64, 0.60 V |
 
 Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.92 dB and the test-mode gain error at or below 0.17 dB. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and tester pins on the board's ground. B1 is least at 0.1 GHz, where Cin and Cout make both ports nearly total reflections. The crossings of the corners, outside CI, are in doc/crossings.md.

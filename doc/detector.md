@@ -26,7 +26,7 @@ MD carries 1.3 uA from MCD, and CD holds its source at 4 GHz. Because its curren
 
 The first stage is a PMOS pair (MA, MB) in weak inversion with one 26 uA tail and 15 kohm rsil loads to VSS. Its gain is gm RL, about 5.0 at tt. Its input offset of four sigma is 4.3 mV, and the pair is linear over that range without degeneration. The rsil loads drop only 0.19 V at tt, because the drop rises as PTAT current times rsil and must leave MA in saturation at 85 C with fast devices.
 
-The second stage is a PMOS pair (MC, ME) with separate 51 uA tails and 3.4 kohm of rppd degeneration between them. ME feeds the mirror diode ML1, and ML2 returns its current to the node SUM, where MC delivers its own. Each mirror device has 65 mV of rppd degeneration, which keeps the mirror's mismatch small against the pair's. The op-amp (M1 to M7) holds SUM at the mirror node MIRROR, so both mirror devices see the same drain voltage, and sends the difference current through RF (22 kohm rsil) to AMP_OUT. RSH from SUM to VSS lifts VDET to about 0.5 V. RISO (2 kohm) isolates the 10 pF of the tester from the loop, and CF across RF keeps the loop stable. A loop-gain analysis at tt gives a 16 MHz crossover with about 78 degrees of phase margin, and the closed-loop response shows no peaking at tt, ss_cold, ff_cold or ff at 1.08 V and 85 C.
+The second stage is a PMOS pair (MC, ME) with separate 51 uA tails and 3.4 kohm of rppd degeneration between them. ME feeds the mirror diode ML1, and ML2 returns its current to the node SUM, where MC delivers its own. Each mirror device has 65 mV of rppd degeneration, which keeps the mirror's mismatch small against the pair's. The op-amp (M1 to M7) holds SUM at the mirror node MIRROR, so both mirror devices see the same drain voltage, and sends the difference current through RF (22 kohm rsil) to AMP_OUT. RSH from SUM to VSS lifts VDET to about 0.5 V. RISO (2 kohm) isolates the 10 pF of the tester from the loop, and CF across RF keeps the loop stable. A loop-gain analysis at tt gives a 16 MHz crossover with about 78 degrees of phase margin, and the closed-loop response shows no peaking at tt, ss_cold, ff_cold or ff at 1.08 V and 85 C. These were plain ngspice runs outside CI, and no CI bench prints the loop's margin yet, which stands in the list of open items.
 
 The gain from the replica gate to VDET is 40.5 at tt, 28.6 at ss_cold and 57.3 at ss_hot.
 
@@ -186,7 +186,7 @@ A DC sweep of that source (plain ngspice, detector with the bias cell, RFOUT thr
 
 The bench turns the tone on at 60 ns and reads VDET over 380 to 410 ns. Run on to 1 us, VDET moves by a further 19 uV at tt and 18 uV at ss_cold, which is 0.004 dB at most. One tt run takes 30.5 s of CPU.
 
-After a 1 us supply ramp from 0 V, VDET is within 1 mV of its final value 4.1 to 6.2 us after the start of the ramp at tt, ss_cold, ff_cold, ss_hot, ff with bcs at 1.08 V and 85 C, and tt at 1.08 V and -40 C (plain ngspice, detector with the bias cell). The ramp alone starts the multiplier in simulation too, so the start-up branch is there for a slow supply.
+After a 1 us supply ramp from 0 V, VDET is within 1 mV of its final value 4.1 to 6.2 us after the start of the ramp at tt, ss_cold, ff_cold, ss_hot, ff with bcs at 1.08 V and 85 C, and tt at 1.08 V and -40 C (plain ngspice, detector with the bias cell). The ramp alone starts the multiplier in simulation too, so the start-up branch is there for a slow supply. The startup bench of the whole amplifier therefore also holds this multiplier in its zero-current state for the operating point of its second run (BIAS_P at VDD, BIAS_C and BIAS_Q1 at 0 V) and releases it with VDD steady, and the project row detector_startup requires BIAS_P to sit at least 0.3 V below VDD at the end of both runs. With MPK removed, a trial in plain ngspice on the tt deck left BIAS_P 0.02 V below VDD after the release and 0.08 V after the ramp.
 
 RFOUT sees 31 fF and 1 uS at 4 GHz (30 to 33 fF over tt, ss_cold and ff_cold). S21 at 4 GHz in the testmode bench is 17.30 dB against 17.32 dB with the previous detector.
 
