@@ -49,3 +49,27 @@ The first attempt to feed the narrower M2 scaled MPB2 to 464 um in 18 fingers, a
 ## The start-up fault made the post crash instead of failing a row
 
 With the start-up device's drain cut in the layout, the released run at tt crept up from 0.2 to 0.4 uA over 10 us, so the settling-time code raised an error and the startup post printed no figure at all. The faults check counts a crash as no catch. The post now prints the current at the end of the run whether or not it has settled and leaves out ready_us when it has not, so startup_current fails with 0.0004 mA and startup_time is not measured.
+
+## The testmode bench damped the tone by a different amount at each corner
+
+With a 20 ps step limit, gear integration damped the 4 GHz tone at RFOUT by 2.1 to 3.1 dB in amplitude against the AC result, and by a different amount at each corner, which moved the predicted gain by up to 1 dB between corners. The bench now caps the step at 8 ps (0.2 to 0.4 dB of damping) and shortens the windows to keep a tt run near 30 s.
+
+## Detector offset, gain and settling
+
+Several faults were met while the source-follower detector was designed (plain ngspice and `signoff sim` on the testmode bench):
+
+- The rectifier's current sources were ratioed by width instead of by repeated fingers, which left 5.5 mV of systematic offset. They are now unit fingers.
+- The first stage's rsil loads dropped 0.25 V at tt, and because that drop rises as PTAT current times rsil, the input pair fell into triode at ff and 85 C and lost 4 to 6 dB of gain. The loads now drop 0.19 V at tt.
+- The first op-amp loop crossed over at 3 MHz with 53 degrees of margin and rang into the read window. A smaller tail, a Miller capacitor, a capacitor across RF and a 2 kohm isolation resistor give about 78 degrees.
+- The output swing kicked a shared bias line that recovered over 750 ns, so VDET crept in the read window. The output stage has its own bias line.
+- While the stage currents were copies of IDET, the gain moved by 7 % with the supply and 4 % with the MOS corner. The detector now makes its own PTAT current in a weak-inversion beta multiplier with matched cascodes.
+- The weak-inversion NMOS mirror dominated the offset until its devices were given 65 mV of source degeneration.
+- With 1.7 kohm of degeneration in the second stage the gain fell 0.26 dB over a four-sigma offset at ss_hot. It now has 3.4 kohm and less total gain.
+- A steady 0.1 uA kick took 9.5 us to start the detector's multiplier. A switched start-up branch replaced it.
+
+## Layout script pitfalls
+
+- Magic writes rppd without its EXTBlock layer, so LVS found no rppd. The script writes a small GDS cell of EXTBlock boxes, reads it back with `gds readonly true` and places it in the top cell.
+- Devices made by `gencell` without a box, then edited after placing, lost their port labels. They are placed with `gencell_makecell` and `getcell ... child 0 0 parent x y`.
+- A test of moved sizes showed Rg2 running into Rs2, a TopMetal1 short between RFIN and VDD1 and a Metal3 clash when Cg1 shrank. Positions are now derived from the sizes and from the bias extent.
+- Magic exits with status 0 after a script error, so an old GDS could survive a failed run. The make rule deletes it first and fails when no new one appears.
