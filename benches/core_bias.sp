@@ -7,9 +7,9 @@
 xdut vdd 0 rfin rfout s1 d1 d2 idet vdd1 vdd2 aalsig_core
 
 * coils, outside the core
-xls1 s1 0 coil l=5.1n
-xld1 vdd1 d1 coil l=5.9n
-xld2 vdd2 d2 coil l=3.8n
+xls1 s1 0 coil l=7n
+xld1 vdd1 d1 coil l=6.7n
+xld2 vdd2 d2 coil l=3.6n
 
 * terminations, and the detector's input device on IDET
 rsrc rfin 0 50

@@ -80,7 +80,7 @@ C {lab_pin.sym} 1220 -170 0 1 {name=l41 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1180 -200 0 0 {name=l42 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1220 -230 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -200 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {trims M2 to 7.5 mA at tt} 1260 -210 0 0 0.2 0.2 {}
+T {trims M2 to 7.2 mA at tt} 1260 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -50 0 0 {name=MR2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -80 0 1 {name=l45 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1180 -50 0 0 {name=l46 sig_type=std_logic lab=VB2}

@@ -62,7 +62,7 @@ T {Rdq2 210 ohm, output match with Ld2 and Cout} 610 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -300 250 0 0 {name=R5 w=50e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 220 0 1 {name=l25 sig_type=std_logic lab=SR2}
 C {lab_pin.sym} -300 280 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {Rs2 4 ohm, light degeneration} -270 290 0 0 0.15 0.15 {}
+T {Rs2 4.6 ohm, light degeneration} -270 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -80 250 0 0 {name=R6 w=20e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -80 220 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -80 280 0 1 {name=l28 sig_type=std_logic lab=VDD1}
