@@ -6,6 +6,7 @@ CONFIG := signoff/aalsig.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
+SHELL := /bin/bash
 
 CORNER ?= tt
 FREQ ?= 4e9
@@ -16,7 +17,11 @@ corner_name = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter ss,$(1
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --samples 0 $(conditions) $(2)
 
-.PHONY: all netlist layout extract sparams nf p1db testmode startup power package calibrate crossings test check clean
+# A measurement target succeeds when its runs gave figures, and reports a missed row; `make check` signs off.
+measure = $(call simulate,$(1),$(2)) || python3 -m aalsig.measured build/signoff/aalsig.sim.$(1)/spec/table.md
+latest = $$(ls -t build/signoff/aalsig.sim.$(1)/spec/$(1)/*/$(2) | head -n 1)
+
+.PHONY: all netlist layout extract sparams nf p1db iip3 testmode startup power package model modelbench calibrate crossings test check clean
 
 all: netlist
 
@@ -50,28 +55,43 @@ extract: layout netlist
 	signoff extract signoff/$(VIEW).toml
 
 sparams: netlist layout
-	@# keep the Touchstone file even where a row misses, then pass on the status
-	@status=0; $(call simulate,sparams) || status=$$?; \
-	cp "$$(ls -t build/signoff/aalsig.sim.sparams/spec/sparams/*/aalsig.s2p | head -n 1)" build/aalsig_$(CORNER).s2p && \
-	echo "wrote build/aalsig_$(CORNER).s2p" && exit $$status
+	@$(call measure,sparams)
+	@cp "$(call latest,sparams,aalsig.s2p)" build/aalsig_$(CORNER).s2p
+	@echo "wrote build/aalsig_$(CORNER).s2p"
 
 nf: netlist layout
-	$(call simulate,nf)
+	@$(call measure,nf)
+	@echo "NF at each frequency of the sweep:"
+	@awk -F, 'NR > 1 { printf "  %5.2f GHz  %6.3f dB\n", $$1 / 1e9, $$2 }' "$(call latest,nf,nf.csv)"
 
 p1db: netlist layout
-	$(call simulate,p1db) --at freq=$(FREQ)
+	@$(call measure,p1db,--at freq=$(FREQ))
+
+iip3: netlist layout
+	@$(call measure,iip3)
 
 testmode: netlist layout
-	$(call simulate,testmode) --at tone=$(TONE)
+	@$(call measure,testmode,--at tone=$(TONE))
 
 startup: netlist layout
-	$(call simulate,startup)
+	@$(call measure,startup)
 
 power: netlist layout
-	$(call simulate,power)
+	@$(call measure,power)
 
 package: netlist layout
-	$(call simulate,package)
+	@$(call measure,package)
+
+# model parameters at every corner of the configuration, or at none
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+
+model: netlist layout
+	@# a missed row leaves its runs in place; the fit itself fails on any run without output
+	-signoff sim $(CONFIG) sparams nf iip3 p1db --corner $(MODEL_CORNERS) --samples 0 --out build/model/runs
+	python3 -m aalsig.fitmodel --runs build/model/runs/spec --corners $(MODEL_CORNERS) --out model/aalsig_corners.spice
+
+modelbench: netlist layout
+	@$(call measure,model)
 
 calibrate: netlist layout
 	@# the post fails here while there is no calibration yet, so its status is ignored

@@ -101,3 +101,23 @@ def read_named_values(path, required):
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     return values
+
+
+def read_run_list(path, header):
+    """Rows of a number and a file name beside the list, under a header line."""
+    path, lines = _lines(path)
+    rows = [line.split() for line in lines if line.strip()]
+    if not rows or rows[0] != header.split():
+        raise ValueError(f"{path}: header {header!r} missing")
+    runs = []
+    for number, fields in enumerate(rows[1:], start=2):
+        if len(fields) != 2 or "/" in fields[1]:
+            raise ValueError(f"{path}:{number}: expected a number and a file name, got {' '.join(fields)!r}")
+        try:
+            value = float(fields[0])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {fields[0]!r} is not a number") from None
+        runs.append((value, path.parent / fields[1]))
+    if not runs:
+        raise ValueError(f"{path}: no runs listed")
+    return runs

@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from .band import band_worst, covers_band, value_at
-from .benchfiles import read_columns, read_named_values, read_spectrum, read_sparams
+from .benchfiles import read_columns, read_named_values, read_run_list, read_spectrum, read_sparams
 from .compression import input_p1db
+from .intermod import intercept, power_dbm, tone_amplitudes
 from .noise import noise_figure_db
 from .stability import rollett
 from .startup import final_current, settled
@@ -107,6 +108,34 @@ def post_p1db(directory, args):
     s21_db = read_named_values(reference, ["s21_db"])["s21_db"]
     p1db, gain_ss = input_p1db(table[:, 0], table[:, 1], s21_db=s21_db)
     return [("ip1db_dbm", p1db), ("gain_ss_db", gain_ss)]
+
+
+TONES_HZ = (3.99e9, 4.01e9)
+IM3_HZ = (3.97e9, 4.03e9)
+TWO_TONE_WINDOW = (10e-9, 100e-9)
+
+
+def post_iip3(directory, args):
+    runs = directory / "iip3_runs.txt"
+    progress(f"reading {runs}")
+    levels = []
+    for pin, path in read_run_list(runs, "pin_dbm file"):
+        table = read_columns(path, 2)
+        amplitudes = tone_amplitudes(table[:, 0], table[:, 1], IM3_HZ[:1] + TONES_HZ + IM3_HZ[1:],
+                                     *TWO_TONE_WINDOW)
+        low_im3, low, high, high_im3 = power_dbm(amplitudes)
+        fundamental, im3 = (low + high) / 2, (low_im3 + high_im3) / 2
+        progress(f"{pin:g} dBm a tone: tones {low:.2f} and {high:.2f} dBm, "
+                 f"IM3 {low_im3:.2f} and {high_im3:.2f} dBm")
+        levels.append((pin, fundamental, im3))
+    iip3, per_level, slope = intercept(levels)
+    return [
+        ("iip3_dbm", iip3),
+        ("iip3_low_dbm", per_level[0]),
+        ("iip3_high_dbm", per_level[-1]),
+        ("im3_slope", slope),
+        ("gain_two_tone_db", levels[0][1] - levels[0][0]),
+    ]
 
 
 def post_testmode(directory, args):
@@ -217,6 +246,7 @@ BENCHES = {
     "sparams": post_sparams,
     "nf": post_nf,
     "p1db": post_p1db,
+    "iip3": post_iip3,
     "testmode": post_testmode,
     "startup": post_startup,
     "package": post_package,
