@@ -1,0 +1,155 @@
+"""Loop gain of the detector's op-amp, one corner."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .benchfiles import read_columns
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+TOP = REPOSITORY / "spice" / "aalsig.spice"
+COIL = REPOSITORY / "spice" / "coil.spice"
+
+# the feedback elements, whose output end the loop probe moves off AMP_OUT
+FEEDBACK = re.compile(r"^(x(rf|cf)\s+sum\s+)amp_out(\s+.*)$", re.IGNORECASE)
+PROBE = ["vloop LOOP_R AMP_OUT dc 0 ac {loop_v}", "iloop 0 LOOP_R dc 0 ac {loop_i}"]
+
+BENCH = """
+.param loop_v=1 loop_i=0
+xdut rfin rfout testin test_en vdet vdd 0 aalsig
+
+* supply, terminations and the tester's DC channel
+vdd vdd 0 {vdd}
+rsrc rfin 0 50
+rload rfout 0 50
+vten ten_drive 0 0
+rten ten_drive test_en 1k
+rtest testin 0 50
+rdet vdet 0 1meg
+cdet vdet 0 10p
+
+.control
+op
+let vb1 = v(xdut.xcore.vb1)
+let vb2 = v(xdut.xcore.vb2)
+let idd = -i(vdd)
+echo "bias: vb1 $&vb1 V, vb2 $&vb2 V, idd $&idd A"
+let inside = (vb1 gt 0.45) and (vb1 lt 0.85) and (vb2 gt 0.5) and (vb2 lt 1.0) and (idd gt 6e-3) and (idd lt 18e-3)
+if inside
+  * voltage injection, then current injection, combined by Middlebrook's formula
+  ac dec 40 1e3 10e9
+  let tv = -v(xdut.xdet.amp_out)/v(xdut.xdet.loop_r)
+  alterparam loop_v=0
+  alterparam loop_i=1
+  reset
+  ac dec 40 1e3 10e9
+  let probe = i(v.xdut.xdet.vloop)
+  let ti = probe/(1 - probe)
+  let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+  wrdata loop.txt real(loop) imag(loop)
+else
+  echo "bias outside its windows: no figures"
+end
+.endc
+"""
+
+
+def progress(message):
+    print(f"aalsig.loopbench: {message}", flush=True)
+
+
+def probed_netlist(netlist):
+    """The cells with the loop broken between the op-amp's output and RF with CF, and a probe there."""
+    lines = Path(netlist).read_text().splitlines()
+    inside, hits, probed = False, 0, []
+    for line in lines:
+        if re.match(r"^\.subckt\s+detector\s", line, re.IGNORECASE):
+            inside = True
+        elif re.match(r"^\.ends", line, re.IGNORECASE):
+            inside = False
+        match = FEEDBACK.match(line) if inside else None
+        if match:
+            probed.append(match.group(1) + "LOOP_R" + match.group(3))
+            hits += 1
+            if hits == 2:
+                probed += PROBE
+        else:
+            probed.append(line)
+    if hits != 2:
+        raise ValueError(f"{netlist}: expected XRF and XCF from SUM to AMP_OUT in the detector, found {hits}")
+    return probed
+
+
+def top_subcircuit():
+    match = re.search(r"^\.subckt aalsig .*?^\.ends aalsig$", TOP.read_text(), re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError(f"{TOP}: no .subckt aalsig block")
+    return match.group(0)
+
+
+def margins(freq, loop):
+    """Low-frequency gain, crossover, phase margin and gain margin of a loop gain."""
+    magnitude = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[0] <= 0:
+        raise ValueError(f"loop gain at {freq[0]:g} Hz is {magnitude[0]:.1f} dB, below unity")
+    if abs(phase[0]) > 30:
+        raise ValueError(f"loop phase at {freq[0]:g} Hz is {phase[0]:.0f} degrees, so the feedback is not negative")
+    below = np.flatnonzero(magnitude < 0)
+    if below.size == 0:
+        raise ValueError("the loop gain never falls below unity")
+    i = below[0]
+    fraction = magnitude[i - 1] / (magnitude[i - 1] - magnitude[i])
+    crossover = math.exp(math.log(freq[i - 1]) + fraction * math.log(freq[i] / freq[i - 1]))
+    margin = 180 + phase[i - 1] + fraction * (phase[i] - phase[i - 1])
+
+    # The gain margin is read where the phase first reaches -180 degrees, if it does.
+    lagging = np.flatnonzero(phase <= -180)
+    gain_margin = -float(magnitude[lagging[0]]) if lagging.size else None
+    return float(magnitude[0]), crossover, float(margin), gain_margin
+
+
+def main():
+    try:
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, vdd = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"))
+    except KeyError as missing:
+        print(f"aalsig.loopbench: error: {missing.args[0]} is not set; run it from signoff", file=sys.stderr)
+        return 1
+
+    try:
+        cells = directory / "cells_probed.spice"
+        cells.write_text("\n".join(probed_netlist(netlist)) + "\n")
+        deck = directory / "loop.sp"
+        deck.write_text("\n".join([
+            "* Aalsig detector loop gain", f".include {header}", f".include {cells}", f".include {COIL}",
+            top_subcircuit(), BENCH, f".param vdd={vdd}", ".end"]) + "\n")
+        progress(f"running {deck}")
+        with (directory / "loop.log").open("w") as log:
+            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=log,
+                                    stderr=subprocess.STDOUT).returncode
+        text = (directory / "loop.log").read_text()
+        if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+            raise RuntimeError(f"ngspice failed (status {status}); see {directory / 'loop.log'}")
+        table = read_columns(directory / "loop.txt", 4)
+        gain, crossover, margin, gain_margin = margins(table[:, 0], table[:, 1] + 1j * table[:, 3])
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"aalsig.loopbench: error: {error}", file=sys.stderr)
+        return 1
+
+    progress(f"loop gain {gain:.1f} dB, crossover {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} degrees")
+    print(f"loop_gain_db = {gain:.6g}")
+    print(f"crossover_mhz = {crossover / 1e6:.6g}")
+    print(f"phase_margin_deg = {margin:.6g}")
+    if gain_margin is not None:
+        print(f"gain_margin_db = {gain_margin:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
