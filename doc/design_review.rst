@@ -151,3 +151,41 @@ Cases from the review of the plan for corners and the drawn core
      - medium
      - Crossings run outside CI, ff with wcs passives at 85 C included; 30 mismatch samples at tt, ss_cold and ff_cold and a forced +-4 sigma offset recorded.
      - doc/crossings.md and doc/detector.md: K behind the package 1.07 and start-up 15.97 mA in 0.90 us with fast devices, wcs passives and 85 C. The forced +-4 sigma offset at 1.08 V and -40 C moves the prediction by 0.07 dB at most (doc/detector.md).
+
+Cases from the review of the plan for the model and the datasheet
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - M1
+     - A model fitted from the .sp data that model_s21 then reads gives an error near zero whatever the circuit does, so an Ld1 slip that costs several dB would be refitted and pass. The committed parameters, which an integrator uses, would never be simulated.
+     - high
+     - The model bench compiles model/aalsig.va and runs the committed card of model/aalsig_corners.spice against the transistors at each corner. A fresh fit from the same runs only prints its drift (doc/model.md).
+     - Row model_s21 and the project rows model_band_error, model_nf_error, model_iip3_error and model_p1db_error at the four corners: at most 0.014 dB, 0.13 dB, 0.005 dB, 0.20 dB and 0.51 dB (ss_cold). The planted Ld1 fault is caught by model_s21 (M2).
+   * - M2
+     - A fault planted in the model cannot stand for the circuit fault that must move a model figure, a dropped cubic term moves only the stretch row, and a patch to the .va reaches ngspice only if the build recompiles it.
+     - high
+     - The fault is a slip in undrawn SPICE: tests/faults/ld1_takes_ld2_value.patch gives Ld1 the 3.6 nH of Ld2 in spice/aalsig.spice, with fails = "spec:model_s21". The model bench compiles the .va on every run.
+     - Faults check of the whole-amplifier configuration: the patch fails model_s21 (caught).
+   * - M3
+     - A cubic fitted to single-tone compression always gives IIP3 = P1dB + 9.6 dB, so iip3_model would read about -2 dBm at tt with no two-tone data, while the devices' low-level cubic term moves differently with the corner.
+     - high
+     - The low-level cubic term comes from the two-tone bench iip3 (3.99 and 4.01 GHz, -36 and -30 dBm a tone, one whole 100 ns period), and the soft limit is then set from P1dB.
+     - Bench iip3 and row model_iip3_error: the transistors' IIP3 lies 8.4 dB (ss_cold) to 9.6 dB (ss_hot) above their P1dB, and the model's two-tone IIP3 is within 0.20 dB of the transistors' at every corner.
+   * - M4
+     - One white noise source at the input gives a flat NF, while the transistors' NF rises towards 3 GHz, so the model would read 0.65 to 0.77 dB low at the band edge.
+     - medium
+     - Three noise sources: white at the input, a 1/f^2 term for the loss of the input coil, and white at the output after the response, fitted by non-negative least squares over the nf bench's points.
+     - Row model_nf_error, judged at the worst of the 21 points from 3.0 to 5.0 GHz: at most 0.005 dB at the four corners. A fit of the same data with the two white sources alone was off by 0.19 to 0.24 dB.
+   * - M5
+     - Every make target runs `signoff sim`, which rewrites spec/values.csv with one bench at one corner, so a datasheet made after `make model` would print one bench at one corner, and a partial, schematic or stale run would pass as well.
+     - medium
+     - `make datasheet` reads only the report of a whole `signoff run signoff/aalsig.toml`, refuses a partial, incomplete or stale one or one from a changed tree, stamps the commit and labels each figure's view.
+     - `make datasheet` and pytest tests/test_datasheet.py.

@@ -73,3 +73,15 @@ Several faults were met while the source-follower detector was designed (plain n
 - Devices made by `gencell` without a box, then edited after placing, lost their port labels. They are placed with `gencell_makecell` and `getcell ... child 0 0 parent x y`.
 - A test of moved sizes showed Rg2 running into Rs2, a TopMetal1 short between RFIN and VDD1 and a Metal3 clash when Cg1 shrank. Positions are now derived from the sizes and from the bias extent.
 - Magic exits with status 0 after a script error, so an old GDS could survive a failed run. The make rule deletes it first and fails when no new one appears.
+
+## The loop probe at the op-amp's input read a positive loop
+
+The first loop-gain bench broke the detector's op-amp loop at the gate of M1 with a series AC source and read -V(SUM)/V(gate). It gave -187 at 1 kHz, a positive loop, although a current step into SUM settled as a stable transimpedance should. SUM also reaches the op-amp's other input through MC, the degeneration between the second-stage tails, ME and the mirror, and that path stayed closed around the break. The bench now breaks the loop between the op-amp's output and RF with CF, where every path passes, and combines a voltage and a current injection by Middlebrook's formula, which matched the return ratio of a small op-amp circuit worked by hand. It reads 74.8 degrees at tt.
+
+## The model bench stopped on the model's K
+
+The model is unilateral, so its S12 is zero and the sparams post, which computes K and B1, failed on the model's run. The model bench now reads the model's S-parameters without the stability figures, and K and B1 are judged on the transistors only.
+
+## The two-tone bench at a 2 ps step
+
+With a 2 ps step the two-tone run took about 100 s a level at tt. At 8 ps it takes about 40 s, and IIP3 moves by 0.03 dB.
