@@ -101,3 +101,26 @@ def read_named_values(path, required):
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     return values
+
+
+def read_printed_figures(path, required):
+    """Read the "name = number" lines of a script's log, past its progress lines."""
+    path, lines = _lines(path)
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        match = NAMED_LINE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{number}: {name} is not finite")
+        values[name] = value
+
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return values
