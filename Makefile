@@ -16,7 +16,7 @@ corner_name = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter ss,$(1
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --samples 0 $(conditions) $(2)
 
-.PHONY: all netlist layout extract sparams nf p1db testmode startup power package calibrate crossings test check clean
+.PHONY: all netlist layout extract sparams nf p1db testmode startup power package calibrate tonesweep crossings test check clean
 
 all: netlist
 
@@ -77,6 +77,15 @@ calibrate: netlist layout
 	@# the post fails here while there is no calibration yet, so its status is ignored
 	-signoff sim $(CONFIG) testmode --corner tt --samples 0
 	python3 -m aalsig.calibrate --dir build/signoff/aalsig.sim.testmode/spec/testmode/tt --out data/testmode_calibration.toml
+
+# tone levels at tt, outside CI
+# Rows miss at the quietest tones, so the status of the simulation is ignored and
+# the collector fails on any tone without its figures. Two runs at a time, each about 100 s.
+TONES := -35,-33,-31,-29,-27,-25,-23,-21,-19,-17,-15,-13,-11,-10
+tonesweep: netlist layout
+	@commit=$$(git rev-parse HEAD); \
+	signoff sim $(CONFIG) testmode --corner tt --samples 0 --at tone=$(TONES) -j 2 --out build/tonesweep; \
+	python3 -m aalsig.tonesweep --dir build/tonesweep --tones=$(TONES) --commit $$commit
 
 # crossings of process, passives, supply and temperature, outside CI
 CROSSINGS := tt_lv_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lv_hot
