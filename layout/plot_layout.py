@@ -1,9 +1,10 @@
 """Core layout picture.
 
-Generates doc/layout.png from build/layout/aalsig_core.gds. Run it with
-$PYTHON_EXE, whose Python has the klayout module.
+Generates doc/layout.png from build/layout/aalsig_core.gds, or another picture with --out.
+Run it with $PYTHON_EXE, whose Python has the klayout module.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -21,15 +22,32 @@ SHOWN = [(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (3
          (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)]
 
 
-def main():
-    if not GDS.exists():
-        sys.exit(f"plot_layout: no {GDS.relative_to(ROOT)}; run make layout first")
-    print(f"plot_layout: reading {GDS.relative_to(ROOT)}")
+def shown_path(path):
+    try:
+        return path.resolve().relative_to(ROOT)
+    except ValueError:
+        return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the core layout into a PNG.")
+    parser.add_argument("--gds", type=Path, default=GDS)
+    parser.add_argument("--out", type=Path, default=PNG)
+    parser.add_argument("--pixels", type=int, default=PIXELS)
+    args = parser.parse_args(argv)
+
+    if not args.gds.exists():
+        sys.exit(f"plot_layout: no {shown_path(args.gds)}; run make layout first")
+    print(f"plot_layout: reading {shown_path(args.gds)}")
     layout = db.Layout()
-    layout.read(str(GDS))
+    layout.read(str(args.gds))
+
+    # report the size of the top cell
+    top = layout.top_cell()
+    box = top.dbbox()
+    print(f"plot_layout: core {top.name} is {box.width():.2f} x {box.height():.2f} um")
 
     # keep the texts of the top cell only, the ports and probe labels
-    top = layout.top_cell()
     for cell in layout.each_cell():
         if cell.cell_index() != top.cell_index():
             for index in layout.layer_indexes():
@@ -52,9 +70,9 @@ def main():
     view.max_hier()
     view.zoom_fit()
 
-    PNG.parent.mkdir(exist_ok=True)
-    view.save_image(str(PNG), PIXELS, PIXELS)
-    print(f"plot_layout: wrote {PNG.relative_to(ROOT)} ({PNG.stat().st_size // 1024} kB)")
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(args.out), args.pixels, args.pixels)
+    print(f"plot_layout: wrote {shown_path(args.out)} ({args.out.stat().st_size // 1024} kB)")
 
 
 if __name__ == "__main__":
