@@ -16,7 +16,7 @@ corner_name = $(or $(filter $(1),tt ss_hot ss_cold ff_cold),$(if $(filter ss,$(1
 conditions = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --samples 0 $(conditions) $(2)
 
-.PHONY: all netlist layout extract sparams nf p1db testmode startup power package calibrate tonesweep crossings test check clean
+.PHONY: all netlist layout extract sparams nf p1db testmode startup power package calibrate tonesweep datasheet crossings test check clean
 
 all: netlist
 
@@ -86,6 +86,10 @@ tonesweep: netlist layout
 	@commit=$$(git rev-parse HEAD); \
 	signoff sim $(CONFIG) testmode --corner tt --samples 0 --at tone=$(TONES) -j 2 --out build/tonesweep; \
 	python3 -m aalsig.tonesweep --dir build/tonesweep --tones=$(TONES) --commit $$commit
+
+# datasheet from the last whole run of make check, which it does not start
+datasheet:
+	python3 -m aalsig.datasheet
 
 # crossings of process, passives, supply and temperature, outside CI
 CROSSINGS := tt_lv_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lv_hot
