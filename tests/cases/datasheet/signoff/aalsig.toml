@@ -1,0 +1,18 @@
+# Aalsig sign-off, cut down for the datasheet tests
+
+include = "signoff/aalsig.limits.toml"
+
+[library]
+cells = ["aalsig_core", "injector", "detector"]
+schematic = "build/netlist/{cell}.spice"
+
+[[cell]]
+name = "aalsig_core"
+layout = "build/layout/aalsig_core.gds"
+parasitics = "c"
+
+[[spec]]
+name = "k_package"
+figure = "package.k_package_min"
+min = 1
+about = "Rollett K behind the package sweep"
