@@ -952,7 +952,8 @@ def write_markdown(root, config, run, data, extras, figures, stamp):
     # test mode
     add("## Test mode")
     add("")
-    add("A production tester measures the gain at DC. You set up the test as follows:")
+    add("A production tester measures the gain at DC through the detector, which doc/detector.md "
+        "describes. You set up the test as follows:")
     add("")
     add("1. Terminate RFIN and RFOUT in 50 ohm in the fixture. The prediction holds only with both "
         "terminated, and RFOUT must sit at 0 V DC.")
@@ -1047,7 +1048,7 @@ def generate(root=ROOT, run_folder=RUN, markdown=MARKDOWN, plots=PLOTS):
     # plots, into a fresh folder first so that a failure leaves the old ones
     corners = config.corner_names
     samples = required_places(config.rows["testmode_mismatch"], config)
-    source = run.label()
+    source = f"From the {run.label()}"
     target = root / plots
     target.parent.mkdir(parents=True, exist_ok=True)
     staging = Path(tempfile.mkdtemp(prefix="datasheet.", dir=target.parent))
@@ -1079,10 +1080,10 @@ def generate(root=ROOT, run_folder=RUN, markdown=MARKDOWN, plots=PLOTS):
         sweep = extras["sweep"]
         plot_tone_sweep(staging / "tone_sweep.png", sweep, stamp)
         figures.append(("tone_sweep.png", "Predicted gain and VDET step against the tone level at tt",
-                        CORE_VIEW, f"{TONE_SWEEP}, make tonesweep at commit {sweep['commit']}"))
+                        CORE_VIEW, f"From {TONE_SWEEP}, made by make tonesweep at commit {sweep['commit']}"))
         extras["layout"] = draw_layout(root, staging / "layout.png", stamp)
         figures.append(("layout.png", "Drawn core", "drawn core",
-                        f"build/layout/aalsig_core.gds of the {source}"))
+                        f"From build/layout/aalsig_core.gds of the {run.label()}"))
         progress(f"drew {len(figures)} plots")
 
         text = write_markdown(root, config, run, data, extras, figures, stamp)
