@@ -105,6 +105,10 @@ def test_good_run_is_accepted(project):
     assert "open: the Verilog-A model" in text
     assert datasheet.CORE_VIEW in text
 
+    # a row of the model bench carries the model's view
+    model = next(line for line in text.splitlines() if "(model_band_error)" in line)
+    assert model.rstrip(" |").endswith(datasheet.MODEL_VIEW) and "| 0.34 |" in model
+
     # plots under 60 kB, each stamped
     for name in ("s21", "s11", "s22", "nf", "p1db", "testmode", "startup", "tone_sweep"):
         plot = project / "doc" / "datasheet" / f"{name}.png"

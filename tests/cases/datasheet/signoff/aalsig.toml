@@ -16,3 +16,10 @@ name = "k_package"
 figure = "package.k_package_min"
 min = 1
 about = "Rollett K behind the package sweep"
+
+[[spec]]
+name = "model_band_error"
+figure = "model.band_error_db"
+max = 1
+unit = "dB"
+about = "greatest magnitude of the model's S21 less the transistors' from 3.0 to 5.0 GHz"
