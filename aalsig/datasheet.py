@@ -36,6 +36,7 @@ TOP_NETLIST = "spice/aalsig.spice"
 PACKAGE_BENCH = "benches/package.sp"
 TESTMODE_BENCH = "benches/testmode.sp"
 PENDING = "signoff/pending"
+SWEEP_CIRCUIT = ("xschem", "spice", "layout/aalsig_core.tcl", TESTMODE_BENCH)
 GENERATOR = "aalsig/datasheet.py (`make datasheet`)"
 GENERATOR_PLAIN = "aalsig/datasheet.py (make datasheet)"
 
@@ -523,6 +524,17 @@ def read_tone_sweep(root):
         rows = [dict(zip(header, map(float, line.split(",")))) for line in lines[2:] if line.strip()]
     except ValueError:
         raise Refused(f"{TONE_SWEEP} holds a value that is not a number") from None
+    # the circuit must be the one that was swept
+    commit = match.group(1)
+    try:
+        changed = git(root, "diff", "--name-only", commit, "HEAD", "--", *SWEEP_CIRCUIT).split()
+    except RuntimeError:
+        raise Refused(f"{TONE_SWEEP} names commit {commit[:12]}, which this checkout does not hold; "
+                      f"run make tonesweep") from None
+    if changed:
+        raise Refused(f"{', '.join(changed)} changed since the tone sweep of commit {commit[:12]}; "
+                      f"run make tonesweep and commit {TONE_SWEEP}")
+
     reference = [row for row in rows if row["tone_dbm"] == TONE_REFERENCE_DBM]
     if len(reference) != 1:
         raise Refused(f"{TONE_SWEEP} has no single row at {TONE_REFERENCE_DBM:g} dBm")
@@ -537,7 +549,7 @@ def read_tone_sweep(root):
         low -= 1
     while high < len(rows) - 1 and abs(rows[high + 1]["deviation_db"]) <= TONE_BOUND_DB:
         high += 1
-    return {"commit": match.group(1), "generator": lines[0][2:], "rows": rows,
+    return {"commit": commit, "generator": lines[0][2:], "rows": rows,
             "low": rows[low]["tone_dbm"], "high": rows[high]["tone_dbm"],
             "low_end": low == 0, "high_end": high == len(rows) - 1,
             "below": rows[low - 1]["tone_dbm"] if low > 0 else None,

@@ -3,6 +3,7 @@
 import hashlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -45,10 +46,13 @@ def project(tmp_path, monkeypatch):
         (root / name).parent.mkdir(parents=True, exist_ok=True)
         (root / name).write_text(f"stand-in for {name}\n")
 
-    # commit, then sign the run with the hashes of its inputs
+    # commit, name that commit in the tone sweep, then sign the run with the hashes of its inputs
     git(root, "init", "-q")
     git(root, "add", "-A")
     git(root, "commit", "-q", "-m", "case")
+    sweep = root / "data/testmode_tone_sweep.csv"
+    sweep.write_text(re.sub(r"at commit [0-9a-f]{40}", f"at commit {head(root)}", sweep.read_text()))
+    git(root, "commit", "-q", "-am", "sweep")
     report = root / RUN / "report.json"
     data = json.loads(report.read_text())
     data["inputs"] = {name: digest(root / name) for name in INPUTS}
@@ -62,6 +66,11 @@ def project(tmp_path, monkeypatch):
         return 300.0, 300.0
     monkeypatch.setattr(datasheet, "draw_layout", layout)
     return root
+
+
+def head(root):
+    return subprocess.run(["git", "rev-parse", "HEAD"], cwd=root, check=True, capture_output=True,
+                          text=True).stdout.strip()
 
 
 def commit_time(root):
@@ -93,9 +102,8 @@ def test_good_run_is_accepted(project):
     print(f"wrote {len(text)} characters")
 
     assert "aalsig/datasheet.py (`make datasheet`)" in text
-    head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=project, capture_output=True,
-                          text=True).stdout.strip()
-    assert head in text and "verdict OPEN" in text
+    commit = head(project)
+    assert commit in text and "verdict OPEN" in text
 
     # each corner has its column in the results
     header = next(line for line in text.splitlines() if line.startswith("| Figure (row) | Kind"))
@@ -113,7 +121,7 @@ def test_good_run_is_accepted(project):
     for name in ("s21", "s11", "s22", "nf", "p1db", "testmode", "startup", "tone_sweep"):
         plot = project / "doc" / "datasheet" / f"{name}.png"
         assert 0 < plot.stat().st_size < 60_000, name
-        assert b"aalsig/datasheet.py" in plot.read_bytes() and head.encode() in plot.read_bytes()
+        assert b"aalsig/datasheet.py" in plot.read_bytes() and commit.encode() in plot.read_bytes()
 
 
 def test_missing_run_is_refused(project):
@@ -205,3 +213,16 @@ def test_layout_without_klayout_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PYTHON_EXE", str(python))
     with pytest.raises(datasheet.Refused, match="plot_layout.py failed.*klayout"):
         datasheet.draw_layout(REPOSITORY, tmp_path / "layout.png", {})
+
+
+def test_circuit_changed_since_the_tone_sweep_is_refused(project):
+    netlist = project / "spice/aalsig.spice"
+    netlist.write_text(netlist.read_text().replace("l=7n", "l=7.2n"))
+    git(project, "commit", "-q", "-am", "longer Ls1")
+    later = commit_time(project) + 5
+    os.utime(project / RUN / "report.json", (later, later))
+    data = json.loads((project / RUN / "report.json").read_text())
+    data["inputs"]["spice/aalsig.spice"] = digest(netlist)
+    (project / RUN / "report.json").write_text(json.dumps(data))
+    os.utime(project / RUN / "report.json", (later, later))
+    assert "spice/aalsig.spice changed since the tone sweep" in refusal(project)
