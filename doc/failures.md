@@ -76,7 +76,7 @@ Several faults were met while the source-follower detector was designed (plain n
 
 ## The loop probe at the op-amp's input read a positive loop
 
-The first loop-gain bench broke the detector's op-amp loop at the gate of M1 with a series AC source and read -V(SUM)/V(gate). It gave -187 at 1 kHz, a positive loop, although a current step into SUM settled as a stable transimpedance should. SUM also reaches the op-amp's other input through MC, the degeneration between the second-stage tails, ME and the mirror, and that path stayed closed around the break. The bench now breaks the loop between the op-amp's output and RF with CF, where every path passes, and combines a voltage and a current injection by Middlebrook's formula, which matched the return ratio of a small op-amp circuit worked by hand. It reads 74.8 degrees at tt.
+The first loop-gain bench broke the detector's op-amp loop at the gate of M1 with a series AC source and read -V(SUM)/V(gate). It gave -187 at 1 kHz, a positive loop, although a current step into SUM settled as a stable transimpedance should. SUM also reaches the op-amp's other input through MC, the degeneration between the second-stage tails, ME and the mirror, and that path stayed closed around the break. The bench now breaks the loop between the op-amp's output and RF with CF, where every path passes, and combines a voltage and a current injection by Middlebrook's formula, which matched the closed-form return ratio of a small op-amp circuit. It reads 74.8 degrees at tt.
 
 ## The model bench stopped on the model's K
 
