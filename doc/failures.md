@@ -85,3 +85,7 @@ The model is unilateral, so its S12 is zero and the sparams post, which computes
 ## The two-tone bench at a 2 ps step
 
 With a 2 ps step the two-tone run took about 100 s a level at tt. At 8 ps it takes about 40 s, and IIP3 moves by 0.03 dB.
+
+## NF at 4 GHz missed its stretch row at ss_hot
+
+With Rdq1 at 310 ohm, NF at 4 GHz was 3.57 dB at ss_hot against the stretch limit of 3.5 dB. A noise summary of the nf bench at ss_hot and 4 GHz (plain ngspice on the deck of `signoff sim`) put Rdq1 first among the single sources, ahead of the loss of Ld1 and of Ls1, with the 24 fingers of M1 together about as large. Rdq1 went to 365 ohm (rppd 2 x 2.6 um). NF at 4 GHz is now 3.39 dB at ss_hot, and the gain rises by about 0.9 dB, the ripple at ss_cold from 2.51 to 2.83 dB and K behind the package at ff_cold falls from 1.15 to 1.12. 420 ohm would have taken the ripple at ss_cold to 3.10 dB, over its limit.
