@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With RFIN and RFOUT open the prediction depends on Zin1 and the output load.
      - medium
      - Test mode is defined with RFIN and RFOUT terminated in 50 ohm.
-     - The testmode bench terminates both. The datasheet is not written yet.
+     - The testmode bench terminates both, and the test-mode procedure of the datasheet (doc/datasheet.md) puts RFIN and RFOUT in 50 ohm.
    * - R7
      - The nf bench counted the load's noise at the corner temperature, and a matched 3 dB pad would read wrong.
      - medium

@@ -12,7 +12,7 @@ set c6_side 75.0
 set c7_side 75.0
 set rg1_w 0.5;  set rg1_l 142.0
 set rg2_w 0.5;  set rg2_l 19.0
-set rdq1_w 2.0; set rdq1_l 2.6
+set rdq1_w 2.0; set rdq1_l 2.18
 set rdq2_w 2.0; set rdq2_l 1.41
 set rs2_w 50.0; set rs2_l 0.5
 set rf1_w 20.0; set rf1_l 0.5

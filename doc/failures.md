@@ -86,6 +86,12 @@ The model is unilateral, so its S12 is zero and the sparams post, which computes
 
 With a 2 ps step the two-tone run took about 100 s a level at tt. At 8 ps it takes about 40 s, and IIP3 moves by 0.03 dB.
 
-## NF at 4 GHz missed its stretch row at ss_hot
+## NF at 4 GHz misses its stretch row at ss_hot
 
-With Rdq1 at 310 ohm, NF at 4 GHz was 3.57 dB at ss_hot against the stretch limit of 3.5 dB. A noise summary of the nf bench at ss_hot and 4 GHz (plain ngspice on the deck of `signoff sim`) put Rdq1 first among the single sources, ahead of the loss of Ld1 and of Ls1, with the 24 fingers of M1 together about as large. Rdq1 went to 365 ohm (rppd 2 x 2.6 um). NF at 4 GHz is now 3.39 dB at ss_hot, and the gain rises by about 0.9 dB, the ripple at ss_cold from 2.51 to 2.83 dB and K behind the package at ff_cold falls from 1.15 to 1.12. 420 ohm would have taken the ripple at ss_cold to 3.10 dB, over its limit.
+NF at 4 GHz is 3.57 dB at ss_hot against the stretch limit of 3.5 dB. A noise summary of the nf bench at ss_hot and 4 GHz (plain ngspice on the deck of `signoff sim`) puts Rdq1 first among the single sources, ahead of the loss of Ld1 and of Ls1, with the 24 fingers of M1 together about as large. Lowering it means raising Rdq1, which raises the gain of the D1 tank, and that gain sets K behind the package at the crossing of fast devices, wcs passives, 1.32 V and 85 C, where a 0.2 nH ground wire and 1 to 1.5 nH of supply wire close a loop near 3.1 GHz. Three attempts, each run with the sparams, nf and package decks of `signoff sim` in plain ngspice, the last two with the changes applied to the extracted netlist:
+
+1. Rdq1 at 365 ohm, drawn and run through every bench: NF at 4 GHz 3.39 dB at ss_hot and 3.44 dB at ss_bcs_hot, with every row met at the four corners, but K behind the package 0.94 at ff_wcs_hot (`make crossings`), which fails the project row k_package there.
+2. Rdq1 at 340 ohm: NF 3.47 dB at ss_hot, K behind the package 0.996 at ff_wcs_hot.
+3. Rdq1 at 365 ohm with Rs2 raised by half to take back gain: K 1.10 at ff_wcs_hot and NF 3.43 dB at ss_hot, but the S21 ripple at ss_cold reaches 2.99 dB against its limit of 3 dB. The middle point (352 ohm, Rs2 up by a quarter) leaves NF 3.45 dB at ss_hot and 3.50 dB at ss_bcs_hot, K 1.05 and ripple 2.84 dB, so no margin is left on any of the three.
+
+The design keeps Rdq1 at 310 ohm, with K behind the package at least 1.07 at the crossings, and the stretch row stays open in signoff/pending with its best figure of 3.57 dB.

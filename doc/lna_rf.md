@@ -31,22 +31,22 @@ The numbers below are at tt and 4 GHz on the extracted core. They come from plai
 | Id1 | 4.55 mA |
 | gm1 | 37.9 mS, plus 4.1 mS of body transconductance |
 | Rds1 | 665 ohm |
-| Z2 at D1 | 183 + j16 ohm |
-| Re(Zin1) from the formula, with gm1 + gmb1 | 29.3 ohm |
-| Zin1 simulated at S1 | 32.6 - j4.2 ohm |
+| Z2 at D1 | 168 + j13 ohm |
+| Re(Zin1) from the formula, with gm1 + gmb1 | 28.8 ohm |
+| Zin1 simulated at S1 | 31.7 - j4.2 ohm |
 | 1/(gm1 + gmb1), the plain CG value | 23.8 ohm |
 
-The formula leaves out the capacitance at S1 (Cgs1, the junctions, Cin and the wiring), the injector's off-state path and the capacitance of M1 at D1, so it differs from the simulated value by a few ohm. Ls1 resonates the capacitance at S1 near the bottom of the band, and the match that results is S11 of -10.3 dB or better over 3.0 to 5.0 GHz at tt.
+The formula leaves out the capacitance at S1 (Cgs1, the junctions, Cin and the wiring), the injector's off-state path and the capacitance of M1 at D1, so it differs from the simulated value by a few ohm. Ls1 resonates the capacitance at S1 near the bottom of the band, and the match that results is S11 of -10.4 dB or better over 3.0 to 5.0 GHz at tt.
 
-Rds1 of an sg13_lv device at L = 0.13 um is about 665 ohm, nearly three times the 250 ohm of the reference design, so 1 + gm1 Rds1 is near 29 and the loading effect can lift Re(Zin1) only by as much as Z2 allows. Without M1, Z2 peaks at 189 ohm near 4.5 GHz with a Q of about 1.4, and the flat-gain requirement below keeps it there. The loading effect then takes Re(Zin1) from 23.8 ohm to about 30 ohm, and Ls1 and Cin do the rest of the match.
+Rds1 of an sg13_lv device at L = 0.13 um is about 665 ohm, nearly three times the 250 ohm of the reference design, so 1 + gm1 Rds1 is near 29 and the loading effect can lift Re(Zin1) only by as much as Z2 allows. Without M1, Z2 peaks at 174 ohm near 4.6 GHz with a Q of about 1.3, and the flat-gain requirement below keeps it there. The loading effect then takes Re(Zin1) from 23.8 ohm to about 29 ohm, and Ls1 and Cin do the rest of the match.
 
 ## Flat gain
 
 The gain of the CG stage is set by Z2, and the capacitance at D1 limits the bandwidth over which Z2 can stay high. That capacitance is the drain of M1, the input of M2 with its Miller part, Cmid's plates and the wiring, and it grows once the RF devices are extracted finger by finger. Three choices keep the gain within 3 dB from 3.0 to 5.0 GHz at every corner:
 
 - M2 is 100 um wide rather than 200 um, which halves its gate and Miller capacitance. Its 7.2 mA still keeps VB2 at least 0.25 V below VDD at the slow crossings.
-- Cmid is only 0.55 pF. In series with the input of M2 (about 0.3 pF with its Miller part and wiring) it costs about 4 dB of swing at G2, but D1 then sees only about 0.2 pF of the CS stage, so Rdq1 can be 365 ohm and keep the load's noise down.
-- Ld1 (6.7 nH) and Rdq1 give the D1 tank a low Q (about 1.4, peaking near 4.5 GHz without the capacitance of M1), and the output stage (Ld2 3.6 nH, Rdq2 210 ohm, Cout 1.4 pF) rises towards 5 GHz, so the two responses spread over the band.
+- Cmid is only 0.55 pF. In series with the input of M2 (about 0.3 pF with its Miller part and wiring) it costs about 4 dB of swing at G2, but D1 then sees only about 0.2 pF of the CS stage, so Rdq1 can stay at 310 ohm and keep the load's noise down.
+- Ld1 (6.7 nH) and Rdq1 give the D1 tank a low Q (about 1.3, peaking near 4.6 GHz without the capacitance of M1), and the output stage (Ld2 3.6 nH, Rdq2 210 ohm, Cout 1.4 pF) rises towards 5 GHz, so the two responses spread over the band.
 
 The drain loads Rdq1 and Rdq2 and the source resistor Rs2 are rppd, like the resistor of the bias cell's constant-gm reference. Their product with gm then stays nearly constant over temperature and over the resistor corners, where the rsil loads of the first design gave 3.4 dB of gain change from -40 to 85 C.
 
@@ -68,7 +68,7 @@ Each stage has its own filtered supply. Rf1 (10 ohm) feeds VDD1 and Rf2 (5 ohm) 
 | C7 | cap_cmim 75 x 75 um, 8.4 pF | supply decoupling, damped by R8 |
 | R1 (Rg1) | rsil w=0.5u l=142u, 2 kohm | isolates VB1 from G1 |
 | R2 (Rg2) | rppd w=0.5u l=19u, 10 kohm | keeps its noise off D1 |
-| R3 (Rdq1) | rppd w=2u l=2.6u, 365 ohm | sets Re(Z2) and the Q of the D1 tank, high enough for NF at 4 GHz |
+| R3 (Rdq1) | rppd w=2u l=2.18u, 310 ohm | sets Re(Z2) and the Q of the D1 tank |
 | R4 (Rdq2) | rppd w=2u l=1.41u, 210 ohm | output match with Ld2 and Cout |
 | R5 (Rs2) | rppd w=50u l=0.5u, 4.6 ohm | light degeneration, flat over temperature |
 | R6 (Rf1) | rppd w=20u l=0.5u, 10 ohm | filter of the CG stage's supply, 4.6 mA |
