@@ -434,6 +434,25 @@ def read_startup_current(run, corner):
     return read_printed_figures(post, ["idd_ramp_ma"])["idd_ramp_ma"]
 
 
+# figures that the benches print beside their rows: label, bench, log, name, unit, view
+OTHER_FIGURES = (
+    ("S21 at 4 GHz", "sparams", "post.log", "s21_4g_db", "dB", CORE_VIEW),
+    ("S22, greatest from 3.0 to 5.0 GHz", "sparams", "post.log", "s22_max_db", "dB", CORE_VIEW),
+    ("IIP3 at 4 GHz, two tones 20 MHz apart", "model", "command.log", "iip3_transistors_dbm", "dBm",
+     CORE_VIEW),
+    ("Crossover of the detector's op-amp loop", "loop", "command.log", "crossover_mhz", "MHz", CORE_VIEW),
+    ("Gain margin of the detector's op-amp loop", "loop", "command.log", "gain_margin_db", "dB", CORE_VIEW),
+)
+
+
+def read_other(run, corner):
+    values = {}
+    for label, bench, log, name, _, _ in OTHER_FIGURES:
+        path = _need(run.spec_dir(bench, corner) / log)
+        values[label] = read_printed_figures(path, [name])[name]
+    return values
+
+
 def gather(root, config, run):
     corners = config.corner_names
     samples = required_places(config.rows["testmode_mismatch"], config)
@@ -445,6 +464,7 @@ def gather(root, config, run):
             "startup": {corner: read_startup(run, corner) for corner in corners},
             "current": {corner: read_startup_current(run, corner) for corner in corners},
             "testmode": {where: read_testmode(run, where) for where in corners + samples},
+            "other": {corner: read_other(run, corner) for corner in corners},
         }
     except (OSError, ValueError) as error:
         raise Refused(str(error)) from None
@@ -894,6 +914,16 @@ def write_markdown(root, config, run, data, extras, figures, stamp):
     add(f"The samples draw the mismatch of every transistor with fixed seeds at tt. View: {CORE_VIEW}.")
     add("")
 
+    # figures without a row
+    add("### Other figures")
+    add("")
+    add("The benches print these figures beside their rows. No row holds them to a limit.")
+    add("")
+    add(_table(("Figure", *config.corner_names, "Unit", "View"), [
+        (label, *(number(data["other"][corner][label]) for corner in config.corner_names), unit, view)
+        for label, _, _, _, unit, view in OTHER_FIGURES]))
+    add("")
+
     # open and unmeasured rows
     add("### Open items")
     add("")
@@ -937,7 +967,7 @@ def write_markdown(root, config, run, data, extras, figures, stamp):
     add(f"The drawn core (cell aalsig_core: both RF stages, the bias and the coupling and decoupling "
         f"capacitors) is {width:g} x {height:g} um, {width * height / 1e6:.3f} mm2, measured on "
         f"build/layout/aalsig_core.gds by layout/plot_layout.py. The coils, the pads, the injector and "
-        f"the detector lie outside it, and the last two are not drawn yet.")
+        f"the detector lie outside it, and the injector and the detector are not drawn.")
     add("")
 
     # package

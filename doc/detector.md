@@ -26,7 +26,7 @@ MD carries 1.3 uA from MCD, and CD holds its source at 4 GHz. Because its curren
 
 The first stage is a PMOS pair (MA, MB) in weak inversion with one 26 uA tail and 15 kohm rsil loads to VSS. Its gain is gm RL, about 5.0 at tt. Its input offset of four sigma is 4.3 mV, and the pair is linear over that range without degeneration. The rsil loads drop only 0.19 V at tt, because the drop rises as PTAT current times rsil and must leave MA in saturation at 85 C with fast devices.
 
-The second stage is a PMOS pair (MC, ME) with separate 51 uA tails and 3.4 kohm of rppd degeneration between them. ME feeds the mirror diode ML1, and ML2 returns its current to the node SUM, where MC delivers its own. Each mirror device has 65 mV of rppd degeneration, which keeps the mirror's mismatch small against the pair's. The op-amp (M1 to M7) holds SUM at the mirror node MIRROR, so both mirror devices see the same drain voltage, and sends the difference current through RF (22 kohm rsil) to AMP_OUT. RSH from SUM to VSS lifts VDET to about 0.5 V. RISO (2 kohm) isolates the 10 pF of the tester from the loop, and CF across RF keeps the loop stable. A loop-gain analysis at tt gives a 16 MHz crossover with about 78 degrees of phase margin, and the closed-loop response shows no peaking at tt, ss_cold, ff_cold or ff at 1.08 V and 85 C. These were plain ngspice runs outside CI, and no CI bench prints the loop's margin yet, which stands in the list of open items.
+The second stage is a PMOS pair (MC, ME) with separate 51 uA tails and 3.4 kohm of rppd degeneration between them. ME feeds the mirror diode ML1, and ML2 returns its current to the node SUM, where MC delivers its own. Each mirror device has 65 mV of rppd degeneration, which keeps the mirror's mismatch small against the pair's. The op-amp (M1 to M7) holds SUM at the mirror node MIRROR, so both mirror devices see the same drain voltage, and sends the difference current through RF (22 kohm rsil) to AMP_OUT. RSH from SUM to VSS lifts VDET to about 0.5 V. RISO (2 kohm) isolates the 10 pF of the tester from the loop, and CF across RF keeps the loop stable. The bench loop breaks the loop between the op-amp's output and RF with CF, where every path from SUM back to AMP_OUT passes, and combines a voltage and a current injection there by Middlebrook's formula. With the tester's 10 pF on VDET it gives a loop gain of 45 to 48 dB, a crossover of 12 to 19 MHz and a phase margin of 71 to 76 degrees over the four corners, against the project row detector_phase_margin of at least 45 degrees. A break at the gate of M1 alone is not valid here, because SUM also reaches the op-amp's other input through MC, the second stage's degeneration and the mirror.
 
 The gain from the replica gate to VDET is 40.5 at tt, 28.6 at ss_cold and 57.3 at ss_hot.
 

@@ -57,7 +57,7 @@ benches/iip3.sp drives two tones of equal available power at 3.99 and 4.01 GHz f
 
 The bench `model` is a command that runs at each corner of `signoff run signoff/aalsig.toml`. It compiles model/aalsig.va as committed, runs the transistors through the sparams, nf, iip3 and p1db decks with the configuration's corner header and netlist (the extracted core, the injector and the detector), and runs the committed card through the same decks with the amplifier replaced by the model and the bias check removed. The model's figures therefore come from the same sweeps, windows and post-processing as the transistors'. The bench then fits afresh from its transistor runs and prints how far that fit moves the model's S21, NF, IIP3 and P1dB from the committed card (drift_s21_db, drift_nf_db, drift_iip3_db, drift_p1db_db). The fresh fit judges nothing, and a stale card shows as a drift and as model errors.
 
-Results of `signoff sim signoff/aalsig.toml model --corner tt,ss_hot,ss_cold,ff_cold` at commit afe1c97, model against the extracted core:
+Results of the model bench in `make check` (`signoff run signoff/aalsig.toml`), model against the extracted core:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |--------|-------|----|--------|---------|---------|
