@@ -77,6 +77,17 @@ def read_sparams(path):
     return freq, s
 
 
+def _named_value(path, number, match):
+    name, text = match.groups()
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{path}:{number}: {name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{path}:{number}: {name} is not finite")
+    return name, value
+
+
 def read_named_values(path, required):
     path, lines = _lines(path)
     values = {}
@@ -86,13 +97,7 @@ def read_named_values(path, required):
         match = NAMED_LINE.match(line)
         if not match:
             raise ValueError(f"{path}:{number}: expected 'name = number', got {line.strip()!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}:{number}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: {name} is not finite")
+        name, value = _named_value(path, number, match)
         if name in values:
             raise ValueError(f"{path}:{number}: {name} given twice")
         values[name] = value
@@ -131,13 +136,7 @@ def read_printed_figures(path, required):
         match = NAMED_LINE.match(line)
         if not match:
             continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{path}:{number}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{path}:{number}: {name} is not finite")
+        name, value = _named_value(path, number, match)
         values[name] = value
 
     missing = [name for name in required if name not in values]

@@ -630,6 +630,15 @@ def _style(corner, index):
     return CORNER_STYLE.get(corner, (colours[index % len(colours)], "-"))
 
 
+def _finish(plt, figure, axes, path, stamp, xlabel, ylabel, title, legend, view):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, color="#dddddd", lw=0.5)
+    axes.legend(fontsize=7, loc=legend)
+    _save(plt, figure, path, stamp, _source(stamp, view), title)
+
+
 def plot_sparameter(path, data, corners, key, title, limit, stamp):
     plt, figure, axes = _figure()
     for index, corner in enumerate(corners):
@@ -660,13 +669,7 @@ def plot_nf(path, data, corners, band_row, centre_row, stamp):
     axes.plot([CENTRE / 1e9], [centre_row.maximum], "kx", ms=8,
               label=f"{centre_row.name} ({centre_row.kind}): {centre_row.limit_text()}")
     axes.set_xlim(PASSBAND[0] / 1e9, PASSBAND[1] / 1e9)
-    axes.set_xlabel("Frequency (GHz)")
-    axes.set_ylabel("NF (dB)")
-    title = "Noise figure, 50-ohm source"
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, color="#dddddd", lw=0.5)
-    axes.legend(fontsize=7, loc="lower right")
-    _save(plt, figure, path, stamp, _source(stamp, CORE_VIEW), title)
+    _finish(plt, figure, axes, path, stamp, "Frequency (GHz)", "NF (dB)", "Noise figure, 50-ohm source", "lower right", CORE_VIEW)
 
 
 def plot_p1db(path, data, corners, stamp):
@@ -678,13 +681,7 @@ def plot_p1db(path, data, corners, stamp):
                   label=f"{corner}: input P1dB {sweep['ip1db']:.1f} dBm")
         point = sweep["ip1db"]
         axes.plot([point], [point + sweep["gain"] - 1.0], "o", mfc="none", mec=colour, ms=8)
-    axes.set_xlabel("Input power (dBm)")
-    axes.set_ylabel("Output power (dBm)")
-    title = "Compression at 4 GHz, 1-dB points circled"
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, color="#dddddd", lw=0.5)
-    axes.legend(fontsize=7, loc="lower right")
-    _save(plt, figure, path, stamp, _source(stamp, CORE_VIEW), title)
+    _finish(plt, figure, axes, path, stamp, "Input power (dBm)", "Output power (dBm)", "Compression at 4 GHz, 1-dB points circled", "lower right", CORE_VIEW)
 
 
 def plot_testmode(path, data, corners, samples, limit_row, stamp):
@@ -704,13 +701,7 @@ def plot_testmode(path, data, corners, samples, limit_row, stamp):
                   label=corner)
     axes.set_xlim(low, high)
     axes.set_ylim(low, high)
-    axes.set_xlabel("S21 at 4 GHz (dB)")
-    axes.set_ylabel("Predicted gain (dB)")
-    title = "Test-mode prediction against S21"
-    axes.set_title(title, fontsize=10)
-    axes.grid(True, color="#dddddd", lw=0.5)
-    axes.legend(fontsize=7, loc="upper left")
-    _save(plt, figure, path, stamp, _source(stamp, CORE_VIEW), title)
+    _finish(plt, figure, axes, path, stamp, "S21 at 4 GHz (dB)", "Predicted gain (dB)", "Test-mode prediction against S21", "upper left", CORE_VIEW)
 
 
 def plot_startup(path, data, corners, stamp):

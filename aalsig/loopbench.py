@@ -3,17 +3,13 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from .benchfiles import read_columns
-
-REPOSITORY = Path(__file__).resolve().parents[1]
-TOP = REPOSITORY / "spice" / "aalsig.spice"
-COIL = REPOSITORY / "spice" / "coil.spice"
+from .decks import COIL, run_ngspice, top_subcircuit
 
 # the feedback elements, whose output end the loop probe moves off AMP_OUT
 FEEDBACK = re.compile(r"^(x(rf|cf)\s+sum\s+)amp_out(\s+.*)$", re.IGNORECASE)
@@ -85,13 +81,6 @@ def probed_netlist(netlist):
     return probed
 
 
-def top_subcircuit():
-    match = re.search(r"^\.subckt aalsig .*?^\.ends aalsig$", TOP.read_text(), re.MULTILINE | re.DOTALL)
-    if not match:
-        raise ValueError(f"{TOP}: no .subckt aalsig block")
-    return match.group(0)
-
-
 def margins(freq, loop):
     """Low-frequency gain, crossover, phase margin and gain margin of a loop gain."""
     magnitude = 20 * np.log10(np.abs(loop))
@@ -125,17 +114,10 @@ def main():
     try:
         cells = directory / "cells_probed.spice"
         cells.write_text("\n".join(probed_netlist(netlist)) + "\n")
-        deck = directory / "loop.sp"
-        deck.write_text("\n".join([
-            "* Aalsig detector loop gain", f".include {header}", f".include {cells}", f".include {COIL}",
-            top_subcircuit(), BENCH, f".param vdd={vdd}", ".end"]) + "\n")
-        progress(f"running {deck}")
-        with (directory / "loop.log").open("w") as log:
-            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=log,
-                                    stderr=subprocess.STDOUT).returncode
-        text = (directory / "loop.log").read_text()
-        if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-            raise RuntimeError(f"ngspice failed (status {status}); see {directory / 'loop.log'}")
+        progress(f"running {directory / 'loop.sp'}")
+        run_ngspice(directory, ["* Aalsig detector loop gain", f".include {header}", f".include {cells}",
+                                f".include {COIL}", *top_subcircuit(), BENCH, f".param vdd={vdd}", ".end"],
+                    name="loop")
         table = read_columns(directory / "loop.txt", 4)
         gain, crossover, margin, gain_margin = margins(table[:, 0], table[:, 1] + 1j * table[:, 3])
     except (OSError, ValueError, RuntimeError) as error:

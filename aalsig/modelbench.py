@@ -13,13 +13,12 @@ import numpy as np
 from . import model
 from .band import value_at
 from .benchfiles import read_sparams
+from .decks import COIL, run_ngspice, top_subcircuit
 from .post import CENTRE, PASSBAND, post_iip3, post_nf, post_p1db
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SOURCE = REPOSITORY / "model" / "aalsig.va"
 PARAMETERS = REPOSITORY / "model" / "aalsig_corners.spice"
-TOP = REPOSITORY / "spice" / "aalsig.spice"
-COIL = REPOSITORY / "spice" / "coil.spice"
 BENCHES = ("sparams", "nf", "iip3", "p1db")
 POSTS = {"nf": post_nf, "iip3": post_iip3, "p1db": post_p1db}
 
@@ -45,15 +44,6 @@ def bench_body(bench):
     if len(body) != len(lines) - 2:
         raise ValueError(f"benches/{bench}.sp does not include ../spice/aalsig.spice once")
     return body
-
-
-def top_subcircuit():
-    """The .subckt aalsig block of spice/aalsig.spice, whose cells come from the netlist."""
-    text = TOP.read_text()
-    match = re.search(r"^\.subckt aalsig .*?^\.ends aalsig$", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise ValueError(f"{TOP}: no .subckt aalsig block")
-    return match.group(0).splitlines()
 
 
 def transistor_deck(bench, header, netlist, vdd):
@@ -87,20 +77,6 @@ def model_deck(bench, osdi, card):
         raise ValueError(f"benches/{bench}.sp: expected one amplifier, four bias probes and one window, "
                          f"found {instances}, {probes} and {windows}")
     return lines
-
-
-def simulate(directory, lines):
-    directory.mkdir(parents=True, exist_ok=True)
-    deck = directory / "run.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    with (directory / "run.log").open("w") as log:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = (directory / "run.log").read_text()
-    if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"ngspice failed in {directory} (status {status}); see run.log")
-    if "bias outside its windows" in text:
-        raise RuntimeError(f"bias outside its windows in {directory}")
 
 
 def measure(directory):
@@ -173,9 +149,9 @@ def run(directory, header, netlist, corner, vdd):
     # run the transistors and the model through the same benches
     for bench in BENCHES:
         progress(f"transistors: {bench}")
-        simulate(directory / "transistors" / bench, transistor_deck(bench, header, netlist, vdd))
+        run_ngspice(directory / "transistors" / bench, transistor_deck(bench, header, netlist, vdd))
         progress(f"model: {bench}")
-        simulate(directory / "model" / bench, model_deck(bench, osdi, card))
+        run_ngspice(directory / "model" / bench, model_deck(bench, osdi, card))
     transistors = measure(directory / "transistors")
     models = measure(directory / "model")
 
