@@ -188,4 +188,37 @@ Cases from the review of the plan for the model and the datasheet
      - Every make target runs `signoff sim`, which rewrites spec/values.csv with one bench at one corner, so a datasheet made after `make model` would print one bench at one corner, and a partial, schematic or stale run would pass as well.
      - medium
      - `make datasheet` reads only the report of a whole `signoff run signoff/aalsig.toml`, refuses a partial, incomplete or stale one or one from a changed tree, stamps the commit and labels each figure's view.
-     - `make datasheet` and pytest tests/test_datasheet.py.
+     - `make datasheet` accepted the whole run of `make check` (verdict PASS) and wrote doc/datasheet.md with the commit and each figure's view. pytest tests/test_datasheet.py refuses a missing, partial, failed, stale, changed or incomplete run, and its 17 cases passed.
+
+Cases found in this work
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - F1
+     - The phase margin of the detector's op-amp loop was shown only outside CI, and a loop probe at the gate of M1 read a positive loop, because SUM also reaches the op-amp's other input through MC, the second stage's degeneration and the mirror.
+     - medium
+     - Bench loop breaks the loop between the op-amp's output and RF with CF and combines a voltage and a current injection by Middlebrook's formula. pytest checks the margins against a two-pole loop.
+     - Project row detector_phase_margin: 71.5 to 75.8 degrees at the four corners (at least 45).
+   * - F2
+     - Rdq1 raised to 365 ohm met the stretch NF at 4 GHz at every corner, but took K behind the package to 0.94 with fast devices, wcs passives, 1.32 V and 85 C.
+     - high
+     - Rdq1 kept at 310 ohm. The stretch row stays open with its three attempts (doc/failures.md).
+     - `make crossings` on the kept design: K behind the package at least 1.07 (doc/crossings.md). Stretch row nf_4g: 3.57 dB at ss_hot, listed in signoff/pending.
+   * - F3
+     - The model is unilateral, so the sparams post, which computes K, stopped on the model's run.
+     - low
+     - The model bench reads the model's S-parameters without the stability figures, and K is judged on the transistors.
+     - Bench model at the four corners in `make check`: every model row measured.
+   * - F4
+     - The loading-effect table of the RF cell's notes gave Z2 = 235 + j36 ohm, which its stated method did not reproduce on the landed design.
+     - low
+     - The table was measured again with the method written beside it: Z2 = 168 + j13 ohm with M1 removed, and Zin1 = 31.7 - j4.2 ohm with Ls1 replaced by a choke that keeps the bias.
+     - doc/lna_rf.md, plain ngspice on the tt deck of `signoff sim` at the landed design.
