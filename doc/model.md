@@ -69,4 +69,4 @@ Results of the model bench in `make check` (`signoff run signoff/aalsig.toml`), 
 | IIP3 error (model_iip3_error) | at most 1 dB | 0.17 dB | 0.17 dB | 0.20 dB | 0.17 dB |
 | P1dB error (model_p1db_error) | at most 1 dB | 0.01 dB | 0.07 dB | 0.51 dB | 0.03 dB |
 
-The model's simulated IIP3 reads about 0.17 dB above the value it was fitted to at every corner. The transistors' figure is measured through the same 8 ps transient, which damps their internal nodes, and the model's fit uses the closed-form intercept. One model bench corner takes about 140 s of CPU, most of it in the transistors' two-tone runs.
+The model's simulated IIP3 reads 0.17 to 0.20 dB above the value that it was fitted to. The fit sets the closed-form intercept of the cubic term, while the bench measures both the model and the transistors through the same 8 ps transient and window. One model bench corner takes about 140 s of CPU, most of it in the transistors' two-tone runs.
