@@ -29,14 +29,20 @@ def _band_edges(band):
     return lo, hi
 
 
+def in_band(freq, band):
+    """Mask of the points from the lower to the upper band edge, edges included."""
+    freq = np.asarray(freq, dtype=float)
+    lo, hi = _band_edges(band)
+    return (freq >= lo - EDGE_TOLERANCE * abs(lo)) & (freq <= hi + EDGE_TOLERANCE * abs(hi))
+
+
 def band_worst(freq, values, band, worst):
     freq, values = _check_pair(freq, values)
     lo, hi = _band_edges(band)
     if worst not in ("min", "max"):
         raise ValueError(f"worst must be 'min' or 'max', got {worst!r}")
 
-    inside = np.flatnonzero((freq >= lo - EDGE_TOLERANCE * abs(lo))
-                            & (freq <= hi + EDGE_TOLERANCE * abs(hi)))
+    inside = np.flatnonzero(in_band(freq, band))
     if inside.size == 0:
         raise ValueError(f"no point lies in the band {lo:g} to {hi:g}")
 

@@ -108,6 +108,19 @@ def read_named_values(path, required):
     return values
 
 
+def read_nf_table(path):
+    """Frequency and NF columns of the nf.csv that the nf post writes."""
+    path, lines = _lines(path)
+    if not lines or lines[0].strip() != "freq_hz,nf_db":
+        raise ValueError(f"{path}: header 'freq_hz,nf_db' missing")
+    rows = [_numbers(path, number, line.replace(",", " "), 2)
+            for number, line in enumerate(lines[1:], start=2) if line.strip()]
+    if not rows:
+        raise ValueError(f"{path}: no data rows")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1]
+
+
 def read_run_list(path, header):
     """Rows of a number and a file name beside the list, under a header line."""
     path, lines = _lines(path)

@@ -21,7 +21,7 @@ import numpy as np
 import skrf
 
 from .band import band_worst
-from .benchfiles import read_columns, read_named_values, read_printed_figures
+from .benchfiles import read_columns, read_named_values, read_nf_table, read_printed_figures
 from .compression import input_p1db
 from .repository import ROOT, changed_files, git, head_commit
 from .testmode import read_calibration
@@ -381,16 +381,13 @@ def read_sparams(run, corner):
 def read_nf(run, corner):
     path = _need(run.spec_dir("nf", corner) / "nf.csv")
     try:
-        table = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+        freq, nf = read_nf_table(path)
     except ValueError as error:
-        raise Refused(f"{path}: {error}") from None
-    if table.shape[1] != 2 or not np.all(np.isfinite(table)):
-        raise Refused(f"{path}: expected two finite columns freq_hz,nf_db")
+        raise Refused(str(error)) from None
     expected = _value(run, "nf_band", corner)
     if expected is not None:
-        _agree(f"{path} (greatest NF in band)", band_worst(table[:, 0], table[:, 1], PASSBAND, "max")[0],
-               expected)
-    return {"freq": table[:, 0], "nf": table[:, 1]}
+        _agree(f"{path} (greatest NF in band)", band_worst(freq, nf, PASSBAND, "max")[0], expected)
+    return {"freq": freq, "nf": nf}
 
 
 def read_p1db(run, corner):

@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, least_squares, minimize_scalar, nnls
 
+from .band import in_band
 from .noise import BOLTZMANN, T0
+from .post import CENTRE, PASSBAND
 
 Z0 = 50.0
 PAD_F = 50e-15
-FIT_BAND = (3.0e9, 5.0e9)
-CENTRE = 4.0e9
 
 # Order of the parameters of model/aalsig.va, as written in each .model card.
 PARAMETERS = ("gin", "cin", "lin_inv", "c3", "vlim", "gm", "fres", "qres",
@@ -128,11 +128,6 @@ def iip3_dbm(params, freq=CENTRE, pad=PAD_F):
 
 # Fit
 
-def _in_band(freq, band=FIT_BAND):
-    freq = np.asarray(freq, dtype=float)
-    return (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
-
-
 def _fit_admittance(freq, admittance):
     """Least squares of G + j w C + 1 / (j w L) with C and 1/L not negative."""
     omega = 2 * np.pi * freq
@@ -146,7 +141,7 @@ def _fit_admittance(freq, admittance):
 def fit_small_signal(freq, s, pad=PAD_F):
     """Input and output admittance from S11 and S22, then gain and resonance from |S21|."""
     freq = np.asarray(freq, dtype=float)
-    band = _in_band(freq)
+    band = in_band(freq, PASSBAND)
     if np.count_nonzero(band) < 5:
         raise ValueError("fewer than 5 S-parameter points between 3.0 and 5.0 GHz")
     f = freq[band]
@@ -181,7 +176,7 @@ def fit_small_signal(freq, s, pad=PAD_F):
 def fit_noise(params, freq, nf_db, pad=PAD_F):
     """White input, coil and white output noise from NF over the band, by relative least squares."""
     freq = np.asarray(freq, dtype=float)
-    band = _in_band(freq)
+    band = in_band(freq, PASSBAND)
     f, factor = freq[band], 10 ** (np.asarray(nf_db, dtype=float)[band] / 10)
     y_in, z_out, transfer = _bench_terms(params, f, pad)
     gain = np.abs(transfer / (1 + Z0 * y_in)) ** 2

@@ -1,7 +1,6 @@
 """Model against transistors, one corner."""
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -12,9 +11,10 @@ import numpy as np
 
 from . import model
 from .band import value_at
-from .benchfiles import read_sparams
+from .benchfiles import read_nf_table, read_sparams
 from .decks import COIL, run_ngspice, top_subcircuit
-from .post import CENTRE, PASSBAND, post_iip3, post_nf, post_p1db
+from .band import in_band
+from .post import CENTRE, PASSBAND, check_finite, post_iip3, post_nf, post_p1db
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 SOURCE = REPOSITORY / "model" / "aalsig.va"
@@ -30,11 +30,6 @@ BIAS_WINDOW = re.compile(r"^\s*let\s+inside\s*=")
 
 def progress(message):
     print(f"aalsig.modelbench: {message}", flush=True)
-
-
-class Arguments:
-    touchstone = None
-    calibration = None
 
 
 def bench_body(bench):
@@ -84,16 +79,11 @@ def measure(directory):
     figures = {}
     for bench, post in POSTS.items():
         progress(f"post of {directory.name}/{bench}")
-        figures.update(post(directory / bench, Arguments()))
+        figures.update(post(directory / bench))
 
     # The model is unilateral, so its K is undefined and the S-parameters are read bare.
     freq, s = read_sparams(directory / "sparams" / "sparams.txt")
-    table = np.loadtxt(directory / "nf" / "nf.csv", delimiter=",", skiprows=1, ndmin=2)
-    return figures, freq, s, table[:, 0], table[:, 1]
-
-
-def band_points(freq):
-    return (freq >= PASSBAND[0] * (1 - 1e-9)) & (freq <= PASSBAND[1] * (1 + 1e-9))
+    return (figures, freq, s, *read_nf_table(directory / "nf" / "nf.csv"))
 
 
 def compare(transistors, models):
@@ -102,10 +92,10 @@ def compare(transistors, models):
     if not (np.allclose(t_freq, m_freq) and np.allclose(t_nf_freq, m_nf_freq)):
         raise ValueError("the model's sweeps differ from the transistors'")
 
-    band = band_points(t_freq)
+    band = in_band(t_freq, PASSBAND)
     s21_t = 20 * np.log10(np.abs(t_s[:, 1, 0]))
     s21_m = 20 * np.log10(np.abs(m_s[:, 1, 0]))
-    nf_band = band_points(t_nf_freq)
+    nf_band = in_band(t_nf_freq, PASSBAND)
     return [
         ("s21_error_db", abs(value_at(m_freq, s21_m, CENTRE) - value_at(t_freq, s21_t, CENTRE))),
         ("iip3_dbm", m_figures["iip3_dbm"]),
@@ -177,9 +167,7 @@ def main(argv=None):
         figures = run(Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"],
                       environment["SIGNOFF_NETLIST"], environment["SIGNOFF_CORNER"],
                       environment["SIGNOFF_VDD"])
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is not finite ({value})")
+        check_finite(figures)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"aalsig.modelbench: error: {error}", file=sys.stderr)
         return 1

@@ -79,7 +79,7 @@ def post_sparams(directory, args):
     return figures
 
 
-def post_nf(directory, args):
+def post_nf(directory, args=None):
     source = directory / "nf.txt"
     progress(f"reading {source}")
     freq, inoise = read_spectrum(source)
@@ -100,7 +100,7 @@ def post_nf(directory, args):
     ]
 
 
-def post_p1db(directory, args):
+def post_p1db(directory, args=None):
     sweep = directory / "p1db.txt"
     reference = directory / "p1db_s21.txt"
     progress(f"reading {sweep} and {reference}")
@@ -115,7 +115,7 @@ IM3_HZ = (3.97e9, 4.03e9)
 TWO_TONE_WINDOW = (10e-9, 100e-9)
 
 
-def post_iip3(directory, args):
+def post_iip3(directory, args=None):
     runs = directory / "iip3_runs.txt"
     progress(f"reading {runs}")
     levels = []
@@ -253,6 +253,12 @@ BENCHES = {
 }
 
 
+def check_finite(figures):
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite ({value})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aalsig.post",
                                      description="Print the figures of one ngspice bench run.")
@@ -278,9 +284,7 @@ def main(argv=None):
     # Compute every figure before printing any, so a failure prints none.
     try:
         figures = BENCHES[args.bench](directory, args)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise ValueError(f"{name} is not finite ({value})")
+        check_finite(figures)
     except (OSError, ValueError) as error:
         print(f"aalsig.post {args.bench}: error: {error}", file=sys.stderr)
         return 1

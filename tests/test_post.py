@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from aalsig.benchfiles import read_nf_table
 from aalsig.touchstone import read_touchstone
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -149,3 +150,17 @@ def test_no_directory_fails():
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
     assert figures == {}
+
+
+def test_nf_table_reads_its_columns(tmp_path):
+    path = tmp_path / "nf.csv"
+    path.write_text("freq_hz,nf_db\n3e9,3.5\n4e9,3.1\n")
+    freq, nf = read_nf_table(path)
+    assert list(freq) == [3e9, 4e9] and list(nf) == [3.5, 3.1]
+
+
+def test_nf_table_without_header_fails(tmp_path):
+    path = tmp_path / "nf.csv"
+    path.write_text("3e9,3.5\n")
+    with pytest.raises(ValueError, match="header"):
+        read_nf_table(path)
