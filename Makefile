@@ -38,17 +38,24 @@ build/netlist/aalsig_core.spice: build/netlist/lna_rf.spice build/netlist/bias.s
 	  sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/%,$^); \
 	  sed -e '1d' spice/aalsig_core.spice; } > $@
 
-# drawn core
+# drawn blocks, each with its LEF
+BLOCKS := aalsig_core
 VIEW ?= core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+magic = magic -dnull -noconsole -rcfile $(MAGICRC) $(1) < /dev/null
 
-layout: build/layout/aalsig_core.gds
+layout: $(BLOCKS:%=build/layout/%.gds) $(BLOCKS:%=build/layout/%.lef)
 
-# Magic ends with status 0 after a script error, so the old GDS goes first and its absence fails the rule
-build/layout/aalsig_core.gds: layout/aalsig_core.tcl
+# Magic ends with status 0 after a script error, so the old file goes first and its absence fails the rule
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	$(call magic,$<)
+	@test -s $@
+
+build/layout/%.lef: build/layout/%.gds layout/lef.tcl
+	@rm -f $@
+	CELL=$* $(call magic,layout/lef.tcl)
 	@test -s $@
 
 extract: layout netlist
