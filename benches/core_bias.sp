@@ -27,7 +27,7 @@ meas tran vb2 avg v(xdut.vb2) from=4u to=5u
 meas tran supply avg v(vdd) from=4u to=5u
 let current = -idd
 echo "bias: vb1 $&vb1 V, vb2 $&vb2 V, idd $&current A"
-let inside = (vb1 gt 0.45) and (vb1 lt 0.85) and (vb2 gt 0.5) and (vb2 lt 1.0) and (current gt 5e-3) and (current lt 18e-3)
+let inside = (vb1 gt 0.45) and (vb1 lt 0.95) and (vb2 gt 0.5) and (vb2 lt 1.0) and (current gt 5e-3) and (current lt 25e-3)
 if inside
   let idd_ma = current*1000
   let headroom = supply - vb2

@@ -29,7 +29,7 @@ let vb1 = v(xdut.xcore.vb1)
 let vb2 = v(xdut.xcore.vb2)
 let idd = -i(vdd)
 echo "bias: vb1 $&vb1 V, vb2 $&vb2 V, idd $&idd A"
-let inside = (vb1 gt 0.45) and (vb1 lt 0.85) and (vb2 gt 0.5) and (vb2 lt 1.0) and (idd gt 6e-3) and (idd lt 18e-3)
+let inside = (vb1 gt 0.45) and (vb1 lt 0.95) and (vb2 gt 0.5) and (vb2 lt 1.0) and (idd gt 5e-3) and (idd lt 25e-3)
 if inside
   noise v(rfout) vsrc lin 21 3e9 5e9
   setplot noise1

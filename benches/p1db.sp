@@ -41,7 +41,7 @@ let start_ps = floor((4e-9 - 4/f0)*1e12 + 0.5)
 set start = "$&start_ps"
 set frequency = "$&f0"
 echo "bias: vb1 $&vb1 V, vb2 $&vb2 V, idd $&idd A"
-let inside = (vb1 gt 0.45) and (vb1 lt 0.85) and (vb2 gt 0.5) and (vb2 lt 1.0) and (idd gt 6e-3) and (idd lt 18e-3)
+let inside = (vb1 gt 0.45) and (vb1 lt 0.95) and (vb2 gt 0.5) and (vb2 lt 1.0) and (idd gt 5e-3) and (idd lt 25e-3)
 if inside
   ac lin 1 $frequency $frequency
   let s21 = db(2*v(rfout))

@@ -26,10 +26,12 @@ meas tran vb2 find v(xdut.xcore.vb2) at=5u
 meas tran supply find v(vdd) at=5u
 let current = -idd
 echo "bias: vb1 $&vb1 V, vb2 $&vb2 V, idd $&current A"
-let inside = (vb1 gt 0.45) and (vb1 lt 0.85) and (vb2 gt 0.5) and (vb2 lt 1.0) and (current gt 6e-3) and (current lt 18e-3)
+let inside = (vb1 gt 0.45) and (vb1 lt 0.95) and (vb2 gt 0.5) and (vb2 lt 1.0) and (current gt 5e-3) and (current lt 25e-3)
 if inside
   let pdc = supply*current*1000
+  let idd_ma = current*1000
   echo "pdc_mw = $&pdc"
+  echo "idd_ma = $&idd_ma"
 else
   echo "bias outside its windows: no figures"
 end

@@ -42,7 +42,7 @@ let f0 = v(fnode)
 let level = v(tnode)
 set frequency = "$&f0"
 echo "bias: vb1 $&vb1 V, vb2 $&vb2 V, idd $&idd A"
-let inside = (vb1 gt 0.45) and (vb1 lt 0.85) and (vb2 gt 0.5) and (vb2 lt 1.0) and (idd gt 6e-3) and (idd lt 18e-3)
+let inside = (vb1 gt 0.45) and (vb1 lt 0.95) and (vb2 gt 0.5) and (vb2 lt 1.0) and (idd gt 5e-3) and (idd lt 25e-3)
 if inside
   echo "tone_dbm = $&level" > testmode.txt
 

@@ -21,6 +21,18 @@ xw7 D2 VSS cparasitic c=10f
 xw8 RFOUT VSS cparasitic c=10f
 xw9 IDET VSS cparasitic c=10f
 
+* pad protection, the kit's 2 kV diode pairs; the chip's supply clamp is outside the IP
+xesd1 VDD RFIN VSS diodevdd_2kv
+xesd2 VDD RFIN VSS diodevss_2kv
+xesd3 VDD RFOUT VSS diodevdd_2kv
+xesd4 VDD RFOUT VSS diodevss_2kv
+xesd5 VDD TESTIN VSS diodevdd_2kv
+xesd6 VDD TESTIN VSS diodevss_2kv
+xesd7 VDD TEST_EN VSS diodevdd_2kv
+xesd8 VDD TEST_EN VSS diodevss_2kv
+xesd9 VDD VDET VSS diodevdd_2kv
+xesd10 VDD VDET VSS diodevss_2kv
+
 * estimated wire loads of the test path
 xw1 TESTIN VSS cparasitic c=20f
 xw2 TEST_EN VSS cparasitic c=10f
