@@ -11,8 +11,10 @@ import numpy as np
 from .benchfiles import read_columns
 from .decks import COIL, run_ngspice, top_subcircuit
 
-# the feedback elements, whose output end the loop probe moves off AMP_OUT
-FEEDBACK = re.compile(r"^(x(rf|cf)\s+sum\s+)amp_out(\s+.*)$", re.IGNORECASE)
+# The feedback is found by nets and device kinds, which the extraction keeps, not by
+# instance names: every element from AMP_OUT that also reaches SUM (CF and any coupling
+# between the two), and every rsil piece on AMP_OUT (RF, whole or folded into bars).
+OUTPUT, SUMMING, LOOP = "amp_out", "sum", "LOOP_R"
 PROBE = ["vloop LOOP_R AMP_OUT dc 0 ac {loop_v}", "iloop 0 LOOP_R dc 0 ac {loop_i}"]
 
 BENCH = """
@@ -59,25 +61,37 @@ def progress(message):
     print(f"aalsig.loopbench: {message}", flush=True)
 
 
+def element_nodes(tokens):
+    """Node positions of a SPICE element line: X takes all up to its model, others two."""
+    if tokens[0][0] in "xX":
+        positional = [k for k, token in enumerate(tokens[1:], 1) if "=" not in token]
+        return positional[:-1], tokens[positional[-1]].lower()
+    return [1, 2], tokens[0][0].lower()
+
+
 def probed_netlist(netlist):
     """The cells with the loop broken between the op-amp's output and RF with CF, and a probe there."""
     lines = Path(netlist).read_text().splitlines()
-    inside, hits, probed = False, 0, []
+    inside, moved, probed = False, {"rsil": 0, "sum": 0}, []
     for line in lines:
         if re.match(r"^\.subckt\s+detector\s", line, re.IGNORECASE):
             inside = True
-        elif re.match(r"^\.ends", line, re.IGNORECASE):
+        elif inside and re.match(r"^\.ends", line, re.IGNORECASE):
             inside = False
-        match = FEEDBACK.match(line) if inside else None
-        if match:
-            probed.append(match.group(1) + "LOOP_R" + match.group(3))
-            hits += 1
-            if hits == 2:
-                probed += PROBE
-        else:
-            probed.append(line)
-    if hits != 2:
-        raise ValueError(f"{netlist}: expected XRF and XCF from SUM to AMP_OUT in the detector, found {hits}")
+            probed += PROBE
+        tokens = line.split()
+        if inside and tokens and tokens[0][0] in "xXrRcC":
+            positions, kind = element_nodes(tokens)
+            nodes = [tokens[k].lower() for k in positions]
+            if OUTPUT in nodes and (SUMMING in nodes or kind == "rsil"):
+                moved["sum" if SUMMING in nodes else "rsil"] += 1
+                tokens = [LOOP if k in positions and token.lower() == OUTPUT else token
+                          for k, token in enumerate(tokens)]
+                line = " ".join(tokens)
+        probed.append(line)
+    if moved["sum"] == 0 or moved["sum"] + moved["rsil"] < 2:
+        raise ValueError(f"{netlist}: expected RF and CF between SUM and AMP_OUT in the detector, "
+                         f"found {moved['sum']} elements from AMP_OUT to SUM and {moved['rsil']} other rsil pieces")
     return probed
 
 
