@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .datasheet_data import (CALIBRATION, CORE_VIEW, MARKDOWN, MODEL_VIEW, PLOTS, RUN, TONE_SWEEP, Refused,
                              check_run, gather, load_config, load_run, progress, read_coils, read_package,
-                             read_pending, read_pins, read_testmode_timing, read_tone_sweep,
+                             read_pending, read_pins, read_protection, read_testmode_timing, read_tone_sweep,
                              required_places)
 from .datasheet_plots import (draw_layout, plot_nf, plot_p1db, plot_sparameter, plot_startup,
                               plot_testmode, plot_tone_sweep)
@@ -33,6 +33,7 @@ def generate(root=ROOT, run_folder=RUN, markdown=MARKDOWN, plots=PLOTS):
     try:
         extras = {
             "pins": read_pins(root),
+            "protection": read_protection(root),
             "coils": read_coils(root),
             "package": read_package(root),
             "testmode_timing": read_testmode_timing(root),
@@ -81,8 +82,8 @@ def generate(root=ROOT, run_folder=RUN, markdown=MARKDOWN, plots=PLOTS):
         figures.append(("tone_sweep.png", "Predicted gain and VDET step against the tone level at tt",
                         CORE_VIEW, f"From {TONE_SWEEP}, made by make tonesweep at commit {sweep['commit']}"))
         extras["layout"] = draw_layout(root, staging / "layout.png", stamp)
-        figures.append(("layout.png", "Drawn core", "drawn core",
-                        f"From build/layout/aalsig_core.gds of the {run.label()}"))
+        figures.append(("layout.png", "Drawn blocks: core, injector and detector", "drawn blocks",
+                        f"From their GDS in build/layout, of the {run.label()}"))
         progress(f"drew {len(figures)} plots")
 
         text = write_markdown(config, run, data, extras, figures, stamp)

@@ -34,8 +34,8 @@ GENERATOR = "aalsig/datasheet.py (`make datasheet`)"
 GENERATOR_PLAIN = "aalsig/datasheet.py (make datasheet)"
 
 ACCEPTED = ("PASS", "OPEN")
-CORE_VIEW = "extracted core (injector and detector as schematics)"
-MODEL_VIEW = "model against the extracted core"
+CORE_VIEW = "extracted core, injector and detector"
+MODEL_VIEW = "model against the extracted blocks"
 PASSBAND = (3.0e9, 5.0e9)
 CENTRE = 4.0e9
 TONE_REFERENCE_DBM = -25.0
@@ -332,10 +332,13 @@ def check_run(root, config, run):
             raise Refused(f"values.csv gives {worst:g} for row {name} and report.json {figure:g}; "
                           f"they are not from one run")
 
-    # the core was simulated from its extraction
-    core = run.folder / "netlists" / "aalsig_core.spice"
-    if not core.is_file() or "extracted" not in core.read_text().splitlines()[0]:
-        raise Refused(f"{run_name}/netlists/aalsig_core.spice is not the extracted core")
+    # every drawn block was simulated from its extraction
+    if not config.layout:
+        raise Refused(f"{CONFIG} gives no cell a layout, so no block was simulated from its extraction")
+    for cell in config.layout:
+        netlist = run.folder / "netlists" / f"{cell}.spice"
+        if not netlist.is_file() or "extracted" not in netlist.read_text().splitlines()[0]:
+            raise Refused(f"{run_name}/netlists/{cell}.spice is not the extracted {cell}")
 
 
 # Bench results
@@ -473,6 +476,18 @@ def read_pins(root):
         raise Refused(f"the pins of aalsig in {TOP_NETLIST} ({' '.join(pins)}) are not the "
                       f"datasheet's ({' '.join(PINS)})")
     return pins
+
+
+def read_protection(root):
+    """The pads that carry both diodes of the kit's 2 kV pair in the top level."""
+    text = (Path(root) / TOP_NETLIST).read_text()
+    found = {}
+    for pad, kind in re.findall(r"^x\w+\s+VDD\s+(\w+)\s+VSS\s+diode(vdd|vss)_2kv\s*$", text, re.MULTILINE):
+        found.setdefault(pad, set()).add(kind)
+    pads = [pad for pad, kinds in found.items() if kinds == {"vdd", "vss"}]
+    if len(pads) < 2:
+        raise Refused(f"{TOP_NETLIST} protects fewer than two pads with both 2 kV diodes")
+    return pads
 
 
 def read_coils(root):

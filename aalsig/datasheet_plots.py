@@ -13,6 +13,7 @@ from .datasheet_data import (CENTRE, CORE_VIEW, GENERATOR_PLAIN, PASSBAND, TONE_
                              TONE_REFERENCE_DBM, TONE_SWEEP, Refused)
 
 FIGURE_PIXELS = (640, 420)
+BLOCKS = ("aalsig_core", "injector", "detector")
 FIGURE_DPI = 100
 
 def _figure():
@@ -169,31 +170,42 @@ def plot_tone_sweep(path, sweep, stamp):
     _save(plt, figure, path, stamp, source, title, margins=(0.11, 0.89, 0.91, 0.22))
 
 
-def draw_layout(root, path, stamp):
-    """Draw the core with the layout script and return its size in um."""
-    python = os.environ.get("PYTHON_EXE")
-    if not python:
-        raise Refused("PYTHON_EXE is not set; it must name a Python with the klayout module")
-    raw = path.with_name("layout_raw.png")
-    command = [python, str(Path(root) / "layout/plot_layout.py"), "--out", str(raw), "--pixels", "330"]
+def _block_picture(root, python, cell, raw):
+    """Draw one block's GDS with layout/plot_layout.py and return its size in um."""
+    command = [python, str(Path(root) / "layout/plot_layout.py"), "--gds", f"build/layout/{cell}.gds",
+               "--out", str(raw), "--pixels", "330"]
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     if result.returncode != 0:
         output = (result.stderr or result.stdout).strip().splitlines() or ["no output"]
         raise Refused(f"layout/plot_layout.py failed with {python}: {output[-1]}")
-    size = re.search(r"core (\S+) is ([\d.]+) x ([\d.]+) um", result.stdout)
-    if not size or not raw.is_file():
-        raise Refused("layout/plot_layout.py printed no core size or wrote no picture")
+    size = re.search(r"cell (\S+) is ([\d.]+) x ([\d.]+) um", result.stdout)
+    if not size or size.group(1) != cell or not raw.is_file():
+        raise Refused(f"layout/plot_layout.py printed no size of {cell} or wrote no picture")
+    return float(size.group(2)), float(size.group(3))
 
-    # frame the picture with its stamp
+
+def draw_layout(root, path, stamp):
+    """Draw every drawn block side by side and return their sizes in um."""
+    python = os.environ.get("PYTHON_EXE")
+    if not python:
+        raise Refused("PYTHON_EXE is not set; it must name a Python with the klayout module")
     import matplotlib.image
 
-    plt, figure, axes = _figure()
-    axes.imshow(matplotlib.image.imread(str(raw)), interpolation="nearest")
-    axes.set_axis_off()
-    width, height = float(size.group(2)), float(size.group(3))
-    title = f"Core layout ({size.group(1)}, {width:g} x {height:g} um)"
-    axes.set_title(title, fontsize=10)
-    _save(plt, figure, path, stamp, f"build/layout/aalsig_core.gds of the {stamp['run']}. View: drawn core",
-          title, margins=(0.02, 0.98, 0.92, 0.12))
-    raw.unlink()
-    return width, height
+    # one panel a block, each framed with its size, then the stamp under all three
+    plt, figure, _ = _figure()
+    figure.clf()
+    sizes = {}
+    for index, cell in enumerate(BLOCKS, start=1):
+        raw = path.with_name(f"layout_{cell}_raw.png")
+        sizes[cell] = _block_picture(root, python, cell, raw)
+        axes = figure.add_subplot(1, len(BLOCKS), index)
+        axes.imshow(matplotlib.image.imread(str(raw)), interpolation="nearest")
+        axes.set_axis_off()
+        axes.set_title(f"{cell}\n{sizes[cell][0]:g} x {sizes[cell][1]:g} um", fontsize=8)
+        raw.unlink()
+    title = "Drawn blocks of Aalsig"
+    figure.suptitle(title, fontsize=10)
+    gds = ", ".join(f"build/layout/{cell}.gds" for cell in BLOCKS)
+    _save(plt, figure, path, stamp, f"{gds} of the {stamp['run']}. View: drawn blocks",
+          title, margins=(0.02, 0.98, 0.86, 0.14))
+    return sizes

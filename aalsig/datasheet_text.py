@@ -32,6 +32,13 @@ def _table(header, rows):
     return "\n".join(lines)
 
 
+BLOCK_CONTENTS = {
+    "aalsig_core": "both RF stages, the bias, the coupling and decoupling capacitors",
+    "injector": "the test pad's termination, the switch and the series resistor into S1",
+    "detector": "the rectifier, its replica, the difference stages, the op-amp and the output filter",
+}
+
+
 def _paragraphs(*blocks):
     """Markdown lines of the blocks, a blank line after each."""
     lines = []
@@ -53,10 +60,10 @@ def introduction(sheet):
         "follows it. A test mode injects a 4 GHz tone at the common-gate source, and a detector on the "
         "output gives a DC voltage from which a tester predicts the gain.",
         f"Every figure but the tone sweep comes from one whole signoff run (`make check`), the {run.label()}. "
-        f"Its view is the {CORE_VIEW}: the drawn core (both RF stages and the bias) is simulated "
-        f"from its capacitance extraction, the injector and the detector from their schematics, with "
-        f"the estimated wire loads of spice/aalsig.spice. Rows whose view is the {MODEL_VIEW} compare "
-        f"the Verilog-A model with the transistors.")
+        f"Its view is the {CORE_VIEW}: each drawn block is simulated from its capacitance extraction, "
+        f"with the estimated wire loads of spice/aalsig.spice on the runs between the blocks, the pads "
+        f"and the coils. Rows whose view is the {MODEL_VIEW} compare the Verilog-A model with the "
+        f"transistors.")
 
 
 def pins(sheet):
@@ -175,13 +182,41 @@ def power(sheet):
     return lines
 
 
-def area(sheet):
-    width, height = sheet["extras"]["layout"]
+def supply_rating(sheet):
+    config, rows = sheet["config"], sheet["rows"]
+    row = config.rows.get("supply_current_max")
+    if not row or "supply_current_max" not in rows:
+        return []
+    entry = rows["supply_current_max"][0]
+    corner = next(corner for corner in config.corners if entry["where"].startswith(corner["name"]))
     return _paragraphs(
-        f"The drawn core (cell aalsig_core: both RF stages, the bias and the coupling and decoupling "
-        f"capacitors) is {width:g} x {height:g} um, {width * height / 1e6:.3f} mm2, measured on "
-        f"build/layout/aalsig_core.gds by layout/plot_layout.py. The coils, the pads, the injector and "
-        f"the detector lie outside it, and the injector and the detector are not drawn.")
+        f"The supply current is greatest with fast devices, {corner.get('res', 'typ')} passives, "
+        f"{corner['vdd']:.2f} V and 85 C, where the power bench gives {number(entry['value'])} mA, "
+        f"or {number(entry['value'] * corner['vdd'])} mW (project row supply_current_max, "
+        f"{row.limit_text()}). Size the supply and its bond for that current.")
+
+
+def area(sheet):
+    sizes = sheet["extras"]["layout"]
+    total = sum(width * height for width, height in sizes.values())
+    return _paragraphs(
+        _table(("Block", "Contents", "Size (um)", "Area (mm2)"), [
+            (cell, BLOCK_CONTENTS[cell], f"{width:g} x {height:g}", f"{width * height / 1e6:.4f}")
+            for cell, (width, height) in sizes.items()]),
+        f"The drawn blocks take {total / 1e6:.3f} mm2 together, measured on their GDS by "
+        f"layout/plot_layout.py. The coils, the pads with their protection and the runs between the "
+        f"blocks lie outside them. Each block has a LEF view, build/layout/CELL.lef, which `make layout` "
+        f"writes with Magic from its GDS and which its own configuration in signoff/ checks against "
+        f"the layout.")
+
+
+def protection(sheet):
+    pads = sheet["extras"]["protection"]
+    return ["## Pad protection", ""] + _paragraphs(
+        f"{', '.join(pads[:-1])} and {pads[-1]} each carry the kit's 2 kV ESD diode pair, diodevdd_2kv "
+        f"to VDD and diodevss_2kv to VSS, in spice/aalsig.spice, so every bench sees their capacitance "
+        f"(about 55 fF a pad at 0 V). The chip's supply clamp between VDD and VSS is outside the IP, "
+        f"and a discharge into the diode to VDD returns to VSS only through that clamp.")
 
 
 def package(sheet):
@@ -273,7 +308,7 @@ def figures(sheet):
 
 
 SECTIONS = (introduction, pins, conditions, corners, results, mismatch, other_figures, open_items,
-            power, area, package, test_procedure, test_results, tone_level, figures)
+            power, supply_rating, area, protection, package, test_procedure, test_results, tone_level, figures)
 
 
 def write_markdown(config, run, data, extras, plots, stamp):

@@ -1,6 +1,6 @@
-"""Core layout picture.
+"""Layout picture of a drawn block.
 
-Generates doc/layout.png from build/layout/aalsig_core.gds, or another picture with --out.
+Generates doc/layout.png from build/layout/aalsig_core.gds, or the picture of another block with --gds and --out.
 Run it with $PYTHON_EXE, whose Python has the klayout module.
 """
 
@@ -30,7 +30,7 @@ def shown_path(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the core layout into a PNG.")
+    parser = argparse.ArgumentParser(description="Draw the layout of a drawn block into a PNG.")
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--out", type=Path, default=PNG)
     parser.add_argument("--pixels", type=int, default=PIXELS)
@@ -45,7 +45,7 @@ def main(argv=None):
     # report the size of the top cell
     top = layout.top_cell()
     box = top.dbbox()
-    print(f"plot_layout: core {top.name} is {box.width():.2f} x {box.height():.2f} um")
+    print(f"plot_layout: cell {top.name} is {box.width():.2f} x {box.height():.2f} um")
 
     # keep the texts of the top cell only, the ports and probe labels
     for cell in layout.each_cell():

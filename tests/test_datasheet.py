@@ -19,7 +19,7 @@ PROJECT_FILES = ["spice/aalsig.spice", "spice/coil.spice", "benches/package.sp",
                  "data/testmode_calibration.toml", "data/testmode_tone_sweep.csv", "signoff/pending",
                  ".gitignore"]
 INPUTS = ["benches/package.sp", "spice/aalsig.spice", "build/layout/aalsig_core.gds",
-          "build/netlist/detector.spice"]
+          "build/layout/injector.gds", "build/layout/detector.gds", "build/netlist/detector.spice"]
 RUN = "build/signoff/aalsig"
 
 
@@ -63,7 +63,7 @@ def project(tmp_path, monkeypatch):
     # The layout needs klayout and a real GDS, so the tests draw a stand-in.
     def layout(root, path, stamp):
         path.write_bytes(b"")
-        return 300.0, 300.0
+        return {"aalsig_core": (300.0, 300.0), "injector": (60.0, 40.0), "detector": (200.0, 150.0)}
     monkeypatch.setattr(datasheet, "draw_layout", layout)
     return root
 
@@ -196,7 +196,12 @@ def test_values_from_another_run_are_refused(project):
 
 def test_schematic_core_is_refused(project):
     (project / RUN / "netlists/aalsig_core.spice").write_text("* aalsig_core\n")
-    assert "not the extracted core" in refusal(project)
+    assert "not the extracted aalsig_core" in refusal(project)
+
+
+def test_schematic_detector_is_refused(project):
+    (project / RUN / "netlists/detector.spice").write_text("* detector\n")
+    assert "not the extracted detector" in refusal(project)
 
 
 def test_layout_without_python_exe_fails(tmp_path, monkeypatch):

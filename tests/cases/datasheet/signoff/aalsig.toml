@@ -11,6 +11,16 @@ name = "aalsig_core"
 layout = "build/layout/aalsig_core.gds"
 parasitics = "c"
 
+[[cell]]
+name = "injector"
+layout = "build/layout/injector.gds"
+parasitics = "c"
+
+[[cell]]
+name = "detector"
+layout = "build/layout/detector.gds"
+parasitics = "c"
+
 [[spec]]
 name = "k_package"
 figure = "package.k_package_min"
