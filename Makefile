@@ -39,7 +39,7 @@ build/netlist/aalsig_core.spice: build/netlist/lna_rf.spice build/netlist/bias.s
 	  sed -e '1d' spice/aalsig_core.spice; } > $@
 
 # drawn blocks, each with its LEF
-BLOCKS := aalsig_core
+BLOCKS := aalsig_core injector
 VIEW ?= core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 magic = magic -dnull -noconsole -rcfile $(MAGICRC) $(1) < /dev/null

@@ -33,7 +33,7 @@ xesd8 VDD TEST_EN VSS diodevss_2kv
 xesd9 VDD VDET VSS diodevdd_2kv
 xesd10 VDD VDET VSS diodevss_2kv
 
-* estimated wire loads of the test path
+* estimated wire loads of the runs from the injector and the detector to their pads
 xw1 TESTIN VSS cparasitic c=20f
 xw2 TEST_EN VSS cparasitic c=10f
 xw3 VDET VSS cparasitic c=20f
