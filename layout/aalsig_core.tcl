@@ -13,7 +13,7 @@ set c5_side 75.0
 set c6_side 75.0
 set c7_side 75.0
 set rg1_w 0.5;  set rg1_l 142.0
-set rg2_w 0.5;  set rg2_l 19.0
+set rg2_w 0.5;  set rg2_l 726.0; set rg2_bars 11
 set rdq1_w 2.0; set rdq1_l 2.18
 set rdq2_w 2.0; set rdq2_l 1.41
 set rs2_w 50.0; set rs2_l 0.5
@@ -44,8 +44,7 @@ set core_h 300.0
 set rf_y 262.0
 set rail_y [tcl::mathfunc::min \
     [expr {$rf_y - [tcl::mathfunc::max $cin_side $cmid_side $cout_side] / 2.0 - 3.1}] \
-    [expr {$rf_y - $cmid_side / 2.0 - 7.1 - [tcl::mathfunc::max $rdq1_l $rdq2_l]}] \
-    [expr {$rf_y - 12.0 - $rg2_l}]]
+    [expr {$rf_y - $cmid_side / 2.0 - 7.1 - [tcl::mathfunc::max $rdq1_l $rdq2_l]}]]
 
 # Output
 set out_dir [file normalize [file join [file dirname [info script]] .. build layout]]
@@ -282,9 +281,9 @@ rect m4 $vdd1_x [expr {$rail_y + 2.6}] [expr {$rdq1_x + 1.4}] [expr {$bottom + 0
 rect m6 $vdd1_x [expr {[lindex $c5_top 3] - 1.0}] [expr {$vdd1_x + 4.0}] [expr {$bottom + 0.18}]
 stack $vdd1_x [expr {$bottom - 1.7}] [expr {$vdd1_x + 4.0}] [expr {$bottom + 0.18}] 4 6
 
-# Place Rs2 from the source of M2 to VSS, right of Rg2
-set rg2_x [expr {$g2_column - 3.8}]
-set rs2_x [expr {$rg2_x + 2.0 + $rs2_w / 2.0}]
+# Place Rs2 from the source of M2 to VSS, right of the G2 tab
+set g2_tab [expr {$g2_column - 3.8}]
+set rs2_x [expr {$g2_tab + 2.0 + $rs2_w / 2.0}]
 set rs2_y [expr {$rail_y + 4.0}]
 set reach [resistor rs2 rppd $rs2_x $rs2_y $rs2_w $rs2_l]
 set top [expr {$rs2_y + $reach}]
@@ -311,12 +310,34 @@ rect m4 [expr {$rdq2_x - $half + 0.3}] [expr {$rail_y + 2.6}] [expr {$vdd2_x + 4
 rect m6 $vdd2_x [expr {[lindex $c6_top 3] - 1.0}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}]
 stack $vdd2_x [expr {$bottom - 1.7}] [expr {$vdd2_x + 4.0}] [expr {$bottom + 0.18}] 4 6
 
-# Place Rg2 from VB2 up to the G2 tab
-set reach [expr {$rg2_l / 2.0 + 0.28}]
-set rg2_y [expr {$rf_y - 8.0 - $reach}]
-resistor rg2 rppd $rg2_x $rg2_y $rg2_w $rg2_l
-stack [expr {$rg2_x - 0.6}] [expr {$rg2_y + $reach - 0.18}] [expr {$rg2_x + 0.6}] [expr {$rf_y - 5.0}] 2 5
-set vb2_x [expr {$rg2_x + 0.0}]
+# Fold Rg2 into rsil bars right of Cg1, joined end to end on Metal2. The
+# extraction keeps one device per bar, so the simulation sees the bar's
+# distributed capacitance at G2 instead of one lumped end.
+set bar_l [expr {$rg2_l / $rg2_bars}]
+set bar_pitch 0.8
+set reach [expr {$bar_l / 2.0 + 0.2}]
+set rg2_left [expr {$cg1_right + 10.0}]
+set rg2_y [expr {$plate_top - 2.0 - $reach}]
+for {set k 0} {$k < $rg2_bars} {incr k} {
+    set x [expr {$rg2_left + $k * $bar_pitch}]
+    resistor rg2_$k rsil $x $rg2_y $rg2_w $bar_l
+    if {$k + 1 < $rg2_bars} {
+        set end [expr {$k % 2 ? $rg2_y + $reach : $rg2_y - $reach}]
+        rect m2 [expr {$x - 0.18}] [expr {$end - 0.145}] [expr {$x + $bar_pitch + 0.18}] [expr {$end + 0.145}]
+    }
+}
+
+# Take G2 from the top of the left bar over the rail to the G2 tab
+set g2_end [expr {$rg2_y + $reach}]
+set g2_y [expr {$rail_y + 10.0}]
+stack [expr {$rg2_left - 0.3}] [expr {$g2_end - 0.145}] [expr {$rg2_left + 0.3}] [expr {$g2_end + 0.6}] 2 4
+vwire m4 $rg2_left $g2_end [expr {$g2_y + 0.3}] 0.3
+rect m4 [expr {$g2_tab - 0.3}] [expr {$g2_y - 0.3}] [expr {$rg2_left + 0.3}] [expr {$g2_y + 0.3}]
+vwire m4 $g2_tab [expr {$g2_y - 0.3}] [expr {$rf_y - 5.0}] 0.3
+stack [expr {$g2_tab - 0.6}] [expr {$rf_y - 6.0}] [expr {$g2_tab + 0.6}] [expr {$rf_y - 5.0}] 4 5
+
+# Let VB2 in at the bottom of the right bar
+set vb2_x [expr {$rg2_left + ($rg2_bars - 1) * $bar_pitch}]
 set vb2_top [expr {$rg2_y - $reach}]
 stack [expr {$vb2_x - 0.3}] [expr {$vb2_top - 1.2}] [expr {$vb2_x + 0.3}] [expr {$vb2_top + 0.18}] 2 4
 

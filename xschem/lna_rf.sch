@@ -26,7 +26,7 @@ C {lab_pin.sym} -60 -180 0 1 {name=l5 sig_type=std_logic lab=D2}
 C {lab_pin.sym} -100 -150 0 0 {name=l6 sig_type=std_logic lab=G2}
 C {lab_pin.sym} -60 -120 0 1 {name=l7 sig_type=std_logic lab=SR2}
 C {lab_pin.sym} -60 -150 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {CS, half the old width halves its load on D1} -50 -110 0 0 0.15 0.15 {}
+T {CS, 100 um keeps its gate and Miller load on D1 small} -50 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 140 -150 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 140 -180 0 1 {name=l9 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} 140 -120 0 1 {name=l10 sig_type=std_logic lab=S1}
@@ -47,10 +47,10 @@ C {sg13g2_pr/rsil.sym} -80 50 0 0 {name=R1 w=0.5e-6 l=142e-6 model=rsil body=VSS
 C {lab_pin.sym} -80 20 0 1 {name=l17 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} -80 80 0 1 {name=l18 sig_type=std_logic lab=G1}
 T {Rg1 2 kohm, isolates VB1 from G1} -50 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 140 50 0 0 {name=R2 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 140 50 0 0 {name=R2 w=0.5e-6 l=726e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 20 0 1 {name=l19 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 140 80 0 1 {name=l20 sig_type=std_logic lab=G2}
-T {Rg2 10 kohm, keeps its noise off D1} 170 90 0 0 0.15 0.15 {}
+T {Rg2 10 kohm, keeps its noise off D1; 0.5 um wide to load G2 least} 170 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 360 50 0 0 {name=R3 w=2e-6 l=2.18e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 20 0 1 {name=l21 sig_type=std_logic lab=VDD1}
 C {lab_pin.sym} 360 80 0 1 {name=l22 sig_type=std_logic lab=D1}

@@ -9,10 +9,10 @@ The `bias` cell sets the DC currents of the two RF devices and feeds the detecto
 | VDD | inout | supply, 1.08 V to 1.32 V |
 | VSS | inout | ground |
 | VB1 | out | gate bias of the common-gate device M1 (w=120u l=0.13u ng=24) |
-| VB2 | out | gate bias of the common-source device M2 (w=200u l=0.13u ng=40) |
+| VB2 | out | gate bias of the common-source device M2 (w=100u l=0.13u ng=20) |
 | IDET | out | about 20 uA sourced into the detector, which must hold the node between 0.3 V and VDD - 0.3 V |
 
-VB1 and VB2 carry no DC current. They must reach the RF gates through the series rsil resistors (about 2 kohm) in the RF cell.
+VB1 and VB2 carry no DC current. They must reach the RF gates through the series rsil resistors of the RF cell, Rg1 (2 kohm) and Rg2 (10 kohm).
 
 ## Design
 

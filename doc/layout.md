@@ -6,9 +6,9 @@ The core (lna_rf and bias) is drawn by one Magic Tcl script, layout/aalsig_core.
 
 ## Floorplan
 
-The RF row runs along the top edge from left to right: Cin, M1, Cmid, M2 and Cout, with RFIN on the left edge and RFOUT on the right edge. The coil pins S1, D1 and D2 leave the top edge straight above the devices that they serve. A VSS rail on Metal2 and Metal3 crosses the core under the RF row, and Rdq1, Rs2, Rdq2 and Rg2 sit between the rail and the row.
+The RF row runs along the top edge from left to right: Cin, M1, Cmid, M2 and Cout, with RFIN on the left edge and RFOUT on the right edge. The coil pins S1, D1 and D2 leave the top edge straight above the devices that they serve. A VSS rail on Metal2 and Metal3 crosses the core under the RF row, and Rdq1, Rs2 and Rdq2 sit between the rail and the row.
 
-Under the rail lie C5 on the left, with the VDD1 pin beside it on the left edge, Cg1 under M1, and C6 on the right, with the VDD2 pin beside it on the right edge. Rf1 and Rf2 feed C5 and C6 from a VDD bus on Metal4 that enters on the left edge. The bias takes the lower left quarter, away from the RF row, and C7 with its damping resistor R8 the lower right.
+Under the rail lie C5 on the left, with the VDD1 pin beside it on the left edge, Cg1 under M1, and C6 on the right, with the VDD2 pin beside it on the right edge. Rg2 stands right of Cg1 as eleven rsil bars, with VB2 entering at the bottom of the right bar, and G2 leaves the top of the left bar on Metal4, over the rail, to the tab left of M2. Rf1 and Rf2 feed C5 and C6 from a VDD bus on Metal4 that enters on the left edge. The bias takes the lower left quarter, away from the RF row, and C7 with its damping resistor R8 the lower right.
 
 Every net of the RF path (RFIN, S1, D1, G2, D2, RFOUT) runs on TopMetal1. An edge ring of ptap with Metal1 to Metal3 on it holds VSS, and each RF device and the bias NMOS have their own ptap ring.
 
@@ -19,7 +19,8 @@ Every net of the RF path (RFIN, S1, D1, G2, D2, RFOUT) runs on TopMetal1. An edg
 | NMOS pair | MN1, MN2 | MN1 between the two halves of MN2, dummies at the ends |
 | Replicas | MR1, MR2 | side by side between dummies |
 | Capacitors | Cin, Cg1, Cmid, Cout, C5, C6, C7 | one cap_cmim plate each (the largest is 75 x 75 um, 5,625 um2) |
-| Resistors | Rg1 (rsil), all others (rppd) | straight bars |
+| Resistors | Rg1 (rsil), all others but Rg2 (rppd) | straight bars |
+| Folded resistor | Rg2 (rsil) | its l split evenly over `rg2_bars` bars (eleven of 66 um) at a pitch of 0.8 um, joined end to end on Metal2, so that each bar is extracted as its own device |
 
 Every device size is a variable at the top of the script, and the positions follow from the sizes, so a change of a capacitor side, a resistor's w or l or the width of MPB1 and MPB2 moves the rest without breaking the wiring. The number of MPB1 and MPB2 fingers is fixed by `pmos_row`, and the script stops if the row and the finger counts disagree.
 

@@ -44,11 +44,28 @@ Rds1 of an sg13_lv device at L = 0.13 um is about 665 ohm, nearly three times th
 
 The gain of the CG stage is set by Z2, and the capacitance at D1 limits the bandwidth over which Z2 can stay high. That capacitance is the drain of M1, the input of M2 with its Miller part, Cmid's plates and the wiring, and it grows once the RF devices are extracted finger by finger. Three choices keep the gain within 3 dB from 3.0 to 5.0 GHz at every corner:
 
-- M2 is 100 um wide rather than 200 um, which halves its gate and Miller capacitance. Its 7.2 mA still keeps VB2 at least 0.25 V below VDD at the slow crossings.
+- M2 is 100 um wide, which keeps its gate and Miller capacitance on D1 small. At 7.2 mA it still leaves VB2 at least 0.25 V below VDD at the slow crossings.
 - Cmid is only 0.55 pF. In series with the input of M2 (about 0.3 pF with its Miller part and wiring) it costs about 4 dB of swing at G2, but D1 then sees only about 0.2 pF of the CS stage, so Rdq1 can stay at 310 ohm and keep the load's noise down.
 - Ld1 (6.7 nH) and Rdq1 give the D1 tank a low Q (about 1.3, peaking near 4.6 GHz without the capacitance of M1), and the output stage (Ld2 3.6 nH, Rdq2 210 ohm, Cout 1.4 pF) rises towards 5 GHz, so the two responses spread over the band.
 
 The drain loads Rdq1 and Rdq2 and the source resistor Rs2 are rppd, like the resistor of the bias cell's constant-gm reference. Their product with gm then stays nearly constant over temperature and over the resistor corners, where the rsil loads of the first design gave 3.4 dB of gain change from -40 to 85 C.
+
+## Gate bias resistors
+
+VB1 and VB2 reach the gates through rsil resistors, Rg1 (2 kohm) to G1 and Rg2 (10 kohm) to G2. Rg2 is 726 um of rsil at the minimum width of 0.5 um, drawn as eleven 66 um bars in series. At 4 GHz a bar this long is a distributed RC line rather than a resistor, because its capacitance to the substrate (about 0.1 fF per um) lies behind its own resistance (about 13.5 ohm per um). G2 therefore sees about 2.4 kohm at -46 degrees, which is 3.4 kohm in parallel with 12 fF, where an rppd bar of the same value would show 10 kohm and 1 fF. The line's effect reaches only about 250 um into the bar, so 5 kohm or 20 kohm of the same bar moves S21 at 4 GHz by less than 0.05 dB. The minimum width gives the least capacitance for each ohm.
+
+The cost was measured on signoff's decks of the extracted core by replacing Rg2 and nothing else:
+
+| Rg2 in the tt deck | S21 at 4 GHz | NF at 4 GHz, ss_hot |
+|--------------------|--------------|---------------------|
+| rppd 0.5 x 19 um, beside M2 | 15.31 dB | 3.57 dB |
+| ideal 10 kohm, beside M2 | 15.33 dB | 3.58 dB |
+| ideal 10 kohm, with the present wiring | 15.25 dB | 3.58 dB |
+| eleven rsil bars, as extracted | 14.90 dB | 3.63 dB |
+| the same line in 44 pieces | 14.91 dB | 3.63 dB |
+| one rsil device of 726 um, as in the schematic | 14.71 dB | 3.60 dB |
+
+The line costs about 0.35 dB of S21 at 4 GHz and 0.05 dB of NF, and the Metal4 run of about 60 um from the bars to the G2 tab costs another 0.07 dB. Because each bar is extracted as its own device, the extracted core models the line closely. The schematic's single device of 726 um puts half of its capacitance on G2 and reads S21 about 0.2 dB low.
 
 ## Supply filtering and decoupling
 
@@ -59,7 +76,7 @@ Each stage has its own filtered supply. Rf1 (10 ohm) feeds VDD1 and Rf2 (5 ohm) 
 | Device | Size | Reason |
 |--------|------|--------|
 | M1 | sg13_lv_nmos w=120u l=0.13u ng=24 | 4.55 mA gives gm1 + gmb1 of 42 mS, the CG stage of the technique |
-| M2 | sg13_lv_nmos w=100u l=0.13u ng=20 | 7.2 mA, half the old width halves its load on D1 |
+| M2 | sg13_lv_nmos w=100u l=0.13u ng=20 | 7.2 mA for gm2, and 100 um keeps its gate and Miller load on D1 small enough for flat gain |
 | C1 (Cin) | cap_cmim 58 x 58 um, 5 pF | 8 ohm at 4 GHz |
 | C2 (Cg1) | cap_cmim 58 x 58 um, 5 pF | grounds the CG gate |
 | C3 (Cmid) | cap_cmim 18.75 x 18.75 um, 0.55 pF | divides with the CS input to unload D1 |
@@ -67,7 +84,7 @@ Each stage has its own filtered supply. Rf1 (10 ohm) feeds VDD1 and Rf2 (5 ohm) 
 | C5, C6 | cap_cmim 75 x 75 um, 8.4 pF each | return of each stage's RF current on the die |
 | C7 | cap_cmim 75 x 75 um, 8.4 pF | supply decoupling, damped by R8 |
 | R1 (Rg1) | rsil w=0.5u l=142u, 2 kohm | isolates VB1 from G1 |
-| R2 (Rg2) | rppd w=0.5u l=19u, 10 kohm | keeps its noise off D1 |
+| R2 (Rg2) | rsil w=0.5u l=726u, 10 kohm, eleven bars | keeps its noise off D1, and the narrowest rsil loads G2 least |
 | R3 (Rdq1) | rppd w=2u l=2.18u, 310 ohm | sets Re(Z2) and the Q of the D1 tank |
 | R4 (Rdq2) | rppd w=2u l=1.41u, 210 ohm | output match with Ld2 and Cout |
 | R5 (Rs2) | rppd w=50u l=0.5u, 4.6 ohm | light degeneration, flat over temperature |
