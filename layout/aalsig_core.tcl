@@ -9,6 +9,7 @@ set cin_side 58.0
 set cg1_side 58.0
 set cmid_side 18.75
 set cout_side 30.2
+set csn_side 8.2
 set c5_side 75.0
 set c6_side 75.0
 set c7_side 75.0
@@ -16,6 +17,7 @@ set rg1_w 0.5;  set rg1_l 142.0
 set rg2_w 0.5;  set rg2_l 726.0; set rg2_bars 11
 set rdq1_w 2.0; set rdq1_l 2.18
 set rdq2_w 2.0; set rdq2_l 1.41
+set rsn_w 8.0;  set rsn_l 4.4
 set rs2_w 50.0; set rs2_l 0.5
 set rf1_w 20.0; set rf1_l 0.5
 set rf2_w 40.0; set rf2_l 0.5
@@ -237,6 +239,26 @@ rect m5 $cout_right [expr {$rf_y - 4.0}] [expr {$rfout_left + 4.0}] [expr {$rf_y
 stack $rfout_left [expr {$rf_y - 4.0}] [expr {$rfout_left + 4.0}] [expr {$rf_y + 4.0}] 5 6
 rect m6 $rfout_left [expr {$rf_y - 4.0}] $core_w [expr {$rf_y + 4.0}]
 pin RFOUT m6 [expr {$core_w - 1.0}] [expr {$rf_y - 4.0}] $core_w [expr {$rf_y + 4.0}]
+
+# Place the output snubber under the RFOUT bar: Rsn from the bar, Csn to the rail
+set csn_x [expr {$rfout_left + 20.0}]
+set csn_y [expr {$rail_y + 2.0 + 4.0 + 0.6 + $csn_side / 2.0}]
+set csn_top [mim csn $csn_x $csn_y $csn_side]
+lassign [plate $csn_x $csn_y $csn_side] - csn_bottom csn_right -
+rect m5 [expr {$csn_x - 2.0}] [expr {$rail_y - 1.6}] [expr {$csn_x + 2.0}] [expr {$csn_bottom + 0.5}]
+stack [expr {$csn_x - 2.0}] [expr {$rail_y - 1.6}] [expr {$csn_x + 2.0}] [expr {$rail_y + 1.6}] 3 5
+
+set rsn_x [expr {$csn_right + 3.0 + $rsn_w / 2.0}]
+set reach [expr {$rsn_l / 2.0 + 0.28}]
+set rsn_y [expr {$csn_y + $reach}]
+resistor rsn rppd $rsn_x $rsn_y $rsn_w $rsn_l
+set half [expr {$rsn_w / 2.0}]
+set top [expr {$rsn_y + $reach}]
+stack [expr {$rsn_x - $half}] [expr {$top - 0.18}] [expr {$rsn_x + $half}] [expr {$top + 1.9}] 2 6
+rect m6 [expr {$rsn_x - $half}] [expr {$top - 0.18}] [expr {$rsn_x + $half}] [expr {$rf_y - 3.0}]
+set bottom [expr {$rsn_y - $reach}]
+stack [expr {$rsn_x - $half}] [expr {$bottom - 1.9}] [expr {$rsn_x + $half}] [expr {$bottom + 0.18}] 2 6
+rect m6 [expr {[lindex $csn_top 2] - 1.0}] [expr {$bottom - 1.9}] [expr {$rsn_x + $half}] [expr {$bottom + 0.18}]
 
 puts "aalsig_core: decoupling and supply filters"
 

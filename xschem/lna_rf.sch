@@ -87,3 +87,11 @@ C {sg13g2_pr/rppd.sym} -80 450 0 0 {name=R8 w=70e-6 l=0.5e-6 model=rppd body=VSS
 C {lab_pin.sym} -80 420 0 1 {name=l37 sig_type=std_logic lab=DMP}
 C {lab_pin.sym} -80 480 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {3 ohm, damps C7 against the bond wire} -50 490 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 140 450 0 0 {name=R9 w=8e-6 l=4.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 140 420 0 1 {name=l39 sig_type=std_logic lab=RFOUT}
+C {lab_pin.sym} 140 480 0 1 {name=l40 sig_type=std_logic lab=SNB}
+T {Rsn 150 ohm, damps the output above the band} 170 490 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 360 450 0 0 {name=C8 model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 360 420 0 1 {name=l41 sig_type=std_logic lab=SNB}
+C {lab_pin.sym} 360 480 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {Csn 0.1 pF, 400 ohm at 4 GHz, 100 ohm at 16 GHz} 390 490 0 0 0.15 0.15 {}
