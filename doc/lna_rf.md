@@ -67,6 +67,10 @@ The cost was measured on signoff's decks of the extracted core by replacing Rg2 
 
 The line costs about 0.35 dB of S21 at 4 GHz and 0.05 dB of NF, and the Metal4 run of about 60 um from the bars to the G2 tab costs another 0.07 dB. Because each bar is extracted as its own device, the extracted core models the line closely. The schematic's single device of 726 um puts half of its capacitance on G2 and reads S21 about 0.2 dB low.
 
+## Output snubber
+
+Rsn (150 ohm) and Csn (0.1 pF) in series from RFOUT to VSS damp the output above the band. Csn is 400 ohm at 4 GHz, so the snubber costs about 0.45 dB of S21 in the band, and 100 ohm at 16 GHz, where it absorbs the gain that the amplifier still has there. That gain is what the ground bond turns into a loop. The output current returns to the board through the ground inductance, the die's VSS then moves, and the CG gate, which Cg1 holds to that VSS, sees the movement as input. The pads' ESD diodes add about 55 fF from each RF port to the die, which strengthens the path, and without the snubber K behind 1.5 nH of supply and 0.2 nH of ground inductance fell to 0.94 at 16.8 GHz with fast devices at 85 C. With it the least K of the package sweep is 1.09 at that crossing and 1.18 at ff_cold (`signoff sim signoff/crossings/crossings.toml package` before the drawn detector).
+
 ## Supply filtering and decoupling
 
 Each stage has its own filtered supply. Rf1 (10 ohm) feeds VDD1 and Rf2 (5 ohm) feeds VDD2, and each node holds 8.4 pF of cap_cmim (C5, C6), so the RF currents of a stage close their loop on the die and the stages couple only weakly through VDD. C7 (8.4 pF) with R8 (3 ohm) in series damps the resonance of the die's capacitance with the bond wire of the supply. The package bench sweeps 0.1 to 1.5 nH of supply and 0 to 0.2 nH of ground inductance: K stays above 1 at every corner, and the die's supply settles within a microvolt after a 0.1 V step of the board supply. The first design shared one 7.4 pF capacitor between both stages and had K = -1.7 behind 0.3 nH of supply inductance (design review, case L3).
@@ -91,6 +95,8 @@ Each stage has its own filtered supply. Rf1 (10 ohm) feeds VDD1 and Rf2 (5 ohm) 
 | R6 (Rf1) | rppd w=20u l=0.5u, 10 ohm | filter of the CG stage's supply, 4.6 mA |
 | R7 (Rf2) | rppd w=40u l=0.5u, 5 ohm | filter of the CS stage's supply, 7.2 mA |
 | R8 | rppd w=70u l=0.5u, 3 ohm | damps C7 against the bond wire |
+| R9 (Rsn) | rppd w=8u l=4.4u, 150 ohm | with C8, damps the output above the band; rppd keeps it flat over temperature |
+| C8 (Csn) | cap_cmim 8.2 x 8.2 um, 0.1 pF | 400 ohm at 4 GHz, 100 ohm at 16 GHz |
 
 ## Notes
 
