@@ -95,3 +95,22 @@ NF at 4 GHz is 3.57 dB at ss_hot against the stretch limit of 3.5 dB. A noise su
 3. Rdq1 at 365 ohm with Rs2 raised by half to take back gain: K 1.10 at ff_wcs_hot and NF 3.43 dB at ss_hot, but the S21 ripple at ss_cold reaches 2.99 dB against its limit of 3 dB. The middle point (352 ohm, Rs2 up by a quarter) leaves NF 3.45 dB at ss_hot and 3.50 dB at ss_bcs_hot, K 1.05 and ripple 2.84 dB, so no margin is left on any of the three.
 
 The design keeps Rdq1 at 310 ohm, with K behind the package at least 1.07 at the crossings, and the stretch row stays open in signoff/pending with its best figure of 3.57 dB.
+
+## The pads' ESD diodes took K behind the package below 1
+
+With the kit's 2 kV diode pairs on the pads, K behind 1.5 nH of supply and 0.2 nH of ground inductance fell to 0.94 at 16.8 GHz with fast devices at 85 C (wcs and bcs passives), and to 1.004 at ff_cold, against 1.07 before (`signoff sim` of the package bench). The diode pairs on the test pads alone gave 1.05, the pairs on the RF pads with only the VDD diode 1.004 and with only the VSS diode 0.978. The cause is a loop through the ground bond. The output current returns to the board through it, the die's VSS moves, and the CG gate, held to that VSS by Cg1, takes the movement as input, while the diodes add about 55 fF from each RF pad to the die and strengthen the coupling. The amplifier still had about 0 dB of gain at 15 GHz. Three remedies were simulated on the extracted netlist at ff_wcs_hot with that package (plain ngspice):
+
+1. A series resistor at the gate of M2: 30, 60 and 100 ohm gave K of 0.92, 0.95 and 1.03, at a cost of 0.9, 1.7 and 2.7 dB of S21 at 4 GHz, because it also slows the CS input in the band.
+2. An RC snubber at D1 (100 ohm, 0.1 pF): K 1.11, but S21 fell 2.5 dB at 4 GHz, because D1 is the high-impedance node of the technique.
+3. An RC snubber at D2 or at RFOUT. At RFOUT, 150 ohm with 0.1 pF gave K 1.12 for about 0.45 dB of S21 in the band and needed no retune of Ld2.
+
+The snubber at RFOUT was drawn into the core (Rsn and Csn). With it the least K of the package sweep is 1.09 at the worst crossing and 1.18 at ff_cold. A shorter Ld2 (3.0 nH) that would have lifted S21 at 5 GHz by 0.16 dB at ss_cold took K back to 0.93 and was not kept.
+
+## Rg2 in rsil costs gain
+
+Rg2 is now 726 um of 0.5 um rsil in eleven bars, as the specification's bias asks. rsil's 13.5 ohm/um with about 0.1 fF/um to the substrate makes a distributed line that loads G2 at 4 GHz like 3.4 kohm in parallel with 12 fF, and S21 fell about 0.35 dB, with 0.05 dB more NF at ss_hot. Neither another value (5 to 20 kohm) nor a wider bar won it back, so the loss is carried in the gain budget.
+
+## Injector layout
+
+- The first floorplan took R1's length from R2's, so the planted half-length R2 pushed R1 into the ring and LVS lost R1. The longer of the two resistor columns now sets the block's height, and the fault changes R2 alone.
+- With no pin on its right edge the cell's outline shrank to the inner ring and the LEF did not match the drawn size. The VSS pin now sits on the right edge.
