@@ -11,8 +11,8 @@ vdd vdd 0 {vdd}
 vtone tone_source 0 dc 0 sin(0 {tone_peak} {freq} 60n)
 rtone tone_source rfout 25
 
-* bias cell's feed into IDET, about 20 uA with the pin near 0.4 V
-ridet vdd idet 40k
+* bias cell's feed into IDET: 20 uA with the pin at 0.4 V, at any supply
+ridet vdd idet {(vdd-0.4)/20u}
 
 * tester's DC channel
 rdet vdet 0 1meg
@@ -26,7 +26,7 @@ meas tran vdet_off avg v(vdet) from=30n to=60n
 meas tran vdet_on avg v(vdet) from=380n to=410n
 meas tran idet_v avg v(idet) from=30n to=60n
 let step_mv = (vdet_on - vdet_off)*1000
-echo "idet: $&idet_v V"
+echo "idet pin: $&idet_v V"
 echo "vdet_off_v = $&vdet_off"
 echo "dvdet_mv = $&step_mv"
 .endc
