@@ -50,14 +50,30 @@ set pmos_wells {
     {AMP_TAIL {d p n nm pm d}}
 }
 
-# NMOS groups left to right
-set nmos_groups {
+# NMOS groups left to right: the bias beside the PMOS pairs, the rest under the channel
+set upper_nmos {
     {d b7 b0 nc}
     {d q3 q4 q3 d}
     {d q2 q2 q1 q2 q2 d}
+}
+set nmos_groups {
     {m6}
     {d m3 m4 m4m m3m d}
     {d l1 l2 l2 l1 d}
+}
+
+# Channel levels from the top, left to right along each; nets on one level
+# must not overlap
+set channel_levels {
+    {RECTIFIER BIAS_OUT BIAS_QC}
+    {REPLICA BIAS_P}
+    {OUT1_DET START}
+    {OUT1_REP BIAS_C}
+    {SUM BIAS_Q1}
+    {MIRROR IDET}
+    {AMP_DIODE}
+    {AMP_OUT1}
+    {AMP_OUT}
 }
 
 # Nets that leave the NMOS band downwards, to its resistors
@@ -70,7 +86,7 @@ set rf_w 0.5;   set rf_l 1550.0;    set rf_bars 10
 set rsh_w 0.5;  set rsh_l 150.0
 set rm_w 1.0;   set rm_l 9.6
 set rq_w 0.5;   set rq_l 31.0
-set bar_pitch 1.2
+set bar_pitch 0.9
 set rz_w 1.0;   set rz_l 8.0
 set riso_w 1.0; set riso_l 7.7
 set rs2_w 1.0;  set rs2_l 13.0
@@ -497,7 +513,7 @@ puts "detector: pairs"
 
 # Check that the bands hold every finger of the schematic
 set fingers [dict create]
-foreach group [concat [lmap well $pmos_wells {lindex $well 1}] $nmos_groups] {
+foreach group [concat [lmap well $pmos_wells {lindex $well 1}] $upper_nmos $nmos_groups] {
     foreach kind $group {
         if {$kind ne "d"} {
             lassign [dict get $pair_kinds $kind] name nf
@@ -569,15 +585,14 @@ set pmos_top [expr {$array_bottom - 6.0}]
 set tail_tracks [dict create TAIL1 [expr {$pmos_top + 2.2}] AMP_TAIL [expr {$pmos_top + 3.1}] \
     TAIL2_DET [expr {$pmos_top + 4.0}] TAIL2_REP [expr {$pmos_top + 4.9}]]
 set pmos_w [tcl::mathfunc::max {*}[lmap kind [dict keys $pair_kinds] {lindex [dict get $pair_kinds $kind] 2}]]
-set track_order {RECTIFIER REPLICA OUT1_DET OUT1_REP SUM MIRROR AMP_DIODE AMP_OUT1 AMP_OUT \
-    BIAS_Q1 BIAS_QC BIAS_P BIAS_C IDET BIAS_OUT START}
-set channel_top [expr {$pmos_top - 12.5 - 1.0}]
+set channel_top [expr {$pmos_top - $pmos_w - 1.0}]
 set tracks [dict create]
-foreach net $track_order k [lsearch -all $track_order *] {
-    dict set tracks $net [expr {$channel_top - 0.35 - 0.9 * $k}]
+foreach level $channel_levels k [lsearch -all $channel_levels *] {
+    foreach net $level {
+        dict set tracks $net [expr {$channel_top - 0.35 - 0.9 * $k}]
+    }
 }
-set channel_bottom [expr {$channel_top - 0.9 * [llength $track_order] + 0.2}]
-set nmos_top [expr {$channel_bottom - 1.0}]
+set channel_bottom [expr {$channel_top - 0.9 * [llength $channel_levels] + 0.2}]
 
 # PMOS band: sources and dummies to the well tap above, which joins its tail
 # track; drains and gates down to the channel
@@ -628,70 +643,92 @@ foreach well $pmos_wells {
 }
 set pmos_right [expr {$x - 1.8}]
 
-# NMOS band: sources and dummies to a VSS tap strip under the band, the
-# resistor nets to short tracks under that, the rest up to the channel
-set nmos_w 0.0
-foreach units $nmos_groups {
-    foreach kind $units {
-        if {$kind ne "d"} {
-            set nmos_w [tcl::mathfunc::max $nmos_w [lindex [dict get $pair_kinds $kind] 2]]
+# Row of NMOS groups from x, diffusion tops at ytop, with the channel above
+# (side 1) or below (side -1). Sources and dummies go to a VSS tap strip on
+# the far side, the resistor nets to short tracks beyond it, the rest to the
+# channel. Records each group's extent and returns the right edge.
+proc nmos_row {prefix groups x ytop side} {
+    global pair_kinds tracks low_nets low_tracks group_extents
+    set w_max 0.0
+    foreach units $groups {
+        foreach kind $units {
+            if {$kind ne "d"} {
+                set w_max [tcl::mathfunc::max $w_max [lindex [dict get $pair_kinds $kind] 2]]
+            }
         }
     }
-}
-set bottom [expr {$nmos_top - $nmos_w}]
-set vss_strip [expr {$bottom - 1.3}]
-set x 4.0
-set count 0
-set low_tracks [dict create]
-foreach units $nmos_groups {
-    incr count
-    lassign [place_group n$count sg13_lv_nmos $x $nmos_top $pair_kinds $units] placed right
-    set low [dict create]
-    foreach net $low_nets {
+    set edge [expr {$side > 0 ? $ytop - $w_max : $ytop}]
+    set vss_strip [expr {$edge - 1.3 * $side}]
+    set count 0
+    foreach units $groups {
+        incr count
+        lassign [place_group $prefix$count sg13_lv_nmos $x $ytop $pair_kinds $units] placed right
+        set low [dict create]
+        foreach net $low_nets {
+            foreach entry $placed {
+                lassign $entry kind
+                if {$kind ne "d" && $net in [lindex [dict get $pair_kinds $kind] 5] && ![dict exists $low $net]} {
+                    dict set low $net [expr {$edge - (2.4 + 0.9 * [dict size $low]) * $side}]
+                }
+            }
+        }
         foreach entry $placed {
-            lassign $entry kind
-            if {$kind ne "d" && $net in [lindex [dict get $pair_kinds $kind] 5] && ![dict exists $low $net]} {
-                dict set low $net [expr {$bottom - 2.4 - 0.9 * [dict size $low]}]
+            lassign $entry kind center strips w l
+            if {$kind eq "d"} {
+                lassign $strips x1 y1 x2 y2
+                rect m1 $x1 [expr {$side > 0 ? $vss_strip - 0.4 : $y1}] $x2 [expr {$side > 0 ? $y2 : $vss_strip + 0.4}]
+                continue
             }
-        }
-    }
-    foreach entry $placed {
-        lassign $entry kind center strips w l
-        if {$kind eq "d"} {
-            rect m1 [lindex $strips 0] [expr {$vss_strip - 0.4}] [lindex $strips 2] [lindex $strips 1]
-            continue
-        }
-        lassign [dict get $pair_kinds $kind] - - - - gate nets
-        set pitch [finger_pitch $l]
-        set middle [expr {$nmos_top - $w / 2.0}]
-        foreach strip $strips strip_net $nets {
-            if {$strip_net eq "tap"} {
-                vwire m2 $strip [expr {$vss_strip - 0.3}] $middle 0.1
-                stack [expr {$strip - 0.2}] [expr {$vss_strip - 0.3}] [expr {$strip + 0.2}] [expr {$vss_strip + 0.3}] 1 2
-            } elseif {[dict exists $low $strip_net]} {
-                drop $strip $middle [dict get $low $strip_net]
-                dict lappend low_points $strip_net $strip
-            } else {
-                drop $strip $middle [dict get $tracks $strip_net]
-                reach $strip_net $strip
+            lassign [dict get $pair_kinds $kind] - - - - gate nets
+            set pitch [finger_pitch $l]
+            set middle [expr {$ytop - $w / 2.0}]
+            foreach strip $strips strip_net $nets {
+                if {$strip_net eq "tap"} {
+                    vwire m2 $strip $vss_strip $middle 0.1
+                    stack [expr {$strip - 0.2}] [expr {$vss_strip - 0.3}] [expr {$strip + 0.2}] [expr {$vss_strip + 0.3}] 1 2
+                } elseif {[dict exists $low $strip_net]} {
+                    drop $strip $middle [dict get $low $strip_net]
+                } else {
+                    drop $strip $middle [dict get $tracks $strip_net]
+                    reach $strip_net $strip
+                }
             }
+            set gate_x [expr {[lindex $strips 0] + $pitch / 2.0}]
+            set near [gate_stub $gate_x $ytop $w $side]
+            drop $gate_x $near [dict get $tracks $gate]
+            reach $gate $gate_x
         }
-        set gate_x [expr {[lindex $strips 0] + $pitch / 2.0}]
-        set near [gate_stub $gate_x $nmos_top $w 1]
-        drop $gate_x $near [dict get $tracks $gate]
-        reach $gate $gate_x
+        dict for {net y} $low {
+            dict set low_tracks $net [list $y $x $right]
+            track [expr {$x + 0.3}] [expr {$right - 0.3}] $y
+        }
+        dict set group_extents [lindex $units 1] [list $x $right $vss_strip]
+        set x [expr {$right + 1.5}]
     }
-    dict for {net y} $low {
-        dict set low_tracks $net [list $y $x $right]
-        track [expr {$x + 0.3}] [expr {$right - 0.3}] $y
-    }
-    dict set groups [lindex $units 1] [list $x $right $vss_strip]
-    set x [expr {$right + 1.5}]
+    return [list [expr {$x - 1.5}] $vss_strip]
 }
-set nmos_right [expr {$x - 1.5}]
-rect psd 2.0 [expr {$vss_strip - 0.4}] [expr {$nmos_right - 0.2}] [expr {$vss_strip + 0.4}]
-rect psc 2.2 [expr {$vss_strip - 0.1}] [expr {$nmos_right - 0.4}] [expr {$vss_strip + 0.1}]
-rect m1 0.6 [expr {$vss_strip - 0.4}] [expr {$nmos_right - 0.2}] [expr {$vss_strip + 0.4}]
+
+# Tap strip along a row of NMOS
+proc tap_strip {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+    rect psc [expr {$x1 + 0.2}] [expr {$y - 0.1}] [expr {$x2 - 0.2}] [expr {$y + 0.1}]
+    rect m1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 0.4}]
+}
+
+# NMOS bias groups right of the PMOS pairs, the channel below them; their tap
+# strip runs out to the edge ring on the right
+set low_tracks [dict create]
+set group_extents [dict create]
+set upper_left [expr {$pmos_right + 2.0}]
+lassign [nmos_row nu $upper_nmos $upper_left $pmos_top -1] upper_right upper_vss
+tap_strip [expr {$upper_left + 0.2}] [expr {$upper_right - 0.2}] $upper_vss
+rect m1 [expr {$upper_right - 0.2}] [expr {$upper_vss - 0.4}] [expr {[lindex [dict get $columns AMP_OUT] 0] + 1.3}] [expr {$upper_vss + 0.4}]
+
+# NMOS band under the channel, its tap strip out to the edge ring on the left
+set nmos_top [expr {$channel_bottom - 1.0}]
+lassign [nmos_row nl $nmos_groups 4.0 $nmos_top 1] nmos_right vss_strip
+tap_strip 2.0 [expr {$nmos_right - 0.2}] $vss_strip
+rect m1 0.6 [expr {$vss_strip - 0.4}] 2.0 [expr {$vss_strip + 0.4}]
 set nmos_bottom [tcl::mathfunc::min {*}[lmap {net low} $low_tracks {lindex $low 0}]]
 
 # Join the array to the bands: gate columns and the right-hand drain columns
@@ -844,7 +881,7 @@ proc column {net x y} {
 
 # RM1 and RM2 under the mirror, ABBA between dummies: left ends to their
 # source tracks, right ends and dummies to the tap strip
-lassign [dict get $groups l1] group_left group_right group_vss
+lassign [dict get $group_extents l1] group_left group_right group_vss
 set rm_x [expr {$group_left + 3.2 + $rm_l / 2.0 + 0.24}]
 set y [expr {$nmos_bottom - 0.25 - 1.2}]
 set rows {}
@@ -880,28 +917,30 @@ foreach row $rows {
 vwire m2 $x [expr {[lindex $rows end 1] - 0.2}] $group_vss 0.1
 via_at $x $group_vss
 
-# RQ under MQ1 and MQ2, from the BIAS_Q2 track to the tap strip
-lassign [dict get $groups q2] group_left group_right group_vss
-set y [expr {[lindex [dict get $low_tracks BIAS_Q2] 0] - 0.25 - 1.2 - $rq_w / 2.0}]
+# RQ over MQ1 and MQ2, from the BIAS_Q2 track to the tap strip
+lassign [dict get $group_extents q2] group_left group_right group_vss
+set low_y [lindex [dict get $low_tracks BIAS_Q2] 0]
+set y [expr {$low_y + 0.25 + 1.2 + $rq_w / 2.0}]
 lassign [bar rq rppd [expr {($group_left + $group_right) / 2.0}] $y $rq_w $rq_l] left right
 set x [expr {$group_left + 1.6}]
 riser $left $x $y
 via_at $x $y
-drop $x $y [lindex [dict get $low_tracks BIAS_Q2] 0]
+drop $x $y $low_y
 set x [expr {$group_right - 1.6}]
 riser $right $x $y
 via_at $x $y
 vwire m2 $x $y $group_vss 0.1
 via_at $x $group_vss
 
-# Long resistors under the NMOS band, top to bottom: RLA and RLB interleaved
-# (a, b), RF (f) and RSH, each group between dummies. Bars in series join at
-# alternate ends, RLA's and the RF joints 0.8 um out and RLB's 1.6 um out;
-# every terminal is on the left.
-set res_top [expr {[tcl::mathfunc::min $rm_bottom [expr {$y - $rq_w / 2.0}]] - 2.0}]
+# Long resistors right of the NMOS band, top to bottom: RLA and RLB
+# interleaved (a, b), RF (f) and RSH, each group between dummies. Bars in
+# series join at alternate ends, RLA's and the RF joints 0.8 um out and RLB's
+# 1.6 um out; every terminal is on the left, with a VSS line beyond them.
+set res_top [expr {$channel_bottom - 1.0}]
 set rl_bar [expr {$rl_l / $rl_bars}]
 set rf_bar [expr {$rf_l / $rf_bars}]
-set rf_pad_left 9.0
+set rf_pad_left [expr {$nmos_right + 12.0}]
+set left_vss [expr {$rf_pad_left - 4.6}]
 set res_x [expr {$rf_pad_left + $rf_bar / 2.0 + 0.2}]
 set rows {d}
 for {set k 0} {$k < $rl_bars} {incr k} {lappend rows a$k b$k}
@@ -951,7 +990,8 @@ foreach row [list a0 b0 f0 f[expr {$rf_bars - 1}]] net {OUT1_DET OUT1_REP SUM AM
 }
 foreach row [list a$last b$last] {
     lassign [dict get $pads $row] y left
-    riser $left 2.0 $y
+    riser $left [expr {$left_vss - 0.1}] $y
+    via_at $left_vss $y
 }
 
 # RSH under RF, from SUM to VSS
@@ -968,14 +1008,25 @@ set res_bottom [expr {$y - 1.5}]
 # Dummies tied to VSS at both ends, on the edge ring and the VSS line on the right
 foreach dummy $dummies {
     lassign $dummy y left right
-    riser $left 2.0 $y
+    riser $left [expr {$left_vss - 0.1}] $y
+    via_at $left_vss $y
     riser $right [expr {$res_vss + 0.1}] $y
     via_at $res_vss $y
 }
 
-# Channel tracks
-set idet_x [expr {$vdet_x + 6.0}]
+# Channel tracks, checked against their neighbours on the same level
+set idet_x [expr {[lindex [dict get $group_extents b7] 1] + 0.75}]
 reach IDET $idet_x
+foreach level $channel_levels {
+    set last ""
+    foreach net $level {
+        set xs [dict get $channel $net]
+        if {$last ne "" && [tcl::mathfunc::min {*}$xs] - [tcl::mathfunc::max {*}[dict get $channel $last]] < 1.0} {
+            error "channel tracks of $last and $net overlap"
+        }
+        set last $net
+    }
+}
 dict for {net xs} $channel {
     track [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [dict get $tracks $net]
 }
@@ -986,8 +1037,8 @@ puts "detector: edge ring and pins"
 # EXTBlock boxes that go with it
 set block_right [expr {[lindex [dict get $columns AMP_OUT] 0] + 0.3 + 3.6}]
 set block_top [expr {[tcl::mathfunc::max $array_top [expr {$rfout_y + 1.0}]] + 3.6}]
-set lift [expr {3.6 - $res_bottom}]
-box values -10um [expr {$res_bottom - 10.0}]um [expr {$block_right + 10.0}]um [expr {$block_top + 10.0}]um
+set lift [expr {3.6 - [tcl::mathfunc::min $res_bottom [expr {$rm_bottom - 1.0}]]}]
+box values -10um [expr {-$lift - 10.0}]um [expr {$block_right + 10.0}]um [expr {$block_top + 10.0}]um
 select area
 move n ${lift}um
 select clear
@@ -1012,7 +1063,9 @@ foreach {x1 y1 x2 y2} [list 0.6 0.6 [expr {$block_right - 0.6}] 2.6 \
         [expr {$block_right - 2.6}] 0.6 [expr {$block_right - 0.6}] [expr {$block_top - 0.6}]] {
     stack $x1 $y1 $x2 $y2 1 3
 }
-vwire m2 $res_vss 1.0 [lindex $dummies 0 0] 0.1
+foreach x [list $left_vss $res_vss] {
+    vwire m2 $x 1.0 [lindex $dummies 0 0] 0.1
+}
 
 # Pins: VSS on the ring, VDD from the array's strap column, IDET and VDET on the lower edge
 rect m3 0 [expr {$vss_strip - 2.0}] 2.6 [expr {$vss_strip + 2.0}]
