@@ -10,9 +10,9 @@ set mr_nf 8
 set cd_side 18.0
 set cr_side 36.0
 
-# Pairs under the array, PMOS band above the channel and NMOS band below it.
+# Transistors under the array, in two rows either side of a channel of tracks.
 # A kind is {device fingers w l gate strip-nets}; a strip net of tap goes to
-# the band's own tap (the well of a PMOS, VSS of an NMOS), and d is a dummy.
+# the row's own tap (the well of a PMOS, VSS of an NMOS), and d is a dummy.
 set pair_kinds [dict create \
     a   {MA 2 12.5 0.5 RECTIFIER {tap OUT1_DET tap}} \
     b   {MB 2 12.5 0.5 REPLICA {tap OUT1_REP tap}} \
@@ -76,7 +76,7 @@ set channel_levels {
     {AMP_OUT}
 }
 
-# Nets that leave the NMOS band downwards, to its resistors
+# Nets that an NMOS row takes away from the channel, to its resistors
 set low_nets {MIRROR_SRC1 MIRROR_SRC2 BIAS_Q2}
 
 # Resistors (um); the long rsil ones are bars in series, and RM1 and RM2 are
@@ -117,7 +117,7 @@ set array_rows {
 set array_exits [dict create REPLICA left RECTIFIER left BIAS_P left BIAS_C right START right \
     TAIL1 left AMP_TAIL left TAIL2_DET left TAIL2_REP left AMP_OUT right BIAS_OUT left]
 
-# Floorplan (um)
+# Floorplan (um); the block is drawn from the top down and moved onto the origin at the end
 set array_left 80.0
 set array_top 160.0
 
@@ -259,9 +259,9 @@ foreach row $array_rows {
         }
     }
     lappend straps $y
-    set tracks [dict create]
+    set row_tracks [dict create]
     foreach net $nets k [lsearch -all $nets *] {
-        dict set tracks $net [expr {$y - 1.6 - 0.9 * $k}]
+        dict set row_tracks $net [expr {$y - 1.6 - 0.9 * $k}]
     }
 
     # tap, VDD strap, sources up, drains down
@@ -287,7 +287,7 @@ foreach row $array_rows {
                 vwire m2 $strip $y [expr {$y + 2.2}] 0.1
                 dot $strip [expr {$y + 1.1}] [expr {$y + 2.1}]
             } else {
-                set track [dict get $tracks $net]
+                set track [dict get $row_tracks $net]
                 drop $strip $y $track
                 dict lappend ends $net $strip
                 if {[llength $strips] > 2} {
@@ -308,18 +308,18 @@ foreach row $array_rows {
         lassign [unit mpk sg13_lv_pmos $center [expr {$y + $mpk_w / 2.0}] $mpk_w $mpk_l 1] source drain
         vwire m2 $source $y [expr {$y + 2.2}] 0.1
         dot $source [expr {$y + 1.1}] [expr {$y + 2.1}]
-        drop $drain $y [dict get $tracks BIAS_C]
+        drop $drain $y [dict get $row_tracks BIAS_C]
         dict lappend ends BIAS_C $drain
         set ybar [expr {$y - $mpk_w / 2.0}]
         rect m1 [expr {$center - 0.13}] [expr {$ybar - 0.14}] [expr {$center + 0.13}] [expr {$ybar - 0.9}]
         rect via1 [expr {$center - 0.1}] [expr {$ybar - 0.85}] [expr {$center + 0.1}] [expr {$ybar - 0.45}]
-        drop $center [expr {$ybar - 0.65}] [dict get $tracks START]
+        drop $center [expr {$ybar - 0.65}] [dict get $row_tracks START]
         dict lappend ends START $center
     }
 
     # tracks out to the side of each net
     dict for {net xs} $ends {
-        set track [dict get $tracks $net]
+        set track [dict get $row_tracks $net]
         if {[dict get $array_exits $net] eq "left"} {
             track $array_left [expr {[tcl::mathfunc::max {*}$xs] + 0.1}] $track
         } else {
@@ -392,9 +392,7 @@ set rect_bottom [expr {$rect_top - $md_w}]
 set rect_y [expr {$rect_top - $md_w / 2.0}]
 set r_nf [expr {$mr_nf / 2}]
 set r_half [expr {$r_nf * $rpitch / 2.0 + 0.46}]
-set d_half [expr {$md_nf * $rpitch / 2.0 + 0.46}]
 set dummy_half [expr {$rpitch / 2.0 + 0.46}]
-set tap_w 0.8
 set rect_taps_y [list [expr {$rect_bottom + 0.3}] [expr {$rect_top - 0.3}]]
 set rectifier_y [expr {$rect_bottom - 2.4}]
 set replica_y [expr {$rect_bottom - 3.3}]
@@ -408,7 +406,7 @@ proc tap_column {x y1 y2} {
     return $x
 }
 
-set x [expr {4.0}]
+set x 4.0
 set wells {}
 foreach side {left right} {
     if {$side eq "left"} {
@@ -492,7 +490,7 @@ foreach net {REPLICA RECTIFIER} y [list $replica_y $rectifier_y] {
 set cr_x [expr {4.0 + 0.6 + $cr_side / 2.0}]
 set cr_y [expr {$replica_y + 0.25 - 1.8 - 0.3 - 0.6 - $cr_side / 2.0}]
 set cr_top [mim cr $cr_x $cr_y $cr_side]
-lassign [plate $cr_x $cr_y $cr_side] cr_left cr_bottom cr_right cr_plate_top
+lassign [plate $cr_x $cr_y $cr_side] cr_left - cr_right cr_plate_top
 set tab_x [expr {$cr_x + 8.0}]
 stack [expr {$tab_x - 0.9}] [expr {$replica_y + 0.25 - 1.8}] [expr {$tab_x + 0.9}] [expr {$replica_y + 0.25}] 3 6
 rect m6 [expr {$tab_x - 0.9}] [expr {[lindex $cr_top 3] - 1.0}] [expr {$tab_x + 0.9}] [expr {$replica_y + 0.25}]
@@ -500,8 +498,11 @@ rect m6 [expr {$tab_x - 0.9}] [expr {[lindex $cr_top 3] - 1.0}] [expr {$tab_x + 
 set cd_x [expr {$cr_right + 2.0 + 0.6 + $cd_side / 2.0}]
 set cd_y [expr {$cr_plate_top - 0.6 - $cd_side / 2.0}]
 set cd_top [mim cd $cd_x $cd_y $cd_side]
-lassign [plate $cd_x $cd_y $cd_side] cd_left cd_bottom cd_right -
+lassign [plate $cd_x $cd_y $cd_side] cd_left - - -
 rect m6 [expr {[lindex $cd_top 2] - 1.0}] [expr {$cd_y - 0.9}] [expr {$rectifier_column + 0.9}] [expr {$cd_y + 0.9}]
+
+# Keep the stack as narrow as the column on Metal4, between the neighbouring
+# columns; a full-width stack there shorted RECTIFIER to REPLICA and TAIL1
 stack [expr {$rectifier_column - 0.3}] [expr {$cd_y - 0.9}] [expr {$rectifier_column + 0.3}] [expr {$cd_y + 0.9}] 4 5
 stack [expr {$rectifier_column - 0.9}] [expr {$cd_y - 0.9}] [expr {$rectifier_column + 0.9}] [expr {$cd_y + 0.9}] 5 6
 vwire m4 $rectifier_column [expr {$cd_y - 0.9}] $rectifier_y 0.3
@@ -564,6 +565,15 @@ proc reach {net x} {
     dict lappend channel $net $x
 }
 
+# Metal4 from y down or up to a channel track, with its via
+proc to_channel {net x y {half 0.3}} {
+    global tracks
+    set track [dict get $tracks $net]
+    vwire m4 $x $y $track $half
+    stack [expr {$x - $half}] [expr {$track - 0.25}] [expr {$x + $half}] [expr {$track + 0.25}] 3 4
+    reach $net $x
+}
+
 # Gate stub from the bar on the channel side (side 1 above, -1 below) to M2; returns its end
 proc gate_stub {x ytop w side} {
     if {$side > 0} {
@@ -580,12 +590,12 @@ proc gate_stub {x ytop w side} {
     return $near
 }
 
-# Band positions
+# Rows and channel
 set pmos_top [expr {$array_bottom - 6.0}]
 set tail_tracks [dict create TAIL1 [expr {$pmos_top + 2.2}] AMP_TAIL [expr {$pmos_top + 3.1}] \
     TAIL2_DET [expr {$pmos_top + 4.0}] TAIL2_REP [expr {$pmos_top + 4.9}]]
-set pmos_w [tcl::mathfunc::max {*}[lmap kind [dict keys $pair_kinds] {lindex [dict get $pair_kinds $kind] 2}]]
-set channel_top [expr {$pmos_top - $pmos_w - 1.0}]
+set tallest [tcl::mathfunc::max {*}[lmap kind [dict keys $pair_kinds] {lindex [dict get $pair_kinds $kind] 2}]]
+set channel_top [expr {$pmos_top - $tallest - 1.0}]
 set tracks [dict create]
 foreach level $channel_levels k [lsearch -all $channel_levels *] {
     foreach net $level {
@@ -594,7 +604,7 @@ foreach level $channel_levels k [lsearch -all $channel_levels *] {
 }
 set channel_bottom [expr {$channel_top - 0.9 * [llength $channel_levels] + 0.2}]
 
-# PMOS band: sources and dummies to the well tap above, which joins its tail
+# PMOS pairs: sources and dummies to the well tap above, which joins its tail
 # track; drains and gates down to the channel
 set x 4.0
 set count 0
@@ -646,7 +656,8 @@ set pmos_right [expr {$x - 1.8}]
 # Row of NMOS groups from x, diffusion tops at ytop, with the channel above
 # (side 1) or below (side -1). Sources and dummies go to a VSS tap strip on
 # the far side, the resistor nets to short tracks beyond it, the rest to the
-# channel. Records each group's extent and returns the right edge.
+# channel. Records each group's extent and returns the right edge and the
+# height of the tap strip.
 proc nmos_row {prefix groups x ytop side} {
     global pair_kinds tracks low_nets low_tracks group_extents
     set w_max 0.0
@@ -734,10 +745,7 @@ set nmos_bottom [tcl::mathfunc::min {*}[lmap {net low} $low_tracks {lindex $low 
 # Join the array to the bands: gate columns and the right-hand drain columns
 # down to the channel, the tails on the left down to their tracks over the wells
 dict for {net x} $gate_columns {
-    set track [dict get $tracks $net]
-    vwire m4 $x $track [expr {$array_bottom - 3.0}] 0.25
-    stack [expr {$x - 0.25}] [expr {$track - 0.25}] [expr {$x + 0.25}] [expr {$track + 0.25}] 3 4
-    reach $net $x
+    to_channel $net $x [expr {$array_bottom - 3.0}] 0.25
 }
 dict for {net column} $columns {
     lassign $column x low
@@ -756,14 +764,14 @@ dict for {net column} $columns {
 
 puts "detector: compensation"
 
-# CF and CC over the PMOS wells, left of the array, bottom plates joined on
+# CF and CC above the PMOS pairs, left of the array, bottom plates joined on
 # AMP_OUT; RZ, RISO and RS2 to their right. Columns on Metal4 take each net
 # down to the channel, and VDET on to the lower edge.
 set plate_bottom [expr {$pmos_top + 6.5}]
 set cf_x [expr {4.0 + 0.6 + $cf_side / 2.0}]
 set cf_y [expr {$plate_bottom + 0.6 + $cf_side / 2.0}]
 set cf_top [mim cf $cf_x $cf_y $cf_side]
-lassign [plate $cf_x $cf_y $cf_side] - - cf_right cf_plate_top
+lassign [plate $cf_x $cf_y $cf_side] - - cf_right -
 set cc_x [expr {$cf_right + 8.0 + 0.6 + $cc_side / 2.0}]
 set cc_y [expr {$plate_bottom + 0.6 + $cc_side / 2.0}]
 set cc_top [mim cc $cc_x $cc_y $cc_side]
@@ -773,9 +781,7 @@ lassign [plate $cc_x $cc_y $cc_side] cc_left - cc_right cc_plate_top
 rect m5 $cf_right [expr {$cc_plate_top - 4.0}] $cc_left $cc_plate_top
 set x [expr {$cf_right + 1.3}]
 stack [expr {$x - 0.3}] [expr {$cc_plate_top - 4.0}] [expr {$x + 0.3}] [expr {$cc_plate_top - 3.0}] 4 5
-vwire m4 $x [dict get $tracks AMP_OUT] [expr {$cc_plate_top - 3.0}] 0.3
-stack [expr {$x - 0.3}] [expr {[dict get $tracks AMP_OUT] - 0.25}] [expr {$x + 0.3}] [expr {[dict get $tracks AMP_OUT] + 0.25}] 3 4
-reach AMP_OUT $x
+to_channel AMP_OUT $x [expr {$cc_plate_top - 3.0}]
 
 # CF's top plate to SUM
 set x [expr {$cc_left - 2.0}]
@@ -783,44 +789,35 @@ set y [expr {$plate_bottom + 2.0}]
 rect m6 [expr {[lindex $cf_top 2] - 1.0}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
 stack [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}] 5 6
 stack [expr {$x - 0.3}] [expr {$y - 0.9}] [expr {$x + 0.3}] [expr {$y + 0.9}] 4 5
-vwire m4 $x [dict get $tracks SUM] $y 0.3
-stack [expr {$x - 0.3}] [expr {[dict get $tracks SUM] - 0.25}] [expr {$x + 0.3}] [expr {[dict get $tracks SUM] + 0.25}] 3 4
-reach SUM $x
-
-# Vertical rppd bar centred at x y; returns the y of its end pads
-proc upright {name x y w l} {
-    global extblock
-    device $name rppd $x $y w $w l $l bar 0 guard 0
-    lappend extblock [list [expr {$x - $w / 2.0 - 0.18}] [expr {$y - $l / 2.0 - 0.61}] \
-        [expr {$x + $w / 2.0 + 0.18}] [expr {$y + $l / 2.0 + 0.61}]]
-    set reach [expr {$l / 2.0 + 0.24}]
-    return [list [expr {$y - $reach}] [expr {$y + $reach}]]
-}
+to_channel SUM $x $y
 
 # RZ from AMP_OUT1 up to CC's top plate (COMP)
 set x [expr {$cc_right + 2.5}]
-lassign [upright rz $x [expr {$plate_bottom + 1.5 + $rz_l / 2.0}] $rz_w $rz_l] low high
+set y [expr {$plate_bottom + 1.5 + $rz_l / 2.0}]
+set reach [resistor rz rppd $x $y $rz_w $rz_l]
+lassign [list [expr {$y - $reach}] [expr {$y + $reach}]] low high
 stack [expr {$x - 0.9}] [expr {$high - 0.2}] [expr {$x + 0.9}] [expr {$high + 1.6}] 2 6
 rect m6 [expr {[lindex $cc_top 2] - 1.0}] [expr {$high - 0.2}] [expr {$x + 0.9}] [expr {$high + 1.6}]
 stack [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$low + 0.2}] 2 4
-vwire m4 $x [dict get $tracks AMP_OUT1] $low 0.3
-stack [expr {$x - 0.3}] [expr {[dict get $tracks AMP_OUT1] - 0.25}] [expr {$x + 0.3}] [expr {[dict get $tracks AMP_OUT1] + 0.25}] 3 4
-reach AMP_OUT1 $x
+to_channel AMP_OUT1 $x $low
 
 # RISO from AMP_OUT to VDET
 set x [expr {$x + 2.5}]
-lassign [upright riso $x [expr {$plate_bottom + 1.5 + $riso_l / 2.0}] $riso_w $riso_l] low high
+set y [expr {$plate_bottom + 1.5 + $riso_l / 2.0}]
+set reach [resistor riso rppd $x $y $riso_w $riso_l]
+lassign [list [expr {$y - $reach}] [expr {$y + $reach}]] low high
 stack [expr {$x - 0.3}] [expr {$high - 0.2}] [expr {$x + 0.3}] [expr {$high + 0.4}] 2 4
-vwire m4 $x [dict get $tracks AMP_OUT] $high 0.3
-stack [expr {$x - 0.3}] [expr {[dict get $tracks AMP_OUT] - 0.25}] [expr {$x + 0.3}] [expr {[dict get $tracks AMP_OUT] + 0.25}] 3 4
-reach AMP_OUT $x
+to_channel AMP_OUT $x $high
 set vdet_x [expr {$x + 1.2}]
+set vdet_top $low
 rect m2 [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$vdet_x + 0.3}] [expr {$low + 0.2}]
 stack [expr {$vdet_x - 0.3}] [expr {$low - 0.3}] [expr {$vdet_x + 0.3}] [expr {$low + 0.2}] 2 4
 
 # RS2 between the two second-stage tails
 set x [expr {$vdet_x + 2.0}]
-lassign [upright rs2 $x [expr {$plate_bottom + 0.5 + $rs2_l / 2.0}] $rs2_w $rs2_l] low high
+set y [expr {$plate_bottom + 0.5 + $rs2_l / 2.0}]
+set reach [resistor rs2 rppd $x $y $rs2_w $rs2_l]
+lassign [list [expr {$y - $reach}] [expr {$y + $reach}]] low high
 drop $x $low [dict get $tail_tracks TAIL2_DET]
 dict lappend tail_points TAIL2_DET $x
 rect m2 [expr {$x - 0.3}] [expr {$high - 0.2}] [expr {$x + 1.3}] [expr {$high + 0.2}]
@@ -871,12 +868,8 @@ proc join_ends {x y1 y2} {
 
 # Column on Metal4 from a Metal1 riser end up to a channel track
 proc column {net x y} {
-    global tracks
-    set track [dict get $tracks $net]
     stack [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] 1 4
-    vwire m4 $x $y $track 0.3
-    stack [expr {$x - 0.3}] [expr {$track - 0.25}] [expr {$x + 0.3}] [expr {$track + 0.25}] 3 4
-    reach $net $x
+    to_channel $net $x $y
 }
 
 # RM1 and RM2 under the mirror, ABBA between dummies: left ends to their
@@ -957,7 +950,7 @@ foreach row $rows k [lsearch -all $rows *] {
     if {$row eq "-"} continue
     set length [expr {$k < $gap ? $rl_bar : $rf_bar}]
     incr count
-    lassign [bar r$count rsil $res_x $y $rl_w $length] left right
+    lassign [bar r$count rsil $res_x $y [expr {$k < $gap ? $rl_w : $rf_w}] $length] left right
     dict set pads $row [list $y $left $right]
     if {$row eq "d"} {lappend dummies [list $y $left $right]}
 }
@@ -980,7 +973,7 @@ foreach {prefix bars level} [list a $rl_bars 0.8 b $rl_bars 1.6 f $rf_bars 0.8] 
     }
 }
 
-# Terminals: the first bars up to the channel, the last bars to the edge ring
+# Terminals: the first bars up to the channel, the last bars to the VSS line on the left
 set last [expr {$rl_bars - 1}]
 foreach row [list a0 b0 f0 f[expr {$rf_bars - 1}]] net {OUT1_DET OUT1_REP SUM AMP_OUT} offset {2.6 3.6 2.6 3.6} {
     lassign [dict get $pads $row] y left
@@ -1005,7 +998,7 @@ riser $right [expr {$res_vss + 0.1}] $y
 via_at $res_vss $y
 set res_bottom [expr {$y - 1.5}]
 
-# Dummies tied to VSS at both ends, on the edge ring and the VSS line on the right
+# Dummies tied to the VSS lines at both ends
 foreach dummy $dummies {
     lassign $dummy y left right
     riser $left [expr {$left_vss - 0.1}] $y
@@ -1046,7 +1039,7 @@ set extblock [lmap box $extblock {
     lassign $box x1 y1 x2 y2
     list $x1 [expr {$y1 + $lift}] $x2 [expr {$y2 + $lift}]
 }]
-foreach name {array_top array_bottom vss_strip plate_bottom} {
+foreach name {array_top array_bottom vss_strip} {
     set $name [expr {[set $name] + $lift}]
 }
 dict for {net y} $tracks {
@@ -1076,8 +1069,7 @@ set y [dict get $tracks IDET]
 stack [expr {$idet_x - 0.3}] [expr {$y - 0.25}] [expr {$idet_x + 0.3}] [expr {$y + 0.25}] 3 4
 vwire m4 $idet_x 0 $y 0.3
 pin IDET m4 [expr {$idet_x - 0.3}] 0 [expr {$idet_x + 0.3}] 1.0
-set y [expr {$plate_bottom + 1.5}]
-vwire m4 $vdet_x 0 $y 0.3
+vwire m4 $vdet_x 0 [expr {$vdet_top + $lift}] 0.3
 pin VDET m4 [expr {$vdet_x - 0.3}] 0 [expr {$vdet_x + 0.3}] 1.0
 
 # Label the inner nets that benches probe

@@ -194,6 +194,66 @@ RFOUT sees 31 fF and 1 uS at 4 GHz (30 to 33 fF over tt, ss_cold and ff_cold). S
 
 The testmode bench caps the transient step at 8 ps. With a 20 ps step, gear integration damped the 4 GHz tone at RFOUT by 2.1 to 3.1 dB in amplitude against the AC result, by a different amount at each corner, which moved the predicted gain by up to 1 dB between corners. At 8 ps the damping is 0.22 to 0.41 dB. To keep the run near 30 s, the tone starts at 60 ns and the windows are 30 to 60 ns and 380 to 410 ns. The detector's DC state does not depend on TEST_EN, and VDET moves by less than 3 uV after its edge.
 
-## Layout notes
+## Layout
 
-RLA and RLB are 1.07 mm of 0.5 um rsil each and RF is 1.55 mm, so they must be meandered. Place MD and MR, MCD and MCR, CD and CR, MA and MB, RLA and RLB, MC and ME, MTC and MTE, and ML1 and ML2 as common-centroid groups, because their matching sets the offset. MD, MR, MA, MB, MC, ME, M1 and M2 sit in their own n-wells with the body tied to the source. Keep the wire from RFOUT to the gate of MD short, since the 31 fF of load is mostly the gate. MQ1 to MQ4 should share one common-centroid group, because their matching sets the bias current.
+The detector is drawn by layout/detector.tcl from the kit's Magic device generators. `make build/layout/detector.gds` writes the GDS, `make build/layout/detector.lef` its abstract, and `signoff run signoff/detector.toml` checks DRC, LVS, the capacitance extraction, the LEF and one row on the extracted block. The block is 263.5 x 147.1 um, 38,745 um2 by the sign-off run's figure detector.area_um2, with an edge ring of ptap and Metal1 to Metal3 on VSS.
+
+### Floorplan
+
+The PMOS current sources fill the upper right in one n-well at VDD. They are ten rows of two-finger 1u/4u units, and each row has its well tap and VDD strap above it and a Metal3 track for every drain net below it. The tracks leave the array on Metal4 columns, to the left for the rectifier sources and the four tails and to the right for BIAS_C, START and AMP_OUT. Two columns inside the array carry the gate lines BIAS_P and BIAS_OUT.
+
+The rectifier sits in the upper left corner. RFOUT arrives on TopMetal1 from the left edge and drops straight onto the gate of MD, so the wire adds only about 4 fF to the 31 fF of the gate. CR and CD lie side by side under the rectifier, and CF, CC, RZ, RISO and RS2 under them.
+
+Under the array, the PMOS pairs (MA and MB, MC and ME, M1 and M2) and the NMOS of the bias (MB7, MB0, MNC, MQ1 to MQ4) stand in one row above a channel of Metal3 tracks, nine levels that the nets share where they do not overlap. Under the channel, M6, M3 and M4, and ML1 and ML2 stand in a second row, with RM1 and RM2 beneath them, and RLA, RLB, RF and RSH lie to their right along the lower edge. Each PMOS pair has its own wells with the bodies tied to the sources, and each NMOS row has a ptap strip that runs out to the edge ring. RQ lies over MQ1 and MQ2.
+
+### Matching
+
+| Group | Drawn as |
+|-------|----------|
+| MD, MR | one row, MR in two halves of four fingers either side of MD, each in its own well with a tap, a dummy at each end |
+| MCD, MCR, MP0, MPB | one array row, MCR's units either side of MCD with MP0 and MPB placed symmetrically, a dummy at each end |
+| MTC, MTE | five array rows of 16 units in ABBA order, reversed on every other row, a dummy at each end |
+| MA, MB | 16 two-finger units in ABBA order in one well, a dummy at each end |
+| MC, ME | 16 two-finger units in the order CC EEEE CCCC EEEE CC, in five wells since their bodies differ, a dummy at each end |
+| M1, M2 | single fingers in ABBA order in one well, mirrored, a dummy at each end |
+| M3, M4 | each as two 5 um fingers in ABBA order, mirrored, a dummy at each end |
+| ML1, ML2 | two-finger units in ABBA order, a dummy at each end |
+| MQ1, MQ2 | MQ1's four fingers between two pairs of MQ2's four-finger units, a dummy at each end |
+| RM1, RM2 | each as two 1 um bars in parallel, in ABBA order, a dummy bar at each end |
+| RLA, RLB | eight 134 um rsil bars each in series, interleaved, a dummy bar at each end |
+| RF | ten 155 um rsil bars in series, a dummy bar at each end |
+
+The rsil bars in series join at alternate ends on Metal1 and Metal2, and LVS adds their lengths. Each joint adds the end resistance of two contacts, about 18 ohm, so RLA and RLB come out 0.9 % and RF 0.8 % above the schematic. This accounts for most of the difference between the schematic and the extraction in the table below.
+
+### Pins
+
+| Port | Layer | Edge |
+|------|-------|------|
+| RFOUT | TopMetal1 | left, 5 um below the top |
+| VSS | Metal3 | left, on the edge ring |
+| VDD | Metal4 | top, at the right end of the array |
+| IDET | Metal4 | bottom |
+| VDET | Metal4 | bottom |
+
+The nets that the benches probe are labelled in the top cell, so they keep their names in the extraction: BIAS_P, BIAS_C, BIAS_Q1, AMP_OUT, SUM and MIRROR. A bench that holds the detector as xdet in xdut probes them as v(xdut.xdet.bias_p), in lower case.
+
+### Sign-off row
+
+The configuration signoff/detector.toml holds one row, detector_step, on the extracted detector alone. Its bench, benches/detector_step.sp, drives RFOUT through 25 ohm (the LNA's 50-ohm termination in parallel with its output) with an 11 mV peak tone at 4 GHz, which is what the amplifier delivers at tt for the -25 dBm test tone. It feeds IDET with 20 uA at 0.4 V from VDD, loads VDET with the tester's 1 Mohm and 10 pF, and reads VDET with the tone off and on over the windows of the testmode bench. The row holds dV between 15 and 37 mV, about 20 % outside the span of the schematic's corners, so a slip that moves the detector's gain by 2 dB either way fails.
+
+| Corner | dV, schematic (mV) | dV, extraction (mV) | VDET off, extraction (V) |
+|--------|--------------------|---------------------|--------------------------|
+| tt | 25.12 | 25.70 | 0.492 |
+| ss_hot | 30.60 | 31.19 | 0.556 |
+| ss_cold | 24.09 | 24.57 | 0.506 |
+| ff_cold | 18.83 | 19.35 | 0.428 |
+
+The schematic column comes from `signoff sim signoff/detector.toml detector_step --corner tt,ss_hot,ss_cold,ff_cold -j 2 --schematic`, and the extraction columns from the same command without `--schematic`. `signoff run signoff/detector.toml -j 2` gives the same extraction figures and ends SIGNOFF PASS. The extraction runs more than 15 times slower than the schematic, because Magic extracts every finger as its own device (about 500 of them), so one corner takes about 7 minutes.
+
+The planted fault tests/faults/swap_second_stage_drains.patch swaps the drains of MC and ME in the script, and LVS reports it.
+
+### Notes
+
+- Magic names a generated cell by a short hash of its parameters, and two different devices can hash alike (here an MB7 and an MQ3 unit). The second is then drawn into the first one's cell without any warning, so the script makes each kit cell once and gives a colliding one an extra tag parameter, which no generator reads.
+- The kit's rsil generator draws a snake (nx with snake 1), but Magic extracts it with both ends on one net and a negative width, so the long resistors are straight bars in series.
+- Magic draws a via stack that is too small for its cut with only a CIF warning in the log ("no room for contacts") and no cut in the GDS, and DRC does not see the open. Every stack up to TopMetal1 is therefore at least 1.8 um wide.
