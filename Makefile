@@ -21,7 +21,7 @@ simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --s
 measure = $(call simulate,$(1),$(2)) || python3 -m aalsig.measured build/signoff/aalsig.sim.$(1)/spec/table.md
 latest = $$(ls -t build/signoff/aalsig.sim.$(1)/spec/$(1)/*/$(2) | head -n 1)
 
-.PHONY: all netlist layout extract sparams nf p1db iip3 testmode startup power package model modelbench calibrate tonesweep datasheet crossings test check clean
+.PHONY: all netlist layout fingers extract sparams nf p1db iip3 testmode startup power package model modelbench calibrate tonesweep datasheet crossings test check clean
 
 all: netlist
 
@@ -39,7 +39,7 @@ build/netlist/aalsig_core.spice: build/netlist/lna_rf.spice build/netlist/bias.s
 	  sed -e '1d' spice/aalsig_core.spice; } > $@
 
 # drawn blocks, each with its LEF
-BLOCKS := aalsig_core injector
+BLOCKS := aalsig_core injector detector
 VIEW ?= core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 magic = magic -dnull -noconsole -rcfile $(MAGICRC) $(1) < /dev/null
@@ -61,46 +61,54 @@ build/layout/%.lef: build/layout/%.gds layout/lef.tcl
 extract: layout netlist
 	signoff extract signoff/$(VIEW).toml
 
-sparams: netlist layout
+# The detector's hundreds of single-finger units are simulated as the schematic's devices,
+# with the extracted capacitances kept, so that a test-mode transient takes minutes, not tens.
+fingers: build/extracted/detector_fingers.spice
+
+build/extracted/detector_fingers.spice: build/layout/detector.gds build/netlist/detector.spice aalsig/fingers.py
+	signoff extract signoff/detector.toml -D extracted=
+	python3 -m aalsig.fingers build/extracted/detector.spice $@
+
+sparams: netlist layout fingers
 	@$(call measure,sparams)
 	@cp "$(call latest,sparams,aalsig.s2p)" build/aalsig_$(CORNER).s2p
 	@echo "wrote build/aalsig_$(CORNER).s2p"
 
-nf: netlist layout
+nf: netlist layout fingers
 	@$(call measure,nf)
 	@echo "NF at each frequency of the sweep:"
 	@awk -F, 'NR > 1 { printf "  %5.2f GHz  %6.3f dB\n", $$1 / 1e9, $$2 }' "$(call latest,nf,nf.csv)"
 
-p1db: netlist layout
+p1db: netlist layout fingers
 	@$(call measure,p1db,--at freq=$(FREQ))
 
-iip3: netlist layout
+iip3: netlist layout fingers
 	@$(call measure,iip3)
 
-testmode: netlist layout
+testmode: netlist layout fingers
 	@$(call measure,testmode,--at tone=$(TONE))
 
-startup: netlist layout
+startup: netlist layout fingers
 	@$(call measure,startup)
 
-power: netlist layout
+power: netlist layout fingers
 	@$(call measure,power)
 
-package: netlist layout
+package: netlist layout fingers
 	@$(call measure,package)
 
 # model parameters at every corner of the configuration, or at none
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 
-model: netlist layout
+model: netlist layout fingers
 	@# a missed row leaves its runs in place; the fit itself fails on any run without output
 	-signoff sim $(CONFIG) sparams nf iip3 p1db --corner $(MODEL_CORNERS) --samples 0 --out build/model/runs
 	python3 -m aalsig.fitmodel --runs build/model/runs/spec --corners $(MODEL_CORNERS) --out model/aalsig_corners.spice
 
-modelbench: netlist layout
+modelbench: netlist layout fingers
 	@$(call measure,model)
 
-calibrate: netlist layout
+calibrate: netlist layout fingers
 	@# the post fails here while there is no calibration yet, so its status is ignored
 	-signoff sim $(CONFIG) testmode --corner tt --samples 0
 	python3 -m aalsig.calibrate --dir build/signoff/aalsig.sim.testmode/spec/testmode/tt --out data/testmode_calibration.toml
@@ -109,7 +117,7 @@ calibrate: netlist layout
 # Rows miss at the quietest tones, so the status of the simulation is ignored and
 # the collector fails on any tone without its figures. Two runs at a time, each about 100 s.
 TONES := -35,-33,-31,-29,-27,-25,-23,-21,-19,-17,-15,-13,-11,-10
-tonesweep: netlist layout
+tonesweep: netlist layout fingers
 	@commit=$$(git rev-parse HEAD); \
 	signoff sim $(CONFIG) testmode --corner tt --samples 0 --at tone=$(TONES) -j 2 --out build/tonesweep; \
 	python3 -m aalsig.tonesweep --dir build/tonesweep --tones=$(TONES) --commit $$commit
@@ -121,13 +129,13 @@ datasheet:
 # crossings of process, passives, supply and temperature, outside CI
 CROSSINGS := tt_lv_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lv_hot
 BENCHES ?= sparams nf testmode package startup
-crossings: netlist layout
+crossings: netlist layout fingers
 	signoff sim signoff/crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 test:
 	python3 -m pytest -v tests
 
-check: netlist layout test
+check: netlist layout fingers test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
