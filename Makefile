@@ -127,7 +127,7 @@ datasheet:
 	python3 -m aalsig.datasheet
 
 # crossings of process, passives, supply and temperature, outside CI
-CROSSINGS := tt_lv_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lv_hot
+CROSSINGS := tt_lv_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lv_hot,ff_bcs_hot
 BENCHES ?= sparams nf testmode package startup
 crossings: netlist layout fingers
 	signoff sim signoff/crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings

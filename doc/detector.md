@@ -248,7 +248,7 @@ The configuration signoff/detector.toml holds one row, detector_step, on the ext
 | ss_cold | 24.09 | 24.57 | 0.506 |
 | ff_cold | 18.83 | 19.35 | 0.428 |
 
-The schematic column comes from `signoff sim signoff/detector.toml detector_step --corner tt,ss_hot,ss_cold,ff_cold -j 2 --schematic`, and the extraction columns from the same command without `--schematic`. `signoff run signoff/detector.toml -j 2` gives the same extraction figures and ends SIGNOFF PASS. The extraction runs more than 15 times slower than the schematic, because Magic extracts every finger as its own device (about 500 of them), so one corner takes about 7 minutes.
+The schematic column comes from `signoff sim signoff/detector.toml detector_step --corner tt,ss_hot,ss_cold,ff_cold -j 2 --schematic`, and the extraction columns from the same command without `--schematic`. `signoff run signoff/detector.toml -j 2` gives the same extraction figures and ends SIGNOFF PASS. Magic extracts every finger as its own device (436 of them), and that netlist ran more than 15 times slower than the schematic, about 7 minutes a corner. Both configurations therefore simulate build/extracted/detector_fingers.spice, which `make fingers` makes from Magic's extraction by merging each set of parallel fingers back into one device with the summed width, junction areas and ng (aalsig/fingers.py). It keeps every extracted capacitance, and a corner then takes about 20 s.
 
 The planted fault tests/faults/swap_second_stage_drains.patch swaps the drains of MC and ME in the script, and LVS reports it.
 

@@ -1,10 +1,28 @@
-# Core layout
+# Layout
 
-The core (lna_rf and bias) is drawn by one Magic Tcl script, layout/aalsig_core.tcl, from the kit's Magic device generators. It is 300 x 300 um. The coupling and decoupling capacitors take most of it, and the three coils attach to pins on its edge.
+Aalsig is placed on a chip as three drawn blocks: the core, the test-tone injector and the detector. Each is drawn by a short Magic Tcl script in layout/ from the kit's Magic device generators, with the drawing procedures that the three share in layout/common.tcl. `make layout` writes each block's GDS and its LEF view into build/layout, and each block has its own configuration in signoff/ that checks DRC, LVS, the capacitance extraction, the LEF and one row on that block alone. The amplifier's configuration, signoff/aalsig.toml, then simulates every row on the three extractions together.
+
+| Block | Script | Configuration | Size (um) | Area (um2) |
+|-------|--------|---------------|-----------|------------|
+| aalsig_core | layout/aalsig_core.tcl | signoff/core.toml | 300 x 300 | 90,000 |
+| injector | layout/injector.tcl | signoff/injector.toml | 17.58 x 64.80 | 1,139 |
+| detector | layout/detector.tcl | signoff/detector.toml | 263.39 x 147.10 | 38,745 |
+
+The three blocks take 129,884 um2, or 0.130 mm2. The sizes are the figures CELL.area_um2 of `signoff run` on each configuration and the sizes that layout/plot_layout.py prints from each GDS. The coils, the pads with their ESD diodes and the runs between the blocks lie outside these areas.
+
+## Placing the blocks
+
+The injector sits above the core, with its INJ pin on its lower edge over the core's S1 pin on the core's top edge, and TESTIN on its top edge towards the test pad. The detector sits right of the core, with its RFOUT pin on its left edge near the top, level with the core's RFOUT pin on the core's right edge. VDET and IDET leave the detector's lower edge, and IDET runs to the core's IDET pin on the core's lower edge. spice/aalsig.spice joins the blocks and carries the estimated capacitance of these runs (10 to 20 fF a net, the kit's cparasitic), the three coils and the pads' diode pairs, so that every bench sees them.
+
+Each LEF view (build/layout/aalsig_core.lef, injector.lef and detector.lef) is written by Magic from the block's GDS with layout/lef.tcl, with every pin on its own metal and the rest of the metal as obstruction. Place and route tools take the blocks from these views, and signoff's lef item checks each against its layout.
+
+## Core
+
+The core (lna_rf and bias) is drawn by layout/aalsig_core.tcl. It is 300 x 300 um. The coupling and decoupling capacitors take most of it, and the three coils attach to pins on its edge.
 
 ![Core layout](layout.png)
 
-## Floorplan
+### Floorplan
 
 The RF row runs along the top edge from left to right: Cin, M1, Cmid, M2 and Cout, with RFIN on the left edge and RFOUT on the right edge. The coil pins S1, D1 and D2 leave the top edge straight above the devices that they serve. A VSS rail on Metal2 and Metal3 crosses the core under the RF row, and Rdq1, Rs2 and Rdq2 sit between the rail and the row.
 
@@ -24,7 +42,7 @@ Every net of the RF path (RFIN, S1, D1, G2, D2, RFOUT) runs on TopMetal1. An edg
 
 Every device size is a variable at the top of the script, and the positions follow from the sizes, so a change of a capacitor side, a resistor's w or l or the width of MPB1 and MPB2 moves the rest without breaking the wiring. The number of MPB1 and MPB2 fingers is fixed by `pmos_row`, and the script stops if the row and the finger counts disagree.
 
-## Pins
+### Pins
 
 | Port | Layer | Edge |
 |------|-------|------|
@@ -48,16 +66,58 @@ The bias nets that the benches probe are labelled in the top cell, so that they 
 
 A bench that instantiates the core as xcore in xdut therefore probes v(xdut.xcore.vb1) and sets .ic on v(xdut.xcore.xbias_pgate).
 
+## Injector
+
+![Injector layout](layout_injector.png)
+
+The switch sits at the top beside the TESTIN strap, and R1 and R2 hang from it in two columns. INJ leaves the lower end of R2 on TopMetal1 straight to the lower edge, so its own wiring adds about 2 fF to S1. The injector needs no matching. The cell's notes (doc/injector.md) give its floorplan and row in full.
+
+| Port | Layer | Edge |
+|------|-------|------|
+| TESTIN | TopMetal1 | top |
+| TEST_EN | Metal4 | left |
+| INJ | TopMetal1 | bottom |
+| VSS | Metal3 | right, on the edge ring |
+
+## Detector
+
+![Detector layout](layout_detector.png)
+
+The PMOS current sources fill the upper right in one n-well, ten rows of 1u/4u units. The rectifier with CD and CR sits in the upper left, where RFOUT arrives on TopMetal1, and the pairs, the mirror, the op-amp and the bias NMOS stand in two rows under the array with a Metal3 channel between them. The long rsil resistors lie along the lower edge as series bars. The cell's notes (doc/detector.md) give the floorplan in full.
+
+| Group | Matching drawn |
+|-------|----------------|
+| MD, MR (1:4) | one row, MR in two halves either side of MD, dummies at the ends |
+| MA/MB, MTC/MTE, MC/ME, ML1/ML2, M1/M2, M3/M4 | common centroid (ABBA), dummies at the ends |
+| RM1/RM2 | ABBA bars with dummy bars |
+| RLA/RLB | eight series bars each, interleaved, with dummy bars |
+| MQ1, MQ2 (1:4) | MQ1 between the halves of MQ2, dummies at the ends |
+
+| Port | Layer | Edge |
+|------|-------|------|
+| RFOUT | TopMetal1 | left, 5 um below the top |
+| VSS | Metal3 | left, on the edge ring |
+| VDD | Metal4 | top |
+| IDET | Metal4 | bottom |
+| VDET | Metal4 | bottom |
+
+Magic extracts every finger of the detector as a device of its own, 436 in all, which made one test-mode transient of the whole amplifier take about 7 minutes. `make fingers` therefore runs `signoff extract` on the detector and merges each set of parallel fingers back into one device with the summed width, junction areas and ng (aalsig/fingers.py), keeping every extracted capacitance. The result, build/extracted/detector_fingers.spice, is the detector's netlist in both signoff/detector.toml and signoff/aalsig.toml, through their `extracted` key, and signoff checks that it matches the schematic and holds the extracted capacitance. It holds 32 MOS devices, as the schematic does.
+
 ## Building and checking
 
 ```
-make layout                      # build/layout/aalsig_core.gds
-make extract VIEW=core           # build/extracted/aalsig_core.spice
-signoff run signoff/core.toml    # DRC, LVS, capacitance extraction, the core_bias row and the layout fault
-$PYTHON_EXE layout/plot_layout.py   # doc/layout.png
+make layout                          # build/layout/CELL.gds and CELL.lef for the three blocks
+make fingers                         # build/extracted/detector_fingers.spice
+make extract VIEW=core               # build/extracted/aalsig_core.spice (also injector, detector)
+signoff run signoff/core.toml        # DRC, LVS, extraction, LEF, the core_bias row and the layout fault
+signoff run signoff/injector.toml    # the same for the injector, with its tone-current row
+signoff run signoff/detector.toml    # the same for the detector, with its step row
+$PYTHON_EXE layout/plot_layout.py --gds build/layout/CELL.gds --out doc/PICTURE.png
 ```
 
-The LVS netlist, build/netlist/aalsig_core.spice, is made by `make netlist` from the lna_rf and bias netlists and the core level in spice/aalsig_core.spice, which holds no wire loads. The core_bias bench runs the extracted core with the project's coils, 50 ohm terminations and the detector's input device on IDET, and prints the supply current and the headroom VDD - VB2. The planted fault tests/faults/open_startup_layout.patch leaves the drain of MS unconnected, and LVS must report it.
+The pictures of this page were drawn from the GDS of each block by layout/plot_layout.py (doc/layout.png at its default size, doc/layout_injector.png at 400 and doc/layout_detector.png at 800 pixels).
+
+The LVS netlist of the core, build/netlist/aalsig_core.spice, is made by `make netlist` from the lna_rf and bias netlists and the core level in spice/aalsig_core.spice, which holds no wire loads. The core_bias bench runs the extracted core with the project's coils, 50 ohm terminations and the detector's input device on IDET, and prints the supply current and the headroom VDD - VB2. Each block has a planted layout fault: tests/faults/open_startup_layout.patch leaves the drain of MS in the core unconnected and LVS reports it, tests/faults/swap_second_stage_drains.patch swaps the drains of MC and ME in the detector and LVS reports it, and tests/faults/short_injector_resistor.patch draws the injector's R2 at half its length, which the injector's row and the amplifier's testmode_error row catch.
 
 ## Notes
 
