@@ -114,3 +114,7 @@ Rg2 is now 726 um of 0.5 um rsil in eleven bars, as the specification's bias ask
 
 - The first floorplan took R1's length from R2's, so the planted half-length R2 pushed R1 into the ring and LVS lost R1. The longer of the two resistor columns now sets the block's height, and the fault changes R2 alone.
 - With no pin on its right edge the cell's outline shrank to the inner ring and the LEF did not match the drawn size. The VSS pin now sits on the right edge.
+
+## The first planted slip of the top level was no catch
+
+The first circuit fault planted in spice/aalsig.spice returned Ls1 to VDD1 instead of VSS. It cut M1 off and took S21 far below its limit at tt, ss_hot and ff_cold, but at ss_cold the supply current fell to about 3 mA, outside every bench's bias window, so the sparams bench gave no figure there and the faults check counted no catch. The planted slip is now a wire load written in picofarad (10 pF at RFOUT), which leaves the bias alone and takes S21 to -9.6 to -5.9 dB at the four corners (`signoff sim` of the sparams bench).
