@@ -222,3 +222,82 @@ Cases found in this work
      - low
      - The table was measured again with the method written beside it: Z2 = 168 + j13 ohm with M1 removed, and Zin1 = 31.7 - j4.2 ohm with Ls1 replaced by a choke that keeps the bias.
      - doc/lna_rf.md, plain ngspice on the tt deck of `signoff sim` at the landed design.
+
+Cases from the review of the landing that met the specification
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - Q1
+     - With fast MOS, bcs passives, 1.32 V and 85 C the amplifier draws 19.6 mA, and every bench whose window ended at 18 mA printed "bias outside its windows: no figures", so that legal crossing went unmeasured.
+     - medium
+     - The windows were set from the bias's own range over the four corners and the seven crossings (7.6 to 19.6 mA, VB1 0.65 to 0.78 V, VB2 0.68 to 0.83 V): 5 to 25 mA, VB1 0.45 to 0.95 V, VB2 0.5 to 1.0 V. A dead bias draws under 1 mA and still gives no figure. The crossing ff_bcs_hot was added to signoff/crossings, and the project row supply_current_max holds the greatest supply current for the datasheet.
+     - `make crossings`: every bench gives its figures at ff_bcs_hot, S21 least 12.91 dB, S11 -8.14 dB, NF 3.77 dB, K behind the package 1.08, test-mode error 0.23 dB and start-up current 19.64 mA. Row supply_current_max: 19.64 mA at ff, bcs, 1.32 V, 85 C (at most 22 mA).
+   * - Q2
+     - The specification's bias feeds both gates through rsil resistors, but Rg2 (10 kohm) was rppd.
+     - medium
+     - Rg2 is 726 um of 0.5 um rsil in eleven folded bars beside Cg1. The line loads G2 like 3.4 kohm in parallel with 12 fF at 4 GHz and costs about 0.35 dB of S21, which no other value or width won back (doc/failures.md).
+     - LVS of `signoff run signoff/core.toml`: match, PASS. Rows s21_band and nf_band still met at every corner (README).
+   * - Q3
+     - Size notes gave history instead of reasons, such as M2's "half the old width halves its load on D1".
+     - low
+     - Each note in lna_rf and bias, and the size tables of their notes, gives the reason for the size as the design stands.
+     - Reading of xschem/lna_rf.sch, xschem/bias.sch, doc/lna_rf.md and doc/bias.md.
+   * - Q4
+     - The datasheet generator was the project's largest file, with a 252-line writer.
+     - low
+     - The generator is split into the run it reads (datasheet_data.py), its plots (datasheet_plots.py) and its text (datasheet_text.py), with one short function for each section or table.
+     - pytest tests/test_datasheet.py: its cases pass, and before the content changed the split wrote the same datasheet as the old generator, commit hashes aside, on the test case.
+
+Cases from the review of the plan for the drawn test path
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - H3
+     - Once the injector is drawn, a planted slip in injector.sch no longer reaches the simulation, so testmode_error stays met and the faults check fails.
+     - medium
+     - The half-length R2 is planted in layout/injector.tcl (tests/faults/short_injector_resistor.patch, built by `make layout`). The second circuit fault is a slip in the undrawn top level: tests/faults/rfout_wire_load_in_picofarad.patch writes the wire load at RFOUT as 10 pF instead of 10 fF. A first choice, Ls1 returned to VDD1, left ss_cold's bias outside the windows and so gave no figure there (doc/failures.md).
+     - Faults check of `signoff run signoff/aalsig.toml`: both caught, the short R2 by testmode_error and the wire load by s21_band at every corner. The injector's own configuration catches the R2 slip with its row injector_tone_current.
+   * - H4
+     - The loop bench found the detector's feedback by the schematic's instance names, which the extraction renames, and RF is split into bars there.
+     - medium
+     - The probe finds the feedback by net and device kind: every element from AMP_OUT that also reaches SUM (CF and any coupling capacitance) and every rsil piece on AMP_OUT (RF's first bar) moves to the probe's node. Labels keep AMP_OUT and SUM in the extraction.
+     - Row detector_phase_margin on the extracted detector: 67.5 to 72.6 degrees at the four corners (at least 45). pytest tests/test_loopbench.py checks the probe on a netlist in the extraction's form.
+
+Cases found in drawing the IP
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - D1
+     - The pads' 2 kV diode pairs add about 55 fF from each RF port to the die, and K behind 1.5 nH of supply and 0.2 nH of ground inductance fell to 0.94 at 16.8 GHz with fast devices at 85 C, because the output current returns through the ground bond and moves the VSS that holds the CG gate. The design review of the plan had checked the diodes on the bench without the package.
+     - high
+     - An RC snubber at RFOUT (Rsn 150 ohm rppd, Csn 0.1 pF) absorbs the amplifier's gain above the band, for about 0.45 dB of S21 in the band. A gate stopper on M2 and a snubber at D1 were tried and cost more (doc/failures.md).
+     - Row k_package: 1.17 to 1.44 at the four corners (1.17 at ff_cold); `make crossings`: 1.08 to 1.38 at the seven crossings (1.08 at ff_bcs_hot).
+   * - D2
+     - Magic extracts every finger of the detector as its own device (436), and one test-mode transient of the whole amplifier took about 7 minutes, which would have put CI far past its 30 minutes.
+     - medium
+     - `make fingers` merges each set of parallel fingers into one device with the summed width, junction areas and ng, keeping every extracted capacitance, and both configurations simulate that netlist through their `extracted` key. The step row of the detector moved by 0.5 %.
+     - pex of `signoff run signoff/detector.toml`: the merged netlist matches the schematic and holds the extraction's capacitance, PASS. pytest tests/test_fingers.py.

@@ -25,45 +25,59 @@ Aalsig is a 3.0 to 5.0 GHz low-noise amplifier for the receive path of a sub-6 G
 
 ## Results
 
-Every figure below comes from one run of `make check`, which ran `signoff run signoff/aalsig.toml` with the drawn core simulated from its capacitance extraction (build/layout/aalsig_core.gds, extracted by Magic), the injector and the detector as schematics, the estimated wire loads of the runs from the core's edge to the coils, and the bench's own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C). The rows of the model compare model/aalsig.va, with the committed parameters of model/aalsig_corners.spice, with the same transistors at each corner (doc/model.md).
+Every figure below comes from one run of `make check` at commit 6cd2306, which ran `signoff run signoff/aalsig.toml` with the three drawn blocks simulated from their capacitance extractions: the core and the injector as Magic extracts them, and the detector with each set of parallel fingers merged back into one device (`make fingers`, doc/layout.md). The top level adds the kit's 2 kV diode pairs on the pads, the estimated wire loads of the runs between the blocks, the coils and the pads, and the benches add their own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C). The rows of the model compare model/aalsig.va, with the committed parameters of model/aalsig_corners.spice, with the same transistors at each corner (doc/model.md).
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |--------|-------|----|--------|---------|---------|
-| S21 at 4 GHz | at least 10 dB | 15.31 dB | 14.86 dB | 14.07 dB | 15.27 dB |
-| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 13.16 dB | 12.55 dB | 11.60 dB | 13.21 dB |
-| S21 ripple over 3.0 to 5.0 GHz | at most 3 dB (project) | 2.19 dB | 2.35 dB | 2.51 dB | 2.08 dB |
-| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -10.38 dB | -11.20 dB | -12.93 dB | -9.59 dB |
-| S22, greatest over 3.0 to 5.0 GHz | none | -8.56 dB | -8.72 dB | -8.54 dB | -8.33 dB |
-| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.50 dB | 4.07 dB | 3.31 dB | 2.90 dB |
-| NF at 4 GHz (stretch) | at most 3.5 dB | 3.07 dB | 3.57 dB (missed) | 2.87 dB | 2.54 dB |
-| Rollett K, least over 0.1 to 20 GHz | above 1 | 7.77 | 7.15 | 9.32 | 9.26 |
-| B1, least over 0.1 to 20 GHz | above 0 | 0.0035 | 0.0045 | 0.0045 | 0.0026 |
-| K behind the package, least of the sweep | at least 1 (project) | 1.18 | 1.27 | 1.45 | 1.15 |
-| Supply ringing after a 0.1 V step | at most 1 mV (project) | 0.00002 mV | 0.00005 mV | 0.00005 mV | 0.00001 mV |
-| Input P1dB at 4 GHz | at least -21 dBm | -11.5 dBm | -12.0 dBm | -12.3 dBm | -10.7 dBm |
-| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0 dB | 0.67 dB | 0.06 dB | 0.00 dB |
-| VDET step for a -25 dBm tone | at least 10 mV (project) | 24.1 mV | 18.7 mV | 17.9 mV | 23.9 mV |
-| Supply power, test mode off | at most 18 mW | 15.41 mW | | | |
-| Start-up current, 10 us after a 1 us ramp or a release | at least 4 mA | 12.8 mA | 12.3 mA | 7.56 mA | 12.9 mA |
-| Start-up time | at most 5 us | 0.93 us | 0.96 us | 1.03 us | 0.92 us |
+| S21 at 4 GHz | at least 10 dB | 14.36 dB | 13.88 dB | 13.03 dB | 14.34 dB |
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.21 dB | 11.51 dB | 10.62 dB | 12.44 dB |
+| S21 ripple over 3.0 to 5.0 GHz | at most 3 dB (project) | 2.30 dB | 2.55 dB | 2.57 dB | 2.02 dB |
+| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -9.46 dB | -10.09 dB | -11.55 dB | -9.00 dB |
+| S22, greatest over 3.0 to 5.0 GHz | none | -7.87 dB | -8.41 dB | -8.59 dB | -7.46 dB |
+| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.55 dB | 4.12 dB | 3.35 dB | 2.95 dB |
+| NF at 4 GHz (stretch) | at most 3.5 dB | 3.17 dB | 3.69 dB | 2.98 dB | 2.63 dB |
+| Rollett K, least over 0.1 to 20 GHz | above 1 | 9.59 | 8.95 | 12.02 | 11.35 |
+| B1, least over 0.1 to 20 GHz | above 0 | 0.0038 | 0.0049 | 0.0049 | 0.0028 |
+| K behind the package, least of the sweep | at least 1 (project) | 1.21 | 1.29 | 1.44 | 1.17 |
+| Supply ringing after a 0.1 V step | at most 1 mV (project) | 0.00002 mV | 0.00006 mV | 0.00005 mV | 0.00001 mV |
+| Input P1dB at 4 GHz | at least -21 dBm | -10.8 dBm | -11.4 dBm | -11.4 dBm | -9.9 dBm |
+| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0.00 dB | 0.66 dB | 0.09 dB | 0.00 dB |
+| VDET step for a -25 dBm tone | at least 10 mV (project) | 20.6 mV | 15.8 mV | 14.8 mV | 20.5 mV |
+| Supply power, test mode off | at most 18 mW | 15.41 mW |  |  |  |
+| Start-up current, 10 us after a 1 us ramp or a release | at least 4 mA | 12.85 mA | 12.25 mA | 7.56 mA | 12.93 mA |
+| Start-up time | at most 5 us | 0.93 us | 0.96 us | 1.03 us | 0.91 us |
 | Detector bias after a ramp or a release, VDD less its mirror gate | at least 0.3 V (project) | 0.57 V | 0.62 V | 0.59 V | 0.51 V |
 | Headroom of the VB1 and VB2 replicas | at least 0.15 V (project) | 0.49, 0.45 V | 0.33, 0.30 V | 0.37, 0.33 V | 0.64, 0.60 V |
-| Phase margin of the detector's op-amp loop | at least 45 degrees (project) | 74.8 | 75.8 | 71.5 | 72.4 |
-| IIP3 at 4 GHz, two tones 20 MHz apart | none | -2.05 dBm | -2.48 dBm | -3.89 dBm | -1.19 dBm |
-| Model: S21 at 4 GHz less the transistors' | at most 0.5 dB | 0.013 dB | 0.013 dB | 0.013 dB | 0.014 dB |
-| Model: greatest S21 error over 3.0 to 5.0 GHz | at most 1 dB (project) | 0.13 dB | 0.13 dB | 0.12 dB | 0.13 dB |
-| Model: greatest NF error over 3.0 to 5.0 GHz | at most 0.3 dB (project) | 0.004 dB | 0.005 dB | 0.004 dB | 0.003 dB |
-| Model: IIP3 (stretch) | at least -8 dBm | -1.88 dBm | -2.32 dBm | -3.69 dBm | -1.02 dBm |
-| Model: IIP3 less the transistors' | at most 1 dB (project) | 0.17 dB | 0.17 dB | 0.20 dB | 0.17 dB |
-| Model: P1dB less the transistors' | at most 1 dB (project) | 0.01 dB | 0.07 dB | 0.51 dB | 0.03 dB |
+| Phase margin of the detector's op-amp loop | at least 45 degrees (project) | 71.2 | 72.6 | 67.5 | 68.3 |
+| IIP3 at 4 GHz, two tones 20 MHz apart | none | -1.20 dBm | -1.65 dBm | -2.92 dBm | -0.25 dBm |
+| Model: S21 at 4 GHz less the transistors' | at most 0.5 dB | 0.012 dB | 0.012 dB | 0.011 dB | 0.013 dB |
+| Model: greatest S21 error over 3.0 to 5.0 GHz | at most 1 dB (project) | 0.15 dB | 0.14 dB | 0.13 dB | 0.14 dB |
+| Model: greatest NF error over 3.0 to 5.0 GHz | at most 0.3 dB (project) | 0.005 dB | 0.006 dB | 0.005 dB | 0.004 dB |
+| Model: IIP3 (stretch) | at least -8 dBm | -1.03 dBm | -1.51 dBm | -2.72 dBm | -0.09 dBm |
+| Model: IIP3 less the transistors' | at most 1 dB (project) | 0.17 dB | 0.15 dB | 0.20 dB | 0.16 dB |
+| Model: P1dB less the transistors' | at most 1 dB (project) | 0.04 dB | 0.02 dB | 0.36 dB | 0.04 dB |
 
-Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.92 dB and the test-mode gain error at or below 0.17 dB. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and tester pins on the board's ground. B1 is least at 0.1 GHz, where Cin and Cout make both ports nearly total reflections. The crossings of the corners, outside CI, are in doc/crossings.md.
+Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.04 dB and the test-mode gain error at or below 0.22 dB. The supply current is greatest with fast devices, bcs passives, 1.32 V and 85 C: 19.64 mA, or 25.92 mW, which the project row supply_current_max holds at no more than 22 mA. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and tester pins on the board's ground. B1 is least at 0.1 GHz, where Cin and Cout make both ports nearly total reflections. The crossings of the corners, outside CI, are in doc/crossings.md, the new crossing of fast devices, bcs passives, 1.32 V and 85 C included.
+
+Against the landing before the test path was drawn, the least S21 over the band is 0.8 to 1.0 dB lower at the four corners. Rg2 in rsil, as the specification's bias asks, costs about 0.35 dB, the pads' diode pairs about 0.1 dB, and the output snubber about 0.45 dB. The snubber holds K behind the package above 1, which the pads' diodes had taken to 0.94 at the hot fast crossings (doc/failures.md).
 
 The transistors' IIP3 is measured inside the model bench, with the two-tone deck of `make iip3`, and no row holds it. The signoff run therefore leaves the iip3 bench itself out and says so.
 
-`signoff run signoff/aalsig.toml` ends SIGNOFF PASS, and the three planted faults are caught: the start-up device cut in the layout, the injector resistor at half its length, and Ld1 given the value of Ld2, which fails model_s21. `signoff run signoff/core.toml` passes DRC, LVS and capacitance extraction of the core (300 x 300 um, doc/layout.md), and its row core_vb2_headroom on the extracted core alone. The one open item is the stretch row of NF at 4 GHz, 3.57 dB at ss_hot, which gates nothing and is listed in `signoff/pending` with its three attempts in doc/failures.md.
+`signoff run signoff/aalsig.toml` ends SIGNOFF PASS, and its four planted faults are caught: the start-up device cut in the core's layout (startup_current), the injector's R2 drawn at half its length (testmode_error), Ld1 given the value of Ld2 (model_s21), and the wire load at RFOUT written in picofarad in the top level (s21_band). Each drawn block has a configuration of its own, signoff/core.toml, signoff/injector.toml and signoff/detector.toml, which passes DRC, LVS, capacitance extraction and the LEF check, holds one row on that block alone (core_vb2_headroom, injector_tone_current and detector_step), and catches a layout fault (the cut start-up device, the short R2, and the drains of MC and ME swapped). The one open item is the stretch row of NF at 4 GHz, 3.69 dB at ss_hot, which gates nothing and is listed in `signoff/pending` with its three attempts in doc/failures.md.
 
-The datasheet, doc/datasheet.md, is generated by `make datasheet` from the whole run of `make check`. It adds the plots, the pins, the package that the stability rows assume and the test-mode procedure.
+The datasheet, doc/datasheet.md, is generated by `make datasheet` from the whole run of `make check`. It adds the plots, the pins, the drawn blocks and their areas, the pads' protection, the greatest supply current, the package that the stability rows assume and the test-mode procedure.
+
+## The drawn IP
+
+Aalsig is placed on a chip as three blocks, each with a GDS and a LEF view that `make layout` writes into build/layout:
+
+| Block | Size (um) | Contents |
+|-------|-----------|----------|
+| aalsig_core | 300 x 300 | both RF stages, the bias, the coupling and decoupling capacitors and the output snubber |
+| injector | 17.58 x 64.80 | the test pad's termination, the switch and the series resistor into S1 |
+| detector | 263.39 x 147.10 | the rectifier, its replica, the difference stages, the op-amp and the output filter |
+
+Together they take 0.130 mm2. The injector sits above the core's S1 pin and the detector right of its RFOUT pin (doc/layout.md). The coils, the pads and the runs between the blocks are outside the blocks and are modelled in spice/aalsig.spice. RFIN, RFOUT, TESTIN, TEST_EN and VDET each carry the kit's diodevdd_2kv and diodevss_2kv pair, about 55 fF a pad. The chip's supply clamp between VDD and VSS is outside the IP, and the integrator provides it.
 
 ## Logic
 
@@ -93,6 +107,7 @@ make check
 |--------|--------------|
 | `make netlist` | netlists the xschem leaf cells into build/netlist |
 | `make layout` | draws the core, the injector and the detector with their scripts in layout/ into build/layout/CELL.gds, and writes each LEF view beside its GDS |
+| `make fingers` | extracts the detector and merges each set of parallel fingers into one device, into build/extracted/detector_fingers.spice, the detector's netlist in every simulation |
 | `make extract VIEW=core` | draws the blocks and extracts one with `signoff extract signoff/VIEW.toml` into build/extracted (VIEW is core, injector or detector) |
 | `make sparams CORNER=ss VDD=1.08 TEMP=-40` | S11, S21, S12 and S22 from 0.1 to 20 GHz with K and B1, and build/aalsig_CORNER.s2p |
 | `make nf CORNER=tt` | NF over 3 to 5 GHz from .noise with a noiseless 50-ohm source and load |

@@ -26,7 +26,7 @@ MD carries 1.3 uA from MCD, and CD holds its source at 4 GHz. Because its curren
 
 The first stage is a PMOS pair (MA, MB) in weak inversion with one 26 uA tail and 15 kohm rsil loads to VSS. Its gain is gm RL, about 5.0 at tt. Its input offset of four sigma is 4.3 mV, and the pair is linear over that range without degeneration. The rsil loads drop only 0.19 V at tt, because the drop rises as PTAT current times rsil and must leave MA in saturation at 85 C with fast devices.
 
-The second stage is a PMOS pair (MC, ME) with separate 51 uA tails and 3.4 kohm of rppd degeneration between them. ME feeds the mirror diode ML1, and ML2 returns its current to the node SUM, where MC delivers its own. Each mirror device has 65 mV of rppd degeneration, which keeps the mirror's mismatch small against the pair's. The op-amp (M1 to M7) holds SUM at the mirror node MIRROR, so both mirror devices see the same drain voltage, and sends the difference current through RF (22 kohm rsil) to AMP_OUT. RSH from SUM to VSS lifts VDET to about 0.5 V. RISO (2 kohm) isolates the 10 pF of the tester from the loop, and CF across RF keeps the loop stable. The bench loop breaks the loop between the op-amp's output and RF with CF, where every path from SUM back to AMP_OUT passes, and combines a voltage and a current injection there by Middlebrook's formula. With the tester's 10 pF on VDET it gives a loop gain of 45 to 48 dB, a crossover of 12 to 19 MHz and a phase margin of 71 to 76 degrees over the four corners, against the project row detector_phase_margin of at least 45 degrees. A break at the gate of M1 alone is not valid here, because SUM also reaches the op-amp's other input through MC, the second stage's degeneration and the mirror.
+The second stage is a PMOS pair (MC, ME) with separate 51 uA tails and 3.4 kohm of rppd degeneration between them. ME feeds the mirror diode ML1, and ML2 returns its current to the node SUM, where MC delivers its own. Each mirror device has 65 mV of rppd degeneration, which keeps the mirror's mismatch small against the pair's. The op-amp (M1 to M7) holds SUM at the mirror node MIRROR, so both mirror devices see the same drain voltage, and sends the difference current through RF (22 kohm rsil) to AMP_OUT. RSH from SUM to VSS lifts VDET to about 0.5 V. RISO (2 kohm) isolates the 10 pF of the tester from the loop, and CF across RF keeps the loop stable. The bench loop breaks the loop between the op-amp's output and RF with CF, where every path from SUM back to AMP_OUT passes, and combines a voltage and a current injection there by Middlebrook's formula. With the tester's 10 pF on VDET and the extracted detector it gives a loop gain of 45 to 47 dB, a crossover of 10 to 17 MHz and a phase margin of 67.5 to 72.6 degrees over the four corners, against the project row detector_phase_margin of at least 45 degrees (`make check`). The probe finds RF and CF by their nets and kinds, so it works on the extraction, where RF is ten bars. A break at the gate of M1 alone is not valid here, because SUM also reaches the op-amp's other input through MC, the second stage's degeneration and the mirror.
 
 The gain from the replica gate to VDET is 40.5 at tt, 28.6 at ss_cold and 57.3 at ss_hot.
 
@@ -243,12 +243,12 @@ The configuration signoff/detector.toml holds one row, detector_step, on the ext
 
 | Corner | dV, schematic (mV) | dV, extraction (mV) | VDET off, extraction (V) |
 |--------|--------------------|---------------------|--------------------------|
-| tt | 25.12 | 25.70 | 0.492 |
-| ss_hot | 30.60 | 31.19 | 0.556 |
-| ss_cold | 24.09 | 24.57 | 0.506 |
-| ff_cold | 18.83 | 19.35 | 0.428 |
+| tt | 25.12 | 25.58 | 0.492 |
+| ss_hot | 30.60 | 31.04 | 0.556 |
+| ss_cold | 24.09 | 24.46 | 0.506 |
+| ff_cold | 18.83 | 19.25 | 0.428 |
 
-The schematic column comes from `signoff sim signoff/detector.toml detector_step --corner tt,ss_hot,ss_cold,ff_cold -j 2 --schematic`, and the extraction columns from the same command without `--schematic`. `signoff run signoff/detector.toml -j 2` gives the same extraction figures and ends SIGNOFF PASS. Magic extracts every finger as its own device (436 of them), and that netlist ran more than 15 times slower than the schematic, about 7 minutes a corner. Both configurations therefore simulate build/extracted/detector_fingers.spice, which `make fingers` makes from Magic's extraction by merging each set of parallel fingers back into one device with the summed width, junction areas and ng (aalsig/fingers.py). It keeps every extracted capacitance, and a corner then takes about 20 s.
+The schematic column comes from `signoff sim signoff/detector.toml detector_step --corner tt,ss_hot,ss_cold,ff_cold -j 2 --schematic`, and the extraction columns from `signoff run signoff/detector.toml` in `make check`, which ends SIGNOFF PASS. Magic's own extraction, finger by finger, read 0.4 to 0.6 % higher than the merged netlist. Magic extracts every finger as its own device (436 of them), and that netlist ran more than 15 times slower than the schematic, about 7 minutes a corner. Both configurations therefore simulate build/extracted/detector_fingers.spice, which `make fingers` makes from Magic's extraction by merging each set of parallel fingers back into one device with the summed width, junction areas and ng (aalsig/fingers.py). It keeps every extracted capacitance, and a corner then takes about 20 s.
 
 The planted fault tests/faults/swap_second_stage_drains.patch swaps the drains of MC and ME in the script, and LVS reports it.
 

@@ -94,7 +94,7 @@ NF at 4 GHz is 3.57 dB at ss_hot against the stretch limit of 3.5 dB. A noise su
 2. Rdq1 at 340 ohm: NF 3.47 dB at ss_hot, K behind the package 0.996 at ff_wcs_hot.
 3. Rdq1 at 365 ohm with Rs2 raised by half to take back gain: K 1.10 at ff_wcs_hot and NF 3.43 dB at ss_hot, but the S21 ripple at ss_cold reaches 2.99 dB against its limit of 3 dB. The middle point (352 ohm, Rs2 up by a quarter) leaves NF 3.45 dB at ss_hot and 3.50 dB at ss_bcs_hot, K 1.05 and ripple 2.84 dB, so no margin is left on any of the three.
 
-The design keeps Rdq1 at 310 ohm, with K behind the package at least 1.07 at the crossings, and the stretch row stays open in signoff/pending with its best figure of 3.57 dB.
+The design keeps Rdq1 at 310 ohm, with K behind the package at least 1.07 at the crossings, and the stretch row stays open in signoff/pending. On the drawn IP it reads 3.69 dB at ss_hot, because Rg2 in rsil and the output snubber took some gain (`make check`).
 
 ## The pads' ESD diodes took K behind the package below 1
 
