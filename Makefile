@@ -61,6 +61,9 @@ build/layout/%.lef: build/layout/%.gds layout/lef.tcl
 extract: layout netlist
 	signoff extract signoff/$(VIEW).toml
 
+# every simulation takes the netlists, the drawn blocks and the detector's merged extraction
+DRAWN := netlist layout fingers
+
 # The detector's hundreds of single-finger units are simulated as the schematic's devices,
 # with the extracted capacitances kept, so that a test-mode transient takes minutes, not tens.
 fingers: build/extracted/detector_fingers.spice
@@ -69,46 +72,46 @@ build/extracted/detector_fingers.spice: build/layout/detector.gds build/netlist/
 	signoff extract signoff/detector.toml -D extracted=
 	python3 -m aalsig.fingers build/extracted/detector.spice $@
 
-sparams: netlist layout fingers
+sparams: $(DRAWN)
 	@$(call measure,sparams)
 	@cp "$(call latest,sparams,aalsig.s2p)" build/aalsig_$(CORNER).s2p
 	@echo "wrote build/aalsig_$(CORNER).s2p"
 
-nf: netlist layout fingers
+nf: $(DRAWN)
 	@$(call measure,nf)
 	@echo "NF at each frequency of the sweep:"
 	@awk -F, 'NR > 1 { printf "  %5.2f GHz  %6.3f dB\n", $$1 / 1e9, $$2 }' "$(call latest,nf,nf.csv)"
 
-p1db: netlist layout fingers
+p1db: $(DRAWN)
 	@$(call measure,p1db,--at freq=$(FREQ))
 
-iip3: netlist layout fingers
+iip3: $(DRAWN)
 	@$(call measure,iip3)
 
-testmode: netlist layout fingers
+testmode: $(DRAWN)
 	@$(call measure,testmode,--at tone=$(TONE))
 
-startup: netlist layout fingers
+startup: $(DRAWN)
 	@$(call measure,startup)
 
-power: netlist layout fingers
+power: $(DRAWN)
 	@$(call measure,power)
 
-package: netlist layout fingers
+package: $(DRAWN)
 	@$(call measure,package)
 
 # model parameters at every corner of the configuration, or at none
 MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
 
-model: netlist layout fingers
+model: $(DRAWN)
 	@# a missed row leaves its runs in place; the fit itself fails on any run without output
 	-signoff sim $(CONFIG) sparams nf iip3 p1db --corner $(MODEL_CORNERS) --samples 0 --out build/model/runs
 	python3 -m aalsig.fitmodel --runs build/model/runs/spec --corners $(MODEL_CORNERS) --out model/aalsig_corners.spice
 
-modelbench: netlist layout fingers
+modelbench: $(DRAWN)
 	@$(call measure,model)
 
-calibrate: netlist layout fingers
+calibrate: $(DRAWN)
 	@# the post fails here while there is no calibration yet, so its status is ignored
 	-signoff sim $(CONFIG) testmode --corner tt --samples 0
 	python3 -m aalsig.calibrate --dir build/signoff/aalsig.sim.testmode/spec/testmode/tt --out data/testmode_calibration.toml
@@ -117,7 +120,7 @@ calibrate: netlist layout fingers
 # Rows miss at the quietest tones, so the status of the simulation is ignored and
 # the collector fails on any tone without its figures. Two runs at a time, each about 100 s.
 TONES := -35,-33,-31,-29,-27,-25,-23,-21,-19,-17,-15,-13,-11,-10
-tonesweep: netlist layout fingers
+tonesweep: $(DRAWN)
 	@commit=$$(git rev-parse HEAD); \
 	signoff sim $(CONFIG) testmode --corner tt --samples 0 --at tone=$(TONES) -j 2 --out build/tonesweep; \
 	python3 -m aalsig.tonesweep --dir build/tonesweep --tones=$(TONES) --commit $$commit
@@ -129,13 +132,13 @@ datasheet:
 # crossings of process, passives, supply and temperature, outside CI
 CROSSINGS := tt_lv_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lv_hot,ff_bcs_hot
 BENCHES ?= sparams nf testmode package startup
-crossings: netlist layout fingers
+crossings: $(DRAWN)
 	signoff sim signoff/crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 test:
 	python3 -m pytest -v tests
 
-check: netlist layout fingers test
+check: $(DRAWN) test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:

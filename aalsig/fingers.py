@@ -90,7 +90,7 @@ def main(argv=None):
         return 1
 
     devices = sum(1 for line in merged if line.split() and parse_mos(line.split()))
-    merged[0] += f", parallel fingers merged by aalsig/fingers.py"
+    merged[0] += ", parallel fingers merged by aalsig/fingers.py"
     args.out.write_text("\n".join(merged) + "\n")
     print(f"aalsig.fingers: {fingers} fingers became {devices} devices, {dropped} shorted dummies dropped; "
           f"wrote {args.out}")

@@ -118,3 +118,11 @@ Rg2 is now 726 um of 0.5 um rsil in eleven bars, as the specification's bias ask
 ## The first planted slip of the top level was no catch
 
 The first circuit fault planted in spice/aalsig.spice returned Ls1 to VDD1 instead of VSS. It cut M1 off and took S21 far below its limit at tt, ss_hot and ff_cold, but at ss_cold the supply current fell to about 3 mA, outside every bench's bias window, so the sparams bench gave no figure there and the faults check counted no catch. The planted slip is now a wire load written in picofarad (10 pF at RFOUT), which leaves the bias alone and takes S21 to -9.6 to -5.9 dB at the four corners (`signoff sim` of the sparams bench).
+
+## Detector layout
+
+- Magic names a generated cell by a short hash of its parameters, and an MB7 unit hashed like an MQ3 unit, so both were drawn from one cell without a warning. The script now makes each kit cell once and gives a colliding one an extra tag parameter.
+- The kit's rsil snake (nx with snake 1) was extracted with both ends on one net and a negative width, so the long resistors are series bars joined on Metal1 and Metal2.
+- A via stack of 1.2 um up to TopMetal1 left RFOUT open with only a "no room for contacts" warning, and DRC passed. Every such stack is now at least 1.8 um wide.
+- A via stack of 1.8 um on Metal4 shorted REPLICA, RECTIFIER and TAIL1, and the ptap strips of two NMOS rows reached VSS only through the substrate. The stack follows the column's width, and the strips run out to the edge ring.
+- Magic extracted every finger as its own device, 436 in all, and one test-mode transient of the whole amplifier took about 7 minutes, which would have put CI far past 30 minutes. `make fingers` merges parallel fingers back into one device each and keeps the extracted capacitance, and a run takes about 3 minutes.
