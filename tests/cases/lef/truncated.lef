@@ -1,0 +1,13 @@
+VERSION 5.7 ;
+MACRO sample
+  CLASS BLOCK ;
+  FOREIGN sample ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 10.000 BY 10.000 ;
+  PIN RFIN
+    USE ANALOG ;
+    PORT
+      LAYER TopMetal1 ;
+        RECT 0.000 4.000 1.000 6.000 ;
+    END
+  END RFIN

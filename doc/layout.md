@@ -16,6 +16,8 @@ The injector sits above the core, with its INJ pin on its lower edge over the co
 
 Each LEF view (build/layout/aalsig_core.lef, injector.lef and detector.lef) is written by Magic from the block's GDS with layout/lef.tcl, with every pin on its own metal and the rest of the metal as obstruction. Place and route tools take the blocks from these views, and signoff's lef item checks each against its layout.
 
+Every pin carries a DIRECTION and a USE, which lef.tcl sets from its own table of blocks and pins (the pin tables below give them). The table also holds the coils ls1, ld1 and ld2, whose pins A and B are analog inout and whose VSS is ground. lef.tcl stops without writing the LEF when the block has a pin that the table does not list, or lacks one that it does, so a new pin must be entered in the table first. Note that a net can change direction between blocks: RFOUT is an output of the core and an input of the detector, and so is IDET. tests/test_lef.py reads every LEF in build/layout and fails on a pin without direction or use, on a pin that differs from the table, and on a missing LEF of a block or of a coil whose GDS has been written.
+
 ## Core
 
 The core (lna_rf and bias) is drawn by layout/aalsig_core.tcl. It is 300 x 300 um. The coupling and decoupling capacitors take most of it, and the three coils attach to pins on its edge.
@@ -44,16 +46,16 @@ Every device size is a variable at the top of the script, and the positions foll
 
 ### Pins
 
-| Port | Layer | Edge |
-|------|-------|------|
-| RFIN | TopMetal1 | left |
-| RFOUT | TopMetal1 | right |
-| S1, D1, D2 | TopMetal1 | top |
-| VDD1 | TopMetal1 | left, on C5 |
-| VDD2 | TopMetal1 | right, on C6 |
-| VDD | Metal4 | left |
-| VSS | Metal3 | left, on the edge ring |
-| IDET | Metal4 | bottom |
+| Port | Layer | Edge | Direction | Use |
+|------|-------|------|-----------|-----|
+| RFIN | TopMetal1 | left | input | analog |
+| RFOUT | TopMetal1 | right | output | analog |
+| S1, D1, D2 | TopMetal1 | top | inout | analog |
+| VDD1 | TopMetal1 | left, on C5 | inout | power |
+| VDD2 | TopMetal1 | right, on C6 | inout | power |
+| VDD | Metal4 | left | inout | power |
+| VSS | Metal3 | left, on the edge ring | inout | ground |
+| IDET | Metal4 | bottom | output | analog |
 
 The bias nets that the benches probe are labelled in the top cell, so that they keep their names in the extracted netlist whether or not it matches the schematic:
 
@@ -72,12 +74,12 @@ A bench that instantiates the core as xcore in xdut therefore probes v(xdut.xcor
 
 The switch sits at the top beside the TESTIN strap, and R1 and R2 hang from it in two columns. INJ leaves the lower end of R2 on TopMetal1 straight to the lower edge, so its own wiring adds about 2 fF to S1. The injector needs no matching. The cell's notes (doc/injector.md) give its floorplan and row in full.
 
-| Port | Layer | Edge |
-|------|-------|------|
-| TESTIN | TopMetal1 | top |
-| TEST_EN | Metal4 | left |
-| INJ | TopMetal1 | bottom |
-| VSS | Metal3 | right, on the edge ring |
+| Port | Layer | Edge | Direction | Use |
+|------|-------|------|-----------|-----|
+| TESTIN | TopMetal1 | top | input | analog |
+| TEST_EN | Metal4 | left | input | signal |
+| INJ | TopMetal1 | bottom | output | analog |
+| VSS | Metal3 | right, on the edge ring | inout | ground |
 
 ## Detector
 
@@ -93,13 +95,13 @@ The PMOS current sources fill the upper right in one n-well, ten rows of 1u/4u u
 | RLA/RLB | eight series bars each, interleaved, with dummy bars |
 | MQ1, MQ2 (1:4) | MQ1 between the halves of MQ2, dummies at the ends |
 
-| Port | Layer | Edge |
-|------|-------|------|
-| RFOUT | TopMetal1 | left, 5 um below the top |
-| VSS | Metal3 | left, on the edge ring |
-| VDD | Metal4 | top |
-| IDET | Metal4 | bottom |
-| VDET | Metal4 | bottom |
+| Port | Layer | Edge | Direction | Use |
+|------|-------|------|-----------|-----|
+| RFOUT | TopMetal1 | left, 5 um below the top | input | analog |
+| VSS | Metal3 | left, on the edge ring | inout | ground |
+| VDD | Metal4 | top | inout | power |
+| IDET | Metal4 | bottom | input | analog |
+| VDET | Metal4 | bottom | output | analog |
 
 Magic extracts every finger of the detector as a device of its own, 436 in all, which made one test-mode transient of the whole amplifier take about 7 minutes. `make fingers` therefore runs `signoff extract` on the detector and merges each set of parallel fingers back into one device with the summed width, junction areas and ng (aalsig/fingers.py), keeping every extracted capacitance. The result, build/extracted/detector_fingers.spice, is the detector's netlist in both signoff/detector.toml and signoff/aalsig.toml, through their `extracted` key, and signoff checks that it matches the schematic and holds the extracted capacitance. It holds 32 MOS devices, as the schematic does.
 
