@@ -29,15 +29,46 @@ proc stack {x1 y1 x2 y2 lo hi} {
     }
 }
 
-# Place a kit device with its origin at x y
-proc device {name type x y args} {
-    set parameters [magic::gencell_defaults $type sg13g2 [dict create {*}$args]]
-    if {[catch {set parameters [sg13g2::${type}_check $parameters]} message]} {
-        puts stderr "$name: $message"
+# Kit cell of a device, made once for each set of parameters. Magic names a
+# generated cell by a short hash of its parameters, and a second set that
+# hashes alike is drawn on top of the first one's cell. A tag parameter, which
+# no generator reads, gives the second set a cell of its own.
+set generated [dict create]
+proc kit_cell {name type wanted} {
+    global generated
+    set tag 0
+    while {1} {
+        set parameters [magic::gencell_defaults $type sg13g2 $wanted]
+        if {[catch {set parameters [sg13g2::${type}_check $parameters]} message]} {
+            puts stderr "$name: $message"
+        }
+        set parameters [magic::gencell_defaults $type sg13g2 $parameters]
+        set cell ${type}_[magic::get_gencell_hash $parameters]
+        if {![dict exists $generated $cell]} {
+            if {$tag > 0} {
+                puts "$name: tag $tag, a hash that another device has, drawn as $cell"
+            }
+            magic::gencell_makecell sg13g2::$type {*}$parameters
+            dict set generated $cell $parameters
+            return $cell
+        }
+        if {[dict get $generated $cell] eq $parameters} {
+            return $cell
+        }
+        dict set wanted tag [incr tag]
     }
-    set cell [magic::gencell_makecell sg13g2::$type {*}$parameters]
+}
+
+# Place a kit device with its origin at x y, turned by angle
+proc device {name type x y args} {
+    set angle 0
+    if {[dict exists $args angle]} {
+        set angle [dict get $args angle]
+        dict unset args angle
+    }
+    set cell [kit_cell $name $type $args]
     box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
+    getcell $cell $angle child 0 0 parent ${x}um ${y}um
     identify $name
     select clear
     return $cell
@@ -209,10 +240,21 @@ proc write_layout {cell out_dir} {
     getcell ${cell}_extblock child 0 0 parent 0 0
 
     select top cell
-    gds write [file join $out_dir $cell.gds]
-    for {set k 1} {$k <= [feedback count]} {incr k} {
+    set gds [file join $out_dir $cell.gds]
+    gds write $gds
+
+    # Magic writes the GDS even where a cut found no room in its metal and was
+    # left out, so any such entry removes the file and stops make.
+    set problems [feedback count]
+    for {set k 1} {$k <= $problems} {incr k} {
         feedback find $k
-        puts "$cell: warning at [box values]: [feedback why]"
+        puts stderr "$cell: GDS problem at [box values] um:"
+        feedback why
     }
-    puts "$cell: wrote [file join $out_dir $cell.gds]"
+    if {$problems > 0} {
+        file delete $gds
+        puts stderr "$cell: $problems GDS problems, removed [file tail $gds]"
+        exit 1
+    }
+    puts "$cell: wrote $gds"
 }

@@ -121,48 +121,6 @@ set array_exits [dict create REPLICA left RECTIFIER left BIAS_P left BIAS_C righ
 set array_left 80.0
 set array_top 160.0
 
-# Kit cell of a device, made once for each set of parameters. Magic names a
-# generated cell by a short hash of its parameters, and two devices that hash
-# alike (here an MB7 and an MQ3 unit) end up drawn into the first one's cell.
-# A tag parameter, which no generator reads, gives the second a name of its own.
-set generated [dict create]
-proc kit_cell {name type wanted} {
-    global generated
-    set tag 0
-    while {1} {
-        set parameters [magic::gencell_defaults $type sg13g2 $wanted]
-        if {[catch {set parameters [sg13g2::${type}_check $parameters]} message]} {
-            puts stderr "$name: $message"
-        }
-        set parameters [magic::gencell_defaults $type sg13g2 $parameters]
-        set cell ${type}_[magic::get_gencell_hash $parameters]
-        if {![dict exists $generated $cell]} {
-            magic::gencell_makecell sg13g2::$type {*}$parameters
-            dict set generated $cell $parameters
-            return $cell
-        }
-        if {[dict get $generated $cell] eq $parameters} {
-            return $cell
-        }
-        dict set wanted tag [incr tag]
-    }
-}
-
-# Place a kit device with its origin at x y, turned by angle
-proc device {name type x y args} {
-    set angle 0
-    if {[dict exists $args angle]} {
-        set angle [dict get $args angle]
-        dict unset args angle
-    }
-    set cell [kit_cell $name $type $args]
-    box values 0 0 0 0
-    getcell $cell $angle child 0 0 parent ${x}um ${y}um
-    identify $name
-    select clear
-    return $cell
-}
-
 # Output
 set out_dir [file normalize [file join [file dirname [info script]] .. build layout]]
 file mkdir $out_dir

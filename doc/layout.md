@@ -124,5 +124,7 @@ The LVS netlist of the core, build/netlist/aalsig_core.spice, is made by `make n
 ## Notes
 
 - Magic writes rppd without its EXTBlock layer, so the script writes a small GDS cell with an EXTBlock box over every rppd, reads it back with `gds readonly true` and places it in the top cell.
+- Magic names a generated device cell by a short hash of its parameters, and two different sets can hash alike (an MQ3 unit and an MB7 unit of the detector do). The second set would then be drawn on top of the first one's cell. `device` in common.tcl therefore adds a tag parameter, which no generator reads, until the set has a cell of its own, and prints each tag it adds.
+- Magic writes the GDS even when its output reports a problem, for example a via stack too small for one cut, which leaves the cut out. write_layout then deletes the GDS and exits with status 1, so `make layout` stops, and the feedback is printed with its position.
 - cap_cmim above 30 um a side is drawn by the kit's generator with its size limit raised to 75 um.
 - Magic extracts M1 and M2 finger by finger, which adds about 24 fF at D1 and 38 fF at G2 over the schematic's single device with ng.
