@@ -17,9 +17,10 @@ GDS = ROOT / "build/layout/aalsig_core.gds"
 PNG = ROOT / "doc/layout.png"
 PIXELS = 900
 
-# Layers drawn, bottom to top: NWell, Activ, GatPoly, Metal1 to Metal5, MIM, TopMetal1, and the label texts
-SHOWN = [(31, 0), (1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0),
-         (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)]
+# Layers drawn, bottom to top: NWell, Activ, GatPoly, the resistors, Metal1 to Metal5, MIM, TopMetal1,
+# and the label texts. A resistor's body is PolyRes, not GatPoly, with RES over rsil and SalBlock over rppd.
+SHOWN = [(31, 0), (1, 0), (5, 0), (128, 0), (24, 0), (28, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0),
+         (36, 0), (126, 0), (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)]
 
 
 def shown_path(path):
@@ -68,7 +69,10 @@ def main(argv=None):
     view.set_config("text-color", "#000000")
     view.set_config("grid-visible", "false")
     view.max_hier()
-    view.zoom_fit()
+
+    # leave a margin so that the pin names on the edges stay inside the picture
+    margin = 0.04 * max(box.width(), box.height())
+    view.zoom_box(box.enlarged(margin, margin))
 
     args.out.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(args.out), args.pixels, args.pixels)

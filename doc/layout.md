@@ -72,7 +72,7 @@ A bench that instantiates the core as xcore in xdut therefore probes v(xdut.xcor
 
 ![Injector layout](layout_injector.png)
 
-The switch sits at the top beside the TESTIN strap, and R1 and R2 hang from it in two columns. INJ leaves the lower end of R2 on TopMetal1 straight to the lower edge, so its own wiring adds about 2 fF to S1. The injector needs no matching. The cell's notes (doc/injector.md) give its floorplan and row in full.
+The switch sits at the top beside the TESTIN strap, and R1 (the wider column, on the left) and R2 hang from it in two columns. INJ leaves the lower end of R2 on TopMetal1 straight to the lower edge, so its own wiring adds about 2 fF to S1. The injector needs no matching. The cell's notes (doc/injector.md) give its floorplan and row in full.
 
 | Port | Layer | Edge | Direction | Use |
 |------|-------|------|-----------|-----|
@@ -117,7 +117,7 @@ signoff run signoff/detector.toml    # the same for the detector, with its step 
 $PYTHON_EXE layout/plot_layout.py --gds build/layout/CELL.gds --out doc/PICTURE.png
 ```
 
-The pictures of this page were drawn from the GDS of each block by layout/plot_layout.py (doc/layout.png at its default size, doc/layout_injector.png at 400 and doc/layout_detector.png at 800 pixels).
+The pictures of this page were drawn from the GDS of each block by layout/plot_layout.py (doc/layout.png at its default size, doc/layout_injector.png at 400 and doc/layout_detector.png at 800 pixels). They show NWell, Activ, GatPoly, the metals, MIM and the top cell's pin names. A poly resistor's body is drawn on PolyRes rather than GatPoly, so PolyRes is shown too, with the RES marker over rsil and SalBlock over rppd.
 
 The LVS netlist of the core, build/netlist/aalsig_core.spice, is made by `make netlist` from the lna_rf and bias netlists and the core level in spice/aalsig_core.spice, which holds no wire loads. The core_bias bench runs the extracted core with the project's coils, 50 ohm terminations and the detector's input device on IDET, and prints the supply current and the headroom VDD - VB2. Each block has a planted layout fault: tests/faults/open_startup_layout.patch leaves the drain of MS in the core unconnected and LVS reports it, tests/faults/swap_second_stage_drains.patch swaps the drains of MC and ME in the detector and LVS reports it, and tests/faults/short_injector_resistor.patch draws the injector's R2 at half its length, which the injector's row and the amplifier's testmode_error row catch.
 
