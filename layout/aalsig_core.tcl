@@ -151,13 +151,7 @@ box values 0 0 0 0
 puts "aalsig_core: RF row"
 
 # Draw the edge ring on Metal1 to Metal3 and the VSS rail under the RF row
-ring 2.6 2.6 [expr {$core_w - 2.6}] [expr {$core_h - 2.6}] 2.0
-foreach {x1 y1 x2 y2} [list 0.6 0.6 [expr {$core_w - 0.6}] 2.6 \
-        0.6 [expr {$core_h - 2.6}] [expr {$core_w - 0.6}] [expr {$core_h - 0.6}] \
-        0.6 0.6 2.6 [expr {$core_h - 0.6}] \
-        [expr {$core_w - 2.6}] 0.6 [expr {$core_w - 0.6}] [expr {$core_h - 0.6}]] {
-    stack $x1 $y1 $x2 $y2 1 3
-}
+edge_ring $core_w $core_h 2.0
 foreach level {m2 m3} {
     rect $level 2.0 [expr {$rail_y - 2.0}] [expr {$core_w - 2.0}] [expr {$rail_y + 2.0}]
 }

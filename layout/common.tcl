@@ -107,6 +107,19 @@ proc ring {x1 y1 x2 y2 {width 0.6}} {
     return $outer
 }
 
+# VSS ring round a block: a ptap ring of the given width from 0.6 um inside the
+# edge, with Metal1 to Metal3 stacked on it
+proc edge_ring {width height ring_width} {
+    set inner [expr {0.6 + $ring_width}]
+    ring $inner $inner [expr {$width - $inner}] [expr {$height - $inner}] $ring_width
+    foreach {x1 y1 x2 y2} [list 0.6 0.6 [expr {$width - 0.6}] $inner \
+            0.6 [expr {$height - $inner}] [expr {$width - 0.6}] [expr {$height - 0.6}] \
+            0.6 0.6 $inner [expr {$height - 0.6}] \
+            [expr {$width - $inner}] 0.6 [expr {$width - 0.6}] [expr {$height - 0.6}]] {
+        stack $x1 $y1 $x2 $y2 1 3
+    }
+}
+
 # Diffusion strip pitch and via span of a MOS finger, as the kit's generator draws them
 proc finger_pitch {l} {
     return [expr {$l + 0.38}]

@@ -1007,13 +1007,7 @@ set dummies [lmap dummy $dummies {lreplace $dummy 0 0 [expr {[lindex $dummy 0] +
 set block_top [expr {$block_top + $lift}]
 
 # VSS ring on the edge, Metal1 to Metal3
-ring 2.6 2.6 [expr {$block_right - 2.6}] [expr {$block_top - 2.6}] 2.0
-foreach {x1 y1 x2 y2} [list 0.6 0.6 [expr {$block_right - 0.6}] 2.6 \
-        0.6 [expr {$block_top - 2.6}] [expr {$block_right - 0.6}] [expr {$block_top - 0.6}] \
-        0.6 0.6 2.6 [expr {$block_top - 0.6}] \
-        [expr {$block_right - 2.6}] 0.6 [expr {$block_right - 0.6}] [expr {$block_top - 0.6}]] {
-    stack $x1 $y1 $x2 $y2 1 3
-}
+edge_ring $block_right $block_top 2.0
 foreach x [list $left_vss $res_vss] {
     vwire m2 $x 1.0 [lindex $dummies 0 0] 0.1
 }

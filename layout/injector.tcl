@@ -46,13 +46,7 @@ set block_h [expr {$m1_y + 3.6 + 0.6 + $inner}]
 puts "injector: [format %.2f $block_w] x [format %.2f $block_h] um"
 
 # Draw the VSS edge ring on Metal1 to Metal3
-ring $inner $inner [expr {$block_w - $inner}] [expr {$block_h - $inner}] $ring_w
-foreach {x1 y1 x2 y2} [list 0.6 0.6 [expr {$block_w - 0.6}] $inner \
-        0.6 [expr {$block_h - $inner}] [expr {$block_w - 0.6}] [expr {$block_h - 0.6}] \
-        0.6 0.6 $inner [expr {$block_h - 0.6}] \
-        [expr {$block_w - $inner}] 0.6 [expr {$block_w - 0.6}] [expr {$block_h - 0.6}]] {
-    stack $x1 $y1 $x2 $y2 1 3
-}
+edge_ring $block_w $block_h $ring_w
 rect m3 [expr {$block_w - $inner}] [expr {$inj_y + 2.0}] $block_w [expr {$inj_y + 6.0}]
 pin VSS m3 [expr {$block_w - 1.0}] [expr {$inj_y + 2.0}] $block_w [expr {$inj_y + 6.0}]
 
