@@ -46,7 +46,7 @@ proc kit_cell {name type wanted} {
         set cell ${type}_[magic::get_gencell_hash $parameters]
         if {![dict exists $generated $cell]} {
             if {$tag > 0} {
-                puts "$name: tag $tag, a hash that another device has, drawn as $cell"
+                puts "$name: hash taken by another device, drawn as $cell with tag $tag"
             }
             magic::gencell_makecell sg13g2::$type {*}$parameters
             dict set generated $cell $parameters
