@@ -26,6 +26,7 @@ PLOTS = "doc/datasheet"
 CALIBRATION = "data/testmode_calibration.toml"
 TONE_SWEEP = "data/testmode_tone_sweep.csv"
 TOP_NETLIST = "spice/aalsig.spice"
+COILS_NETLIST = "spice/coils.spice"
 PACKAGE_BENCH = "benches/package.sp"
 TESTMODE_BENCH = "benches/testmode.sp"
 PENDING = "signoff/pending"
@@ -491,13 +492,18 @@ def read_protection(root):
 
 
 def read_coils(root):
-    text = (Path(root) / TOP_NETLIST).read_text()
-    coils = re.findall(r"^x(\w+)\s+(\w+)\s+(\w+)\s+coil\s+l=([\d.]+)n\s*$", text, re.MULTILINE)
+    top = (Path(root) / TOP_NETLIST).read_text()
+    lumped = (Path(root) / COILS_NETLIST).read_text()
+    places = re.findall(r"^x(l\w+)\s+(\w+)\s+(\w+)\s+VSS\s+(l\w+)\s*$", top, re.MULTILINE)
+    values = dict((cell, (float(value), float(rdc))) for cell, value, rdc in re.findall(
+        r"^\.subckt\s+(\w+)\s+A B VSS\s*\nx1 A B coil l=([\d.]+)n rdc=([\d.]+)\s*$", lumped, re.MULTILINE))
     quality = re.search(r"^\*\s*Q of ([\d.]+) at ([\d.]+) GHz", (Path(root) / "spice/coil.spice").read_text(),
                         re.MULTILINE)
-    if len(coils) != 3 or not quality:
-        raise Refused(f"cannot read the three coils and their Q from {TOP_NETLIST} and spice/coil.spice")
-    return [(name.capitalize(), a, b, float(value)) for name, a, b, value in coils], quality.groups()
+    if len(places) != 3 or not quality or any(cell not in values for _, _, _, cell in places):
+        raise Refused(f"cannot read the three coils and their Q from {TOP_NETLIST}, {COILS_NETLIST} and spice/coil.spice")
+    # Ls1 returns to VSS through the current sense of M1
+    coils = [(name.capitalize(), a, "VSS" if b.endswith("_RETURN") else b, *values[cell]) for name, a, b, cell in places]
+    return coils, quality.groups()
 
 
 def read_package(root):

@@ -82,7 +82,7 @@ def pins(sheet):
 
 def conditions(sheet):
     coils, (quality, at) = sheet["extras"]["coils"]
-    coil_text = ", ".join(f"{name} {value:g} nH ({a} to {b})" for name, a, b, value in coils)
+    coil_text = ", ".join(f"{name} {value:g} nH with {rdc:g} ohm at DC ({a} to {b})" for name, a, b, value, rdc in coils)
     return ["## Operating conditions", ""] + _paragraphs(_table(("Condition", "Value"), [
         ("Supply VDD", "1.08 to 1.32 V, 1.20 V typical"),
         ("Temperature", "-40 to 85 C"),

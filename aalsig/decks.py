@@ -6,7 +6,8 @@ from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 TOP = REPOSITORY / "spice" / "aalsig.spice"
-COIL = REPOSITORY / "spice" / "coil.spice"
+COILS = REPOSITORY / "spice" / "coils.spice"
+COIL_CELLS = ("ls1", "ld1", "ld2")
 
 
 def top_subcircuit():
@@ -15,6 +16,17 @@ def top_subcircuit():
     if not match:
         raise ValueError(f"{TOP}: no .subckt aalsig block")
     return match.group(0).splitlines()
+
+
+def coil_include(netlist):
+    """The lumped coils, unless the configuration's netlist brings the drawn coils as cells."""
+    text = Path(netlist).read_text()
+    drawn = [cell for cell in COIL_CELLS if re.search(rf"^\.subckt\s+{cell}\s", text, re.MULTILINE | re.IGNORECASE)]
+    if not drawn:
+        return [f".include {COILS}"]
+    if len(drawn) != len(COIL_CELLS):
+        raise ValueError(f"{netlist} brings only the coils {', '.join(drawn)}")
+    return []
 
 
 def run_ngspice(directory, lines, name="run"):

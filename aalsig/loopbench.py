@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .benchfiles import read_columns
-from .decks import COIL, run_ngspice, top_subcircuit
+from .decks import coil_include, run_ngspice, top_subcircuit
 
 # The feedback is found by nets and device kinds, which the extraction keeps, not by
 # instance names: every element from AMP_OUT that also reaches SUM (CF and any coupling
@@ -130,7 +130,7 @@ def main():
         cells.write_text("\n".join(probed_netlist(netlist)) + "\n")
         progress(f"running {directory / 'loop.sp'}")
         run_ngspice(directory, ["* Aalsig detector loop gain", f".include {header}", f".include {cells}",
-                                f".include {COIL}", *top_subcircuit(), BENCH, f".param vdd={vdd}", ".end"],
+                                *coil_include(netlist), *top_subcircuit(), BENCH, f".param vdd={vdd}", ".end"],
                     name="loop")
         table = read_columns(directory / "loop.txt", 4)
         gain, crossover, margin, gain_margin = margins(table[:, 0], table[:, 1] + 1j * table[:, 3])

@@ -12,7 +12,7 @@ import numpy as np
 from . import model
 from .band import value_at
 from .benchfiles import read_nf_table, read_sparams
-from .decks import COIL, run_ngspice, top_subcircuit
+from .decks import coil_include, run_ngspice, top_subcircuit
 from .band import in_band
 from .post import CENTRE, PASSBAND, check_finite, post_iip3, post_nf, post_p1db
 
@@ -43,7 +43,7 @@ def bench_body(bench):
 
 def transistor_deck(bench, header, netlist, vdd):
     lines = [f"* Aalsig {bench}, transistors, for the model bench",
-             f".include {header}", f".include {netlist}", f".include {COIL}"]
+             f".include {header}", f".include {netlist}", *coil_include(netlist)]
     lines += top_subcircuit() + bench_body(bench)
 
     # The corner's supply goes last, so that it wins over the bench's own .param.
@@ -124,16 +124,16 @@ def drift(committed, fresh):
     ]
 
 
-def run(directory, header, netlist, corner, vdd):
+def run(directory, header, netlist, corner, vdd, parameters=PARAMETERS):
     # compile the model as committed
     osdi = directory / "aalsig.osdi"
     progress(f"compiling {SOURCE.relative_to(REPOSITORY)}")
     result = subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], capture_output=True, text=True)
     if result.returncode != 0 or not osdi.is_file():
         raise RuntimeError(f"openvaf failed:\n{result.stdout}{result.stderr}")
-    committed = model.read_parameters(PARAMETERS)
+    committed = model.read_parameters(parameters)
     if corner not in committed:
-        raise ValueError(f"{PARAMETERS.relative_to(REPOSITORY)} holds no parameters for corner {corner}")
+        raise ValueError(f"{parameters} holds no parameters for corner {corner}")
     card = model.model_card(corner, committed[corner])
 
     # run the transistors and the model through the same benches
@@ -155,7 +155,9 @@ def run(directory, header, netlist, corner, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m aalsig.modelbench",
                                      description="Run the committed model against the transistors at one corner.")
-    parser.parse_args(argv)
+    parser.add_argument("--parameters", type=Path, default=PARAMETERS,
+                        help="model parameters at each corner (default: %(default)s)")
+    args = parser.parse_args(argv)
     try:
         environment = {name: os.environ[name] for name in
                        ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")}
@@ -166,7 +168,7 @@ def main(argv=None):
     try:
         figures = run(Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"],
                       environment["SIGNOFF_NETLIST"], environment["SIGNOFF_CORNER"],
-                      environment["SIGNOFF_VDD"])
+                      environment["SIGNOFF_VDD"], args.parameters)
         check_finite(figures)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"aalsig.modelbench: error: {error}", file=sys.stderr)

@@ -1,15 +1,15 @@
 * Aalsig core bias, extracted core
 
-.include ../spice/coil.spice
+.include ../spice/coils.spice
 
 .param vdd=1.2
 
 xdut vdd 0 rfin rfout s1 d1 d2 idet vdd1 vdd2 aalsig_core
 
 * coils, outside the core
-xls1 s1 0 coil l=7n
-xld1 vdd1 d1 coil l=6.7n
-xld2 vdd2 d2 coil l=3.6n
+xls1 s1 0 0 ls1
+xld1 vdd1 d1 0 ld1
+xld2 vdd2 d2 0 ld2
 
 * terminations, and the detector's input device on IDET
 rsrc rfin 0 50

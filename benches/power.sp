@@ -24,6 +24,7 @@ meas tran idd avg i(vdd) from=4u to=5u
 meas tran vb1 find v(xdut.xcore.vb1) at=5u
 meas tran vb2 find v(xdut.xcore.vb2) at=5u
 meas tran supply find v(vdd) at=5u
+meas tran im1 avg i(v.xdut.vm1) from=4u to=5u
 let current = -idd
 echo "bias: vb1 $&vb1 V, vb2 $&vb2 V, idd $&current A"
 let inside = (vb1 gt 0.45) and (vb1 lt 0.95) and (vb2 gt 0.5) and (vb2 lt 1.0) and (current gt 5e-3) and (current lt 25e-3)
@@ -32,6 +33,8 @@ if inside
   let idd_ma = current*1000
   echo "pdc_mw = $&pdc"
   echo "idd_ma = $&idd_ma"
+  let im1_ma = im1*1000
+  echo "im1_ma = $&im1_ma"
 else
   echo "bias outside its windows: no figures"
 end

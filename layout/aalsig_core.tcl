@@ -7,31 +7,31 @@ set m1_w 5.0;   set m1_l 0.13;  set m1_nf 24
 set m2_w 5.0;   set m2_l 0.13;  set m2_nf 20
 set cin_side 58.0
 set cg1_side 58.0
-set cmid_side 18.75
-set cout_side 30.2
+set cmid_side 15.92
+set cout_side 33.06
 set csn_side 8.2
 set c5_side 75.0
 set c6_side 75.0
 set c7_side 75.0
 set rg1_w 0.5;  set rg1_l 142.0
 set rg2_w 0.5;  set rg2_l 726.0; set rg2_bars 11
-set rdq1_w 2.0; set rdq1_l 2.18
-set rdq2_w 2.0; set rdq2_l 1.41
+set rdq1_w 2.0; set rdq1_l 1.99
+set rdq2_w 2.0; set rdq2_l 1.53
 set rsn_w 8.0;  set rsn_l 4.4
 set rs2_w 50.0; set rs2_l 0.5
 set rf1_w 20.0; set rf1_l 0.5
 set rf2_w 40.0; set rf2_l 0.5
 set r8_w 70.0;  set r8_l 0.5
 set mp_w 20.0;      set mp_l 0.5;   set mp_nf 2
-set mpb1_w 179.2;   set mpb1_nf 16
-set mpb2_w 356.0;   set mpb2_nf 39
+set mpb1_w 160.7;   set mpb1_nf 16
+set mpb2_w 405.8;   set mpb2_nf 39
 set mpw_w 0.5;      set mpw_l 20.0
 set mn_l 1.0;       set mn1_w 4.0;  set mn2_w 16.0; set mn2_nf 4
 set mns_w 2.0;      set ms_w 1.0
 set mr_w 5.0;       set mr_l 0.13
 set rb_w 1.0;   set rb_l 20.5
-set rr1_w 2.0;  set rr1_l 3.03
-set rr2_w 5.0;  set rr2_l 1.3
+set rr1_w 2.0;  set rr1_l 1.241
+set rr2_w 2.5;  set rr2_l 0.5
 
 # PMOS mirror row, left to right: units of MPB1 (b1, two fingers), MPB2 (b2,
 # three fingers), MP1, MP2 and MPD (one unit each), with a dummy (d) at each end
@@ -301,7 +301,7 @@ stack $vdd1_x [expr {$bottom - 1.7}] [expr {$vdd1_x + 4.0}] [expr {$bottom + 0.1
 set g2_tab [expr {$g2_column - 3.8}]
 set rs2_x [expr {$g2_tab + 2.0 + $rs2_w / 2.0}]
 set rs2_y [expr {$rail_y + 4.0}]
-set reach [resistor rs2 rppd $rs2_x $rs2_y $rs2_w $rs2_l]
+set reach [resistor rs2 rsil $rs2_x $rs2_y $rs2_w $rs2_l]
 set top [expr {$rs2_y + $reach}]
 set half [expr {$rs2_w / 2.0 - 0.1}]
 rect m5 $m2_left [expr {$top - 0.18}] $m2_right [lindex [dict get $m2 low] 3]
@@ -589,13 +589,13 @@ foreach kind {d mr1 mr2 d} {
     }
     set x [expr {$x + 2.0 * $half}]
 }
-foreach kind {mr1 mr2} name {rr1 rr2} w [list $rr1_w $rr2_w] l [list $rr1_l $rr2_l] \
+foreach kind {mr1 mr2} name {rr1 rr2} type {rppd rsil} w [list $rr1_w $rr2_w] l [list $rr1_l $rr2_l] \
         side {-1 1} level {4.4 2.6} {
     set source [dict get $replica $kind]
     set rx [expr {$side < 0 ? $replica_left - 1.2 - $w / 2.0 : $replica_right + 1.2 + $w / 2.0}]
-    set reach [expr {$l / 2.0 + 0.28}]
+    set reach [expr {$l / 2.0 + ($type eq "rsil" ? 0.2 : 0.28)}]
     set ry [expr {$nmos_top - $mr_w - 3.0 - $reach}]
-    resistor $name rppd $rx $ry $w $l
+    resistor $name $type $rx $ry $w $l
     set y1 [expr {$nmos_top - $level - 0.4}]
     set y2 [expr {$nmos_top - $level + 0.4}]
     dot $source $y1 $y2

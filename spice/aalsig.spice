@@ -1,6 +1,6 @@
 * Aalsig
 
-.include coil.spice
+.include coils.spice
 .include aalsig_core.spice
 
 .subckt aalsig RFIN RFOUT TESTIN TEST_EN VDET VDD VSS
@@ -9,9 +9,12 @@ xinj TESTIN TEST_EN S1 VSS injector
 xdet VDD VSS RFOUT IDET VDET detector
 
 * coils, outside the drawn core
-xls1 S1 VSS coil l=7n
-xld1 VDD1 D1 coil l=6.7n
-xld2 VDD2 D2 coil l=3.6n
+xls1 S1 LS1_RETURN VSS ls1
+xld1 VDD1 D1 VSS ld1
+xld2 VDD2 D2 VSS ld2
+
+* M1's current, returned from Ls1 to VSS through a sense source that the benches read
+vm1 LS1_RETURN VSS 0
 
 * estimated wire loads of the runs from the core's edge to the coils, pads and detector
 xw4 RFIN VSS cparasitic c=10f

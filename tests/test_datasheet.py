@@ -15,7 +15,7 @@ from aalsig import datasheet
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 CASE = Path(__file__).parent / "cases" / "datasheet"
-PROJECT_FILES = ["spice/aalsig.spice", "spice/coil.spice", "benches/package.sp", "benches/testmode.sp",
+PROJECT_FILES = ["spice/aalsig.spice", "spice/coil.spice", "spice/coils.spice", "benches/package.sp", "benches/testmode.sp",
                  "data/testmode_calibration.toml", "data/testmode_tone_sweep.csv", "signoff/pending",
                  ".gitignore"]
 INPUTS = ["benches/package.sp", "spice/aalsig.spice", "build/layout/aalsig_core.gds",
@@ -222,8 +222,8 @@ def test_layout_without_klayout_fails(tmp_path, monkeypatch):
 
 def test_circuit_changed_since_the_tone_sweep_is_refused(project):
     netlist = project / "spice/aalsig.spice"
-    netlist.write_text(netlist.read_text().replace("l=7n", "l=7.2n"))
-    git(project, "commit", "-q", "-am", "longer Ls1")
+    netlist.write_text(netlist.read_text().replace("xw4 RFIN VSS cparasitic c=10f", "xw4 RFIN VSS cparasitic c=12f"))
+    git(project, "commit", "-q", "-am", "heavier RFIN wire")
     later = commit_time(project) + 5
     os.utime(project / RUN / "report.json", (later, later))
     data = json.loads((project / RUN / "report.json").read_text())

@@ -58,7 +58,7 @@ C {lab_pin.sym} 420 180 0 1 {name=l29 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 420 150 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {start-up, off in operation} 460 140 0 0 0.2 0.2 {}
 T {VB1 replica} 780 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPB1 l=0.5u w=179.2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPB1 l=0.5u w=160.7u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -170 0 1 {name=l31 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 780 -200 0 0 {name=l32 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 820 -230 0 1 {name=l33 sig_type=std_logic lab=VDD}
@@ -70,27 +70,27 @@ C {lab_pin.sym} 780 -50 0 0 {name=l36 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 820 -20 0 1 {name=l37 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 820 -50 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {one M1 finger, N1=24} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 100 0 0 {name=RR1 w=2u l=3.03u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 100 0 0 {name=RR1 w=2u l=1.241u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 70 0 1 {name=l39 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 820 130 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {Ls1 DC resistance x 24, 422 ohm} 860 90 0 0 0.2 0.2 {}
+T {about 24 x Ls1's 6.7 ohm at DC, 196 ohm with its contacts} 860 90 0 0 0.2 0.2 {}
 T {VB2 replica} 1180 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPB2 l=0.5u w=356u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPB2 l=0.5u w=405.8u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -170 0 1 {name=l41 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1180 -200 0 0 {name=l42 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1220 -230 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -200 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {sets M2 to 7.2 mA at tt} 1260 -210 0 0 0.2 0.2 {}
+T {sets M2 to 8.3 mA at tt} 1260 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -50 0 0 {name=MR2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -80 0 1 {name=l45 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1180 -50 0 0 {name=l46 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1220 -20 0 1 {name=l47 sig_type=std_logic lab=src2}
 C {lab_pin.sym} 1220 -50 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {one M2 finger, N2=20} 1260 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1220 100 0 0 {name=RR2 w=5u l=1.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 100 0 0 {name=RR2 w=2.5u l=0.5u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 70 0 1 {name=l49 sig_type=std_logic lab=src2}
 C {lab_pin.sym} 1220 130 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {Rs2 x 20, in rppd like Rs2} 1260 90 0 0 0.2 0.2 {}
+T {Rs2 x 20, in rsil like Rs2} 1260 90 0 0 0.2 0.2 {}
 T {detector current} 1580 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -200 0 0 {name=MPD l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -170 0 1 {name=l51 sig_type=std_logic lab=IDET}

@@ -126,3 +126,15 @@ The first circuit fault planted in spice/aalsig.spice returned Ls1 to VDD1 inste
 - A via stack of 1.2 um up to TopMetal1 left RFOUT open with only a "no room for contacts" warning, and DRC passed. Every such stack is now at least 1.8 um wide.
 - A via stack of 1.8 um on Metal4 shorted REPLICA, RECTIFIER and TAIL1, and the ptap strips of two NMOS rows reached VSS only through the substrate. The stack follows the column's width, and the strips run out to the edge ring.
 - Magic extracted every finger as its own device, 436 in all, and one test-mode transient of the whole amplifier took about 7 minutes, which would have put CI far past 30 minutes. `make fingers` merges parallel fingers back into one device each and keeps the extracted capacitance, and a run takes about 3 minutes.
+
+## The lumped coil's loss set M1's current
+
+The specification's coil put its whole 4 GHz loss in a series resistor, 17.6 ohm for Ls1, and the VB1 replica copied that DC drop with RR1 = 24 x 17.6 ohm. With the drawn coil's few ohms at DC (3 ohm in a first trial) and RR1 unchanged, M1 drew 7.56 mA instead of 4.55 mA at tt and the supply 15.9 mA instead of 12.9 mA, and K behind the package fell to 0.69 at ff_cold (`signoff sim` of the power and package benches). The lumped coil now keeps the drawn coil's DC resistance in series and puts the rest of its loss in a resistor across the inductance, sized for a Q of 10 at 4 GHz, and RR1 follows Ls1's DC resistance. The row m1_current holds M1's current at tt in both configurations.
+
+## The first drawn coils had their self-resonance in the band's neighbourhood
+
+The first coils were sized for inductance with the kit's usual 2.1 um spacing: Ls1 of four turns, 10 um wide, 181 um inside, gave 5.8 nH at 1 GHz but 8.7 nH at 4 GHz seen from one end, a Q of 8.2 there, and its self-resonance at 6.2 GHz (`make em`, 5 um mesh). In the kit's symmetric spiral the neighbouring turns belong to opposite halves of the winding, so the capacitance between them carries a large part of the coil's voltage and dominates the 114 fF that the resonance implies. The drain coils were redrawn with three turns and 5 um between them, which took the self-resonance of a 4.7 nH coil to 10.3 GHz and of a 3.6 nH coil to 13.0 GHz.
+
+## A small Ld1 raised the noise figure at the band's lower edge
+
+Sized for self-resonance alone, a drawn Ld1 of 4.7 nH put the D1 tank near 4.6 GHz, because the coil's own 45 fF joins the capacitance of D1. The CG stage then had little gain at 3 GHz, and NF at 3 GHz, ss_hot, rose from 3.93 to 4.57 dB with the other parts unchanged (plain ngspice on the tt-to-ss_hot decks of the sparams and nf benches). Ld1 was redrawn at about 5.5 nH with the same spacing, which keeps its self-resonance near 9 GHz and brings the tank back to about 4.1 GHz.
