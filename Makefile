@@ -21,7 +21,7 @@ simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --s
 measure = $(call simulate,$(1),$(2)) || python3 -m aalsig.measured build/signoff/aalsig.sim.$(1)/spec/table.md
 latest = $$(ls -t build/signoff/aalsig.sim.$(1)/spec/$(1)/*/$(2) | head -n 1)
 
-.PHONY: all netlist layout fingers extract sparams nf p1db iip3 testmode startup power package model modelbench calibrate tonesweep datasheet crossings test check clean
+.PHONY: all netlist layout em em-fine fingers extract sparams nf p1db iip3 testmode startup power package model modelbench calibrate tonesweep datasheet crossings test check clean
 
 all: netlist
 
@@ -40,11 +40,12 @@ build/netlist/aalsig_core.spice: build/netlist/lna_rf.spice build/netlist/bias.s
 
 # drawn blocks, each with its LEF
 BLOCKS := aalsig_core injector detector
+COILS := ls1 ld1 ld2
 VIEW ?= core
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 magic = magic -dnull -noconsole -rcfile $(MAGICRC) $(1) < /dev/null
 
-layout: $(BLOCKS:%=build/layout/%.gds) $(BLOCKS:%=build/layout/%.lef)
+layout: $(BLOCKS:%=build/layout/%.gds) $(BLOCKS:%=build/layout/%.lef) $(COILS:%=build/layout/%.gds) $(COILS:%=build/layout/%.lef)
 
 # Magic ends with status 0 after a script error, so the old file goes first and its absence fails the rule
 build/layout/%.gds: layout/%.tcl layout/common.tcl
@@ -53,10 +54,42 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	$(call magic,$<)
 	@test -s $@
 
+# coils from the kit's inductor2, each with its substrate tie, through the klayout module
+$(COILS:%=build/layout/%.gds) &: layout/coils.py
+	@mkdir -p $(@D)
+	@rm -f $(COILS:%=build/layout/%.gds)
+	$(or $(PYTHON_EXE),$(error PYTHON_EXE must name a Python with the klayout module)) layout/coils.py
+	@for coil in $(COILS); do test -s build/layout/$$coil.gds; done
+
 build/layout/%.lef: build/layout/%.gds layout/lef.tcl
 	@rm -f $@
 	CELL=$* $(call magic,layout/lef.tcl)
 	@test -s $@
+
+# EM runs of the coils with gds2palace and Palace, outside CI, one at a time on 4 cores.
+# EMVENV can name an existing venv with the same pinned versions.
+EMVENV ?= build/emvenv
+EM_NP ?= 4
+EM_TIMEOUT ?= 7200
+em_run = $(EMVENV)/bin/python layout/em_coils.py $(1) --np $(EM_NP) --timeout $(EM_TIMEOUT) $(2)
+
+$(EMVENV)/bin/palace:
+	python3 -m venv $(EMVENV)
+	$(EMVENV)/bin/pip install gds2palace==0.9.2 palace-solver==0.18.1.post5
+	@test -x $@
+
+em: $(COILS:%=build/em/%.s2p)
+
+# Ld1 again at a 3 um mesh
+em-fine: build/em/ld1_fine.s2p
+
+.NOTPARALLEL: em em-fine
+
+build/em/ld1_fine.s2p: build/layout/ld1.gds layout/em_coils.py | $(EMVENV)/bin/palace
+	$(call em_run,ld1,--cellsize 3 --suffix _fine)
+
+build/em/%.s2p: build/layout/%.gds layout/em_coils.py | $(EMVENV)/bin/palace
+	$(call em_run,$*)
 
 extract: layout netlist
 	signoff extract signoff/$(VIEW).toml
