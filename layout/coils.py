@@ -7,10 +7,11 @@ from pathlib import Path
 
 # sizes in um, the inner diameter d across the flats of the innermost turn
 COILS = {
-    "ls1": {"w": 10.0, "s": 2.1, "d": 181.0, "nr_r": 4},
-    "ld1": {"w": 4.0, "s": 2.1, "d": 106.0, "nr_r": 5},
-    "ld2": {"w": 5.0, "s": 2.1, "d": 99.0, "nr_r": 4},
+    "ls1": {"w": 6.0, "s": 2.1, "d": 114.0, "nr_r": 5},
+    "ld1": {"w": 4.0, "s": 2.1, "d": 102.0, "nr_r": 5},
+    "ld2": {"w": 5.0, "s": 2.1, "d": 95.0, "nr_r": 4},
 }
+
 
 # Substrate tie placed 25 um outside the IND boundary and 15 um wide, the footprint
 # of the ground ring in the EM runs, so that the simulated ground is the drawn one.
@@ -52,7 +53,9 @@ CONT_SIZE = 0.16
 CONT_PITCH = 0.36
 CONT_INSET = 0.5
 CONT_ROW_PITCH = 4.0
-PSD_ENCLOSURE = 0.1
+# Magic reads a tie's Activ back with 0.13 um around it, so pSD takes the same margin
+# to keep the LEF outline on the GDS outline
+PSD_ENCLOSURE = 0.13
 
 
 def current_sheet_l(w, s, d, turns):

@@ -3,12 +3,10 @@
 import argparse
 import csv
 import json
-import math
 import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import gdspy
@@ -149,7 +147,6 @@ def run_palace(config, log_path, processes, timeout):
         sys.exit(f"em: no palace beside {sys.executable}")
     command = ["timeout", str(timeout), palace, "-np", str(processes), config.name]
     print(f"em: running {' '.join(command)} in {config.parent.relative_to(ROOT)}", flush=True)
-    start = time.monotonic()
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, cwd=config.parent, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
@@ -158,12 +155,10 @@ def run_palace(config, log_path, processes, timeout):
             if re.search(r"^\s*(It \d+|Iteration|\* = |Total|Elapsed|Peak|Error|error)", line):
                 print(f"  {line.rstrip()}", flush=True)
         status = process.wait()
-    elapsed = time.monotonic() - start
     if status == 124:
         sys.exit(f"em: palace timed out after {timeout} s, see {log_path.relative_to(ROOT)}")
     if status != 0:
         sys.exit(f"em: palace failed with status {status}, see {log_path.relative_to(ROOT)}")
-    return elapsed
 
 
 def read_sparameters(data_dir):
@@ -265,37 +260,26 @@ def figures(frequency, s, z0=50.0):
 
 
 def palace_cost(log_path, data_dir):
-    """Wall time and peak memory as Palace reports them."""
-    text = log_path.read_text()
-    cost = {}
-    match = re.search(r"^\s*Total\s+([0-9.eE+-]+)", text, re.M)
-    if match:
-        cost["palace_total_s"] = float(match.group(1))
-    match = re.search(r"Peak Memory.*?\n(?:.*\n)*?\s*Total\s+([0-9.eE+-]+)", text)
+    """Wall time, peak memory and size of the run, as Palace reports them."""
     report = data_dir / "palace.json"
-    if report.exists():
-        data = json.loads(report.read_text())
-        for key in ("PeakMemoryMegabytes", "PeakNodeMemoryMegabytes"):
-            found = find_key(data, key)
-            if found is not None:
-                cost[key] = found
+    if not report.exists():
+        sys.exit(f"em: palace wrote no {report.relative_to(ROOT)}")
+    data = json.loads(report.read_text())
+    try:
+        cost = {
+            "palace_wall_s": round(data["ElapsedTime"]["Durations"]["Total"], 1),
+            "palace_peak_memory_gb": round(data["PeakNodeMemoryMegabytes"]["Max"] / 1024, 2),
+            "unknowns": data["Problem"]["DegreesOfFreedom"],
+            "mesh_elements": data["Problem"]["MeshElements"],
+        }
+    except KeyError as missing:
+        sys.exit(f"em: {report.relative_to(ROOT)} has no {missing}")
+
+    # The log's own tables must agree, so that the log read alone gives the same cost
+    text = log_path.read_text()
+    if "Elapsed Time Report" not in text or "Peak Memory" not in text:
+        sys.exit(f"em: {log_path.relative_to(ROOT)} has no time or memory report")
     return cost
-
-
-def find_key(data, key):
-    if isinstance(data, dict):
-        for name, value in data.items():
-            if name == key:
-                return value
-            found = find_key(value, key)
-            if found is not None:
-                return found
-    elif isinstance(data, list):
-        for value in data:
-            found = find_key(value, key)
-            if found is not None:
-                return found
-    return None
 
 
 def main():
@@ -305,51 +289,46 @@ def main():
     parser.add_argument("--suffix", default="", help="appended to the output names, for example _fine")
     parser.add_argument("--np", type=int, default=4, dest="processes")
     parser.add_argument("--timeout", type=int, default=7200, help="seconds before palace is stopped")
-    parser.add_argument("--report", action="store_true", help="print the figures of an existing run only")
+    parser.add_argument("--collect", action="store_true", help="collect the results of a finished run only")
     args = parser.parse_args()
 
     name = args.coil
     run = f"{name}{args.suffix}"
-    touchstone = EM_DIR / f"{run}.s2p"
-    if args.report:
-        if not touchstone.exists():
-            sys.exit(f"em: no {touchstone.relative_to(ROOT)}; run make em first")
-        for key, value in figures(*read_touchstone(touchstone)).items():
-            print(f"{run} {key} = {value}")
-        return
-
-    design_gds = LAYOUT_DIR / f"{name}.gds"
-    if not design_gds.exists():
-        sys.exit(f"em: no {design_gds.relative_to(ROOT)}; run make layout first")
     sim_path = EM_DIR / f"{run}_data"
-    if sim_path.exists():
-        shutil.rmtree(sim_path)
-    sim_path.mkdir(parents=True)
-
-    # Build the EM copy of the block
-    em_gds = sim_path / f"{name}_em.gds"
-    em_copy(name, design_gds, em_gds)
-    print(f"em: wrote {em_gds.relative_to(ROOT)}", flush=True)
-
-    # Write the Palace model
-    config, data_dir = write_model(name, em_gds, sim_path, args.cellsize)
-    print(f"em: wrote {config.relative_to(ROOT)} at a {args.cellsize:g} um mesh", flush=True)
-
-    # Solve
+    data_dir = sim_path / "output" / name
     log_path = EM_DIR / f"{run}.log"
-    elapsed = run_palace(config, log_path, args.processes, args.timeout)
 
-    # Collect the Touchstone file and the cost
+    if not args.collect:
+        design_gds = LAYOUT_DIR / f"{name}.gds"
+        if not design_gds.exists():
+            sys.exit(f"em: no {design_gds.relative_to(ROOT)}; run make layout first")
+        if sim_path.exists():
+            shutil.rmtree(sim_path)
+        sim_path.mkdir(parents=True)
+
+        # Build the EM copy of the block
+        em_gds = sim_path / f"{name}_em.gds"
+        em_copy(name, design_gds, em_gds)
+        print(f"em: wrote {em_gds.relative_to(ROOT)}", flush=True)
+
+        # Write the Palace model
+        config, data_dir = write_model(name, em_gds, sim_path, args.cellsize)
+        print(f"em: wrote {config.relative_to(ROOT)} at a {args.cellsize:g} um mesh", flush=True)
+
+        # Solve
+        run_palace(config, log_path, args.processes, args.timeout)
+
+    # Collect the Touchstone file, the cost and the figures
     frequency, s = read_sparameters(data_dir)
-    cost = palace_cost(log_path, data_dir)
+    touchstone = EM_DIR / f"{run}.s2p"
     write_touchstone(touchstone, frequency, s, [
         f"{name}: port 1 at A, port 2 at B, 50 ohm via ports from the SUBGND ring to the TopMetal1 leads",
         f"gds2palace, SG13G2_FEM_200um.xml, conductor_model surface, order 2, refined_cellsize {args.cellsize:g} um",
     ])
-    summary = {"coil": name, "cellsize_um": args.cellsize, "processes": args.processes,
-               "wall_s": round(elapsed, 1), **cost, **figures(frequency, s)}
-    (EM_DIR / f"{run}.json").write_text(json.dumps(summary, indent=2) + "\n")
     print(f"em: wrote {touchstone.relative_to(ROOT)} with {len(frequency)} frequencies", flush=True)
+    summary = {"coil": name, "cellsize_um": args.cellsize, "processes": args.processes,
+               **palace_cost(log_path, data_dir), **figures(frequency, s)}
+    (EM_DIR / f"{run}.json").write_text(json.dumps(summary, indent=2) + "\n")
     for key, value in summary.items():
         if key != "coil":
             print(f"{run} {key} = {value}")
