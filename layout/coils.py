@@ -8,8 +8,8 @@ from pathlib import Path
 # sizes in um, the inner diameter d across the flats of the innermost turn
 COILS = {
     "ls1": {"w": 6.0, "s": 2.1, "d": 114.0, "nr_r": 5},
-    "ld1": {"w": 4.0, "s": 2.1, "d": 102.0, "nr_r": 5},
-    "ld2": {"w": 5.0, "s": 2.1, "d": 95.0, "nr_r": 4},
+    "ld1": {"w": 4.0, "s": 8.0, "d": 245.0, "nr_r": 3},
+    "ld2": {"w": 4.0, "s": 3.0, "d": 148.0, "nr_r": 3},
 }
 
 
@@ -125,6 +125,13 @@ def draw(name, size):
         sys.exit(f"coils: the kit gave no inductor2 for {name}")
     top.insert(pya.CellInstArray(spiral.cell_index(), pya.Trans()))
     top.flatten(True)
+
+    # Snap the kit's texts to the 5 nm grid, since Magic rescales its whole grid for one that is off it
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(pya.Shapes.STexts):
+            text = shape.dtext
+            text.x, text.y = snap(text.x), snap(text.y)
+            shape.dtext = text
 
     ind = top.dbbox_per_layer(layer[IND])
     if ind.empty():

@@ -87,15 +87,14 @@ def em_copy(name, design_gds, em_gds):
     # A via port across each lead over the middle of the ring, from SUBGND up to TopMetal1
     ring_middle = (outer[1] + inner[1]) / 2
     for pin_name, layer in PORT_LAYERS.items():
-        left, _, right, _ = pins[pin_name]
-        if not (outer[1] <= ring_middle - PORT_DEPTH and pins[pin_name][1] < outer[1]):
+        left, lead_end, right, _ = pins[pin_name]
+        if lead_end >= outer[1]:
             sys.exit(f"em: lead {pin_name} of {name} does not cross the ring")
         em_cell.add(gdspy.Rectangle((left, ring_middle), (right, ring_middle + PORT_DEPTH), layer=layer))
 
     em_library = gdspy.GdsLibrary(unit=1e-6, precision=1e-9)
     em_library.add(em_cell)
     em_library.write_gds(str(em_gds))
-    return ind_box
 
 
 def write_model(name, em_gds, sim_path, cellsize):
@@ -115,7 +114,7 @@ def write_model(name, em_gds, sim_path, cellsize):
     }
 
     ports = simulation_setup.all_simulation_ports()
-    for number, (pin_name, layer) in enumerate(PORT_LAYERS.items(), start=1):
+    for number, layer in enumerate(PORT_LAYERS.values(), start=1):
         ports.add_port(simulation_setup.simulation_port(portnumber=number, voltage=1, port_Z0=50,
                                                         source_layernum=layer, from_layername="TopMetal1",
                                                         to_layername="SUBGND", direction="-z"))
@@ -152,7 +151,7 @@ def run_palace(config, log_path, processes, timeout):
                                    stderr=subprocess.STDOUT, text=True)
         for line in process.stdout:
             log.write(line)
-            if re.search(r"^\s*(It \d+|Iteration|\* = |Total|Elapsed|Peak|Error|error)", line):
+            if re.search(r"Greedy iteration|Elapsed Time Report|Error|error", line):
                 print(f"  {line.rstrip()}", flush=True)
         status = process.wait()
     if status == 124:
@@ -200,20 +199,6 @@ def write_touchstone(path, frequency, s, comment):
             file.write(f"{f / 1e9:.4f} " + " ".join(f"{v.real:.9e} {v.imag:.9e}" for v in values) + "\n")
 
 
-def read_touchstone(path):
-    frequency, s = [], []
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith(("!", "#")):
-            continue
-        values = [float(value) for value in line.split()]
-        if len(values) != 9:
-            sys.exit(f"em: cannot read {path.relative_to(ROOT)}: {line!r}")
-        s11, s21, s12, s22 = (complex(values[k], values[k + 1]) for k in (1, 3, 5, 7))
-        frequency.append(values[0] * 1e9)
-        s.append([[s11, s12], [s21, s22]])
-    return np.array(frequency), np.array(s)
-
-
 def crossing(frequency, values):
     """First frequency where values fall through zero, by linear interpolation, or None."""
     for k in range(1, len(values)):
@@ -248,6 +233,8 @@ def figures(frequency, s, z0=50.0):
         "q_a_4ghz": at(frequency, from_a.imag / from_a.real, 4e9),
         "q_b_4ghz": at(frequency, from_b.imag / from_b.real, 4e9),
         "r_diff_4ghz_ohm": at(frequency, differential.real, 4e9),
+        "rp_a_4ghz_ohm": at(frequency, 1 / y[:, 0, 0].real, 4e9),
+        "rp_b_4ghz_ohm": at(frequency, 1 / y[:, 1, 1].real, 4e9),
         "c_a_0p5ghz_ff": at(frequency, to_ground_a, 0.5e9) * 1e15,
         "c_a_1ghz_ff": at(frequency, to_ground_a, 1e9) * 1e15,
         "c_b_0p5ghz_ff": at(frequency, to_ground_b, 0.5e9) * 1e15,
@@ -259,27 +246,38 @@ def figures(frequency, s, z0=50.0):
     return {key: (None if value is None else round(float(value), 3)) for key, value in result.items()}
 
 
+def report_total(text, title):
+    """Last column of the Total row in one of Palace's closing tables."""
+    table = text.split(title, 1)
+    match = re.search(r"^Total\s+.*?(\S+)\s*$", table[1] if len(table) == 2 else "", re.M)
+    if match is None:
+        return None
+    return match.group(1)
+
+
 def palace_cost(log_path, data_dir):
-    """Wall time, peak memory and size of the run, as Palace reports them."""
+    """Wall time and peak memory from Palace's log, and the size of the problem from its report."""
+    text = log_path.read_text()
+    wall = report_total(text, "Elapsed Time Report")
+    memory = report_total(text, "Peak Memory")
+    if wall is None or memory is None:
+        sys.exit(f"em: {log_path.relative_to(ROOT)} has no time or memory report")
+    scale = {"K": 1 / 1024**2, "M": 1 / 1024, "G": 1.0, "T": 1024.0}
+    if memory[-1] not in scale:
+        sys.exit(f"em: cannot read the peak memory {memory!r} in {log_path.relative_to(ROOT)}")
+
     report = data_dir / "palace.json"
     if not report.exists():
         sys.exit(f"em: palace wrote no {report.relative_to(ROOT)}")
-    data = json.loads(report.read_text())
-    try:
-        cost = {
-            "palace_wall_s": round(data["ElapsedTime"]["Durations"]["Total"], 1),
-            "palace_peak_memory_gb": round(data["PeakNodeMemoryMegabytes"]["Max"] / 1024, 2),
-            "unknowns": data["Problem"]["DegreesOfFreedom"],
-            "mesh_elements": data["Problem"]["MeshElements"],
-        }
-    except KeyError as missing:
-        sys.exit(f"em: {report.relative_to(ROOT)} has no {missing}")
-
-    # The log's own tables must agree, so that the log read alone gives the same cost
-    text = log_path.read_text()
-    if "Elapsed Time Report" not in text or "Peak Memory" not in text:
-        sys.exit(f"em: {log_path.relative_to(ROOT)} has no time or memory report")
-    return cost
+    problem = json.loads(report.read_text()).get("Problem", {})
+    if "DegreesOfFreedom" not in problem or "MeshElements" not in problem:
+        sys.exit(f"em: {report.relative_to(ROOT)} gives no problem size")
+    return {
+        "wall_s": round(float(wall), 1),
+        "peak_memory_gb": round(float(memory[:-1]) * scale[memory[-1]], 2),
+        "unknowns": problem["DegreesOfFreedom"],
+        "mesh_elements": problem["MeshElements"],
+    }
 
 
 def main():
