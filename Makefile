@@ -1,6 +1,6 @@
 # Aalsig
 
-CELLS := lna_rf bias injector detector
+CELLS := lna_rf bias injector detector ls1 ld1 ld2
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/aalsig.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

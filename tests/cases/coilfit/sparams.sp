@@ -1,6 +1,7 @@
 * Coil model two-port
 
 .include corner.spice
+.include inductor2.spice
 .include coil.spice
 
 v1 a 0 dc 0 ac 1 portnum 1 z0 50
