@@ -22,6 +22,8 @@ HELD = 20e9
 WEIGHT_BAND = 3.0
 WEIGHT_HELD = 1.0
 WEIGHT_ABOVE = 0.3
+WEIGHT_SHUNT = 0.3
+WEIGHT_PORT = 3.0
 MAX_EVALUATIONS = 4000
 
 # elements of a section, of a node, and where each may go
@@ -159,20 +161,43 @@ def weights(freq):
     return np.where((freq >= BAND[0]) & (freq <= BAND[1]), WEIGHT_BAND, w)
 
 
-def residuals(y_fit, y_em, weight):
-    """Y matrix entries against the norm of the simulated matrix, and L and R seen from each end."""
-    scale = np.linalg.norm(y_em, axis=(1, 2))
+def flipped(y):
+    return y[:, ::-1, ::-1]
+
+
+class Target:
+    """Simulated Y matrices with the weight of each point and, for each end, the points
+    below 0.8 of its self-resonance, where L and Q mean something."""
+
+    def __init__(self, freq, y_em):
+        self.freq = freq
+        self.y = y_em
+        self.weight = weights(freq)
+        self.scale = np.linalg.norm(y_em, axis=(1, 2))
+        self.inductive = []
+        for y in (y_em, flipped(y_em)):
+            resonance = self_resonance(freq, y)
+            self.inductive.append(freq < 0.8 * (resonance or 2 * freq[-1]))
+
+
+def residuals(y_fit, target):
+    """Y entries against the norm of the simulated matrix, the shunt at each end against
+    itself, and L and R seen from each end with the other on VSS."""
+    y_em = target.y
     parts = []
     for i, j in ((0, 0), (1, 0), (1, 1)):
-        error = (y_fit[:, i, j] - y_em[:, i, j]) / scale
+        error = (y_fit[:, i, j] - y_em[:, i, j]) / target.scale
         parts += [error.real, error.imag]
-    for i in (0, 1):
-        z_fit = 1.0 / y_fit[:, i, i]
-        z_em = 1.0 / y_em[:, i, i]
-        size = np.abs(z_em)
-        parts.append((z_fit.imag - z_em.imag) / size)
-        parts.append((z_fit.real - z_em.real) / np.maximum(np.abs(z_em.real), 0.02 * size))
-    return np.concatenate([part * weight for part in parts])
+    for end, (fit_end, em_end) in enumerate(((y_fit, y_em), (flipped(y_fit), flipped(y_em)))):
+        shunt_em = em_end[:, 0, 0] + em_end[:, 1, 0]
+        error = WEIGHT_SHUNT * (fit_end[:, 0, 0] + fit_end[:, 1, 0] - shunt_em) / np.abs(shunt_em)
+        parts += [error.real, error.imag]
+        z_fit = 1.0 / fit_end[:, 0, 0]
+        z_em = 1.0 / em_end[:, 0, 0]
+        held = WEIGHT_PORT * target.inductive[end]
+        parts.append(held * (z_fit.imag - z_em.imag) / np.abs(z_em))
+        parts.append(held * (z_fit.real - z_em.real) / np.abs(z_em.real))
+    return np.concatenate([part * target.weight for part in parts])
 
 
 def shared_names(symmetric):
@@ -185,14 +210,13 @@ def shared_names(symmetric):
     return groups
 
 
-def run_fit(freq, y_em, fixed, start, symmetric, max_evaluations):
+def run_fit(target, fixed, start, symmetric, max_evaluations):
     groups = shared_names(symmetric)
     kinds = [kind_of(members[0]) for _, members in groups]
     lower = np.log([BOUNDS[kind][0] for kind in kinds])
     upper = np.log([BOUNDS[kind][1] for kind in kinds])
-    x0 = np.clip(np.log([np.exp(np.mean(np.log([start[m] for m in members]))) for _, members in groups]),
+    x0 = np.clip([np.mean(np.log([start[m] for m in members])) for _, members in groups],
                  lower + 1e-6, upper - 1e-6)
-    weight = weights(freq)
 
     def unpack(x):
         params = dict(fixed)
@@ -202,7 +226,7 @@ def run_fit(freq, y_em, fixed, start, symmetric, max_evaluations):
         return params
 
     def cost(x):
-        return residuals(y_params(unpack(x), freq), y_em, weight)
+        return residuals(y_params(unpack(x), target.freq), target)
 
     result = least_squares(cost, x0, bounds=(lower, upper), method="trf", x_scale=1.0,
                            max_nfev=max_evaluations, xtol=1e-12, ftol=1e-12, gtol=1e-12)
@@ -225,14 +249,16 @@ def first_guess(freq, y_em, rdc):
     start = {"r1": half, "r2": half}
     for k in (1, 2):
         start.update({f"l{k}": inductance / 2, f"lskin{k}": inductance / 2, f"rskin{k}": 4 * half,
-                      f"cs{k}": 0.05 * end})
+                      f"cs{k}": end})
     for node, share in (("a", 0.5), ("m", 1.0), ("b", 0.5)):
         start.update({f"cox_{node}": share * end, f"rsub_{node}": 300.0 / share, f"csub_{node}": 0.5 * share * end})
     return start
 
 
-# fixed starting points: multipliers on the substrate resistance and on the skin branch
-STARTS = [(rsub, skin) for rsub in (0.1, 1.0, 10.0) for skin in (0.3, 3.0)]
+# fixed starting points: multipliers on the capacitance across each section, the substrate
+# resistance and the skin branch
+STARTS = [(across, rsub, skin) for across in (0.05, 1.0) for rsub in (0.3, 3.0) for skin in (0.3, 3.0)]
+FINISHED = 2
 
 
 def fit(freq, y_em, rdc, max_evaluations=MAX_EVALUATIONS, report=progress):
@@ -243,29 +269,36 @@ def fit(freq, y_em, rdc, max_evaluations=MAX_EVALUATIONS, report=progress):
     freq, y_em = freq[keep], y_em[keep]
     if freq.size < 20:
         raise ValueError(f"only {freq.size} points between 0.5 and 30 GHz, too few to fit")
+    target = Target(freq, y_em)
     guess = first_guess(freq, y_em, rdc)
     fixed = {"r1": rdc / 2, "r2": rdc / 2}
 
     # symmetric model from every start
     share = max_evaluations // (2 * len(STARTS))
-    best = None
-    for rsub, skin in STARTS:
+    symmetric = []
+    for across, rsub, skin in STARTS:
         start = dict(guess)
         for name in start:
-            if name.startswith("rsub"):
+            if name.startswith("cs"):
+                start[name] *= across
+            elif name.startswith("rsub"):
                 start[name] *= rsub
             elif name.startswith(("lskin", "rskin")):
                 start[name] *= skin
-        params, cost, evaluations = run_fit(freq, y_em, fixed, start, True, share)
-        report(f"  symmetric start rsub x{rsub:g}, skin x{skin:g}: cost {cost:.4g} after {evaluations} evaluations")
+        params, cost, evaluations = run_fit(target, fixed, start, True, share)
+        report(f"  symmetric, start cs x{across:g}, rsub x{rsub:g}, skin x{skin:g}: cost {cost:.4g} "
+               f"after {evaluations} evaluations")
+        symmetric.append((cost, len(symmetric), params))
+
+    # every element free from the best few
+    best = None
+    for cost, index, start in sorted(symmetric)[:FINISHED]:
+        params, cost, evaluations = run_fit(target, fixed, start, False, max_evaluations // (2 * FINISHED))
+        report(f"  all elements free from symmetric fit {index + 1}: cost {cost:.4g} after {evaluations} evaluations")
         if best is None or cost < best[1]:
             best = (params, cost)
-
-    # every element free from the best one
-    params, cost, evaluations = run_fit(freq, y_em, fixed, best[0], False, max_evaluations // 2)
-    report(f"  all elements free: cost {cost:.4g} after {evaluations} evaluations")
-    check_elements(params)
-    return params, cost
+    check_elements(best[0])
+    return best
 
 
 # DC resistance of the drawn spiral
