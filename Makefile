@@ -21,7 +21,7 @@ simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --s
 measure = $(call simulate,$(1),$(2)) || python3 -m aalsig.measured build/signoff/aalsig.sim.$(1)/spec/table.md
 latest = $$(ls -t build/signoff/aalsig.sim.$(1)/spec/$(1)/*/$(2) | head -n 1)
 
-.PHONY: all netlist layout em em-fine fingers extract sparams nf p1db iip3 testmode startup power package model modelbench calibrate tonesweep datasheet crossings test check clean
+.PHONY: all netlist layout em em-fine coilfit fingers extract sparams nf p1db iip3 testmode startup power package model modelbench calibrate tonesweep datasheet crossings test check clean
 
 all: netlist
 
@@ -90,6 +90,12 @@ build/em/ld1_fine.s2p: build/layout/ld1.gds layout/em_coils.py | $(EMVENV)/bin/p
 
 build/em/%.s2p: build/layout/%.gds layout/em_coils.py | $(EMVENV)/bin/palace
 	$(call em_run,$*)
+
+# Coil models fitted to the EM runs already in build/em, which this rule never starts.
+# EM_RUN names those runs in the first line of each model.
+EM_RUN ?= make em at commit $(shell git log -1 --format=%h -- layout/coils.py layout/em_coils.py)
+coilfit: $(COILS:%=build/layout/%.gds)
+	OMP_NUM_THREADS=1 python3 -m aalsig.coilfit --em-run "$(EM_RUN)"
 
 extract: layout netlist
 	signoff extract signoff/$(VIEW).toml

@@ -121,8 +121,12 @@ def self_resonance(freq, y):
 
 
 def dc_figures(params):
+    """Limits of the figures as the frequency falls to zero, where the middle node's oxide
+    capacitance divides between the ends as the series resistances do."""
+    share_a = params["r2"] / (params["r1"] + params["r2"])
     return {"l": params["l1"] + params["l2"], "r": params["r1"] + params["r2"],
-            "c_a": params["cox_a"], "c_b": params["cox_b"]}
+            "c_a": params["cox_a"] + share_a * params["cox_m"],
+            "c_b": params["cox_b"] + (1 - share_a) * params["cox_m"]}
 
 
 # passivity

@@ -90,9 +90,8 @@ def mesh_table(coarse, fine, em_dir):
     lines.append(f"| Worst Y difference to 20 GHz | {100 * error[held].max():.2f} % | |")
     costs = [load(Path(em_dir) / (Path(path).stem + ".json"), "make em") for path in (coarse, fine)]
     lines.append(f"| Wall time (min) | {costs[0]['wall_s'] / 60:.1f} | {costs[1]['wall_s'] / 60:.1f} |")
-    memory = [cost.get("PeakMemoryMegabytes") for cost in costs]
-    if all(value is not None for value in memory):
-        lines.append(f"| Peak memory (GB) | {memory[0] / 1024:.1f} | {memory[1] / 1024:.1f} |")
+    memory = [cost["PeakNodeMemoryMegabytes"]["Max"] for cost in costs]
+    lines.append(f"| Peak memory of the node (GB) | {memory[0] / 1024:.1f} | {memory[1] / 1024:.1f} |")
     return "\n".join(lines)
 
 

@@ -72,6 +72,14 @@ def test_figures_of_a_plain_inductor():
     assert np.all(np.abs(figures["c_a"]) < 1e-20)
 
 
+def test_dc_figures_are_the_low_frequency_limit():
+    at = np.array([1e3])
+    figures = coilfit.figures(at, coilfit.y_params(KNOWN, at))
+    dc = coilfit.dc_figures(KNOWN)
+    for key in ("l", "c_a", "c_b"):
+        assert figures[key][0] == pytest.approx(dc[key], rel=1e-3), key
+
+
 def test_s_and_y_convert_back():
     y = coilfit.y_params(KNOWN, SWEEP)
     np.testing.assert_allclose(coilfit.s_to_y(coilfit.y_to_s(y)), y, rtol=1e-10, atol=1e-15)
