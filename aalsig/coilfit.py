@@ -23,7 +23,7 @@ WEIGHT_BAND = 3.0
 WEIGHT_HELD = 1.0
 WEIGHT_ABOVE = 0.3
 WEIGHT_SHUNT = 0.3
-WEIGHT_PORT = 3.0
+WEIGHT_PORT = 1.0
 MAX_EVALUATIONS = 4000
 
 # elements of a section, of a node, and where each may go
