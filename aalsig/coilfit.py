@@ -617,7 +617,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/layout", help="folder of COIL.gds")
     parser.add_argument("--sizes", default=str(ROOT / "layout" / "coils.py"), help="layout script with the COILS table")
     parser.add_argument("--out", default="spice/drawn", help="folder for COIL.spice")
-    parser.add_argument("--plots", default="doc/coils", help="folder for COIL.png")
+    parser.add_argument("--plots", default="doc/coils", help="folder for L_COIL.png")
     parser.add_argument("--summary", default="build/coilfit", help="folder for COIL.json")
     parser.add_argument("--max-evaluations", type=int, default=MAX_EVALUATIONS)
     parser.add_argument("coils", nargs="*", default=list(COILS))
@@ -628,7 +628,7 @@ def main(argv=None):
         sizes = drawn_sizes(args.sizes)
         fits = {name: fit_coil(name, args.em, args.gds, sizes, args.max_evaluations) for name in args.coils}
         outputs = [Path(args.out) / f"{name}.spice" for name in args.coils]
-        outputs += [Path(args.plots) / f"{name}.png" for name in args.coils]
+        outputs += [Path(args.plots) / f"L_{name}.png" for name in args.coils]
         source = source_commit(outputs)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"aalsig.coilfit: error: {error}; no model written", file=sys.stderr)
@@ -645,7 +645,7 @@ def main(argv=None):
             f"{freq[-1] / 1e9:g} GHz with the DC resistance held at {params['r1'] + params['r2']:.4g} ohm",
             "Include spice/drawn/inductor2.spice, which holds the sections and the middle node",
         ])
-        png = Path(args.plots) / f"{name}.png"
+        png = Path(args.plots) / f"L_{name}.png"
         plot(png, name, freq, y_em, params)
         summary.update({"spice": str(spice), "png": str(png), "commit": source, "em_run": args.em_run})
         Path(args.summary).mkdir(parents=True, exist_ok=True)
