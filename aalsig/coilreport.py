@@ -88,10 +88,25 @@ def mesh_table(coarse, fine, em_dir):
     error = coilfit.relative_error(runs[1][1][pick[1]], runs[0][1][pick[0]])
     held = common <= coilfit.HELD
     lines.append(f"| Worst Y difference to 20 GHz | {100 * error[held].max():.2f} % | |")
-    costs = [load(Path(em_dir) / (Path(path).stem + ".json"), "make em") for path in (coarse, fine)]
-    lines.append(f"| Wall time (min) | {costs[0]['wall_s'] / 60:.1f} | {costs[1]['wall_s'] / 60:.1f} |")
-    memory = [cost["PeakNodeMemoryMegabytes"]["Max"] for cost in costs]
-    lines.append(f"| Peak memory of the node (GB) | {memory[0] / 1024:.1f} | {memory[1] / 1024:.1f} |")
+    return "\n".join(lines)
+
+
+def run_cost(cost):
+    """Wall time in s and peak memory in GB of one EM run, from either form of make em's cost file."""
+    if "palace_wall_s" in cost:
+        return cost["palace_wall_s"], cost["palace_peak_memory_gb"]
+    if "wall_s" in cost and "PeakNodeMemoryMegabytes" in cost:
+        return cost["wall_s"], cost["PeakNodeMemoryMegabytes"]["Max"] / 1024
+    raise ValueError(f"cost file of {cost.get('coil')} holds neither palace_wall_s nor wall_s")
+
+
+def cost_table(em_dir, runs):
+    lines = ["| Run | Mesh (um) | Processes | Wall time (min) | Peak memory (GB) |",
+             "|-----|-----------|-----------|-----------------|------------------|"]
+    for run in runs:
+        cost = load(Path(em_dir) / f"{run}.json", "make em")
+        wall, memory = run_cost(cost)
+        lines.append(f"| build/em/{run}.s2p | {cost['cellsize_um']:g} | {cost['processes']} | {wall / 60:.1f} | {memory:.2f} |")
     return "\n".join(lines)
 
 
@@ -109,7 +124,8 @@ def main(argv=None):
             print(f"{name.capitalize()}:\n\n" + figures_table(data) + "\n")
         print(summary_table(summaries) + "\n")
         print(elements_table(summaries) + "\n")
-        print(mesh_table(Path(args.em) / "ld1.s2p", Path(args.em) / "ld1_fine.s2p", args.em))
+        print(mesh_table(Path(args.em) / "ld1.s2p", Path(args.em) / "ld1_fine.s2p", args.em) + "\n")
+        print(cost_table(args.em, list(coilfit.COILS) + ["ld1_fine"]))
     except (OSError, ValueError) as error:
         print(f"aalsig.coilreport: error: {error}", file=sys.stderr)
         return 1
