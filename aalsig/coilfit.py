@@ -341,6 +341,15 @@ def dc_resistance(gds, cell, width_um):
     return sum(parts.values()), parts, vias
 
 
+def block_size(gds, cell):
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    box = layout.cell(cell).dbbox()
+    return box.width(), box.height()
+
+
 # SPICE subcircuit
 
 INSTANCE = ("r1", "l1", "rskin1", "lskin1", "cs1", "r2", "l2", "rskin2", "lskin2", "cs2", "cox_m", "rsub_m", "csub_m")
@@ -602,7 +611,8 @@ def fit_coil(name, em_dir, gds_dir, sizes, max_evaluations):
     params, cost = fit(freq, y_em, rdc, max_evaluations)
     summary = summarize(freq, y_em, params)
     summary.update({"s2p": str(s2p), "rdc": rdc, "rdc_parts": parts, "vias": vias, "cost": cost, "elements": params,
-                    "points": int(freq.size), "size": sizes[name], "outer": outer_diameter(sizes[name])})
+                    "points": int(freq.size), "size": sizes[name], "outer": outer_diameter(sizes[name]),
+                    "block": block_size(Path(gds_dir) / f"{name}.gds", name)})
     progress(f"{name}: L {summary['model']['l'][2] * 1e9:.3f} nH and Q {summary['model']['q'][2]:.2f} at 4 GHz, "
              f"worst Y error {100 * summary['error_band']:.2f} % in the band and "
              f"{100 * summary['error_10_20']:.2f} % from 10 to 20 GHz, passive")

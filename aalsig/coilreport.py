@@ -21,13 +21,18 @@ def ghz(value):
     return "above 30" if value is None else f"{value / 1e9:.2f}"
 
 
+CONNECTS = {"ls1": "S1 to VSS", "ld1": "VDD1 to D1", "ld2": "VDD2 to D2"}
+
+
 def geometry_table(summaries):
-    lines = ["| Coil | w (um) | s (um) | d (um) | Turns | Outer diameter (um) | DC resistance (ohm) | of which TopVia2 (ohm) |",
-             "|------|--------|--------|--------|-------|---------------------|---------------------|------------------------|"]
+    lines = ["| Coil | Connects | w (um) | s (um) | d (um) | Turns | Outer diameter (um) | Block (um) | DC resistance (ohm) |",
+             "|------|----------|--------|--------|--------|-------|---------------------|------------|---------------------|"]
     for name, data in summaries.items():
         size = data["size"]
-        lines.append(f"| {name.capitalize()} | {size['w']:g} | {size['s']:g} | {size['d']:g} | {size['nr_r']} | "
-                     f"{data['outer']:.1f} | {data['rdc']:.2f} | {data['rdc_parts']['TopVia2']:.2f} |")
+        width, height = data["block"]
+        lines.append(f"| {name.capitalize()} | {CONNECTS[name]} | {size['w']:g} | {size['s']:g} | {size['d']:g} | "
+                     f"{size['nr_r']} | {data['outer']:.1f} | {width:.2f} x {height:.2f} | {data['rdc']:.2f} "
+                     f"({data['rdc_parts']['TopVia2']:.2f} in vias) |")
     return "\n".join(lines)
 
 
