@@ -92,10 +92,11 @@ build/em/%.s2p: build/layout/%.gds layout/em_coils.py | $(EMVENV)/bin/palace
 	$(call em_run,$*)
 
 # Coil models fitted to the EM runs already in build/em, which this rule never starts.
-# EM_RUN names those runs in the first line of each model.
+# EM_RUN names those runs in the first line of each model, and EM_RUN_COIL one coil's run.
 EM_RUN ?= make em at commit $(shell git log -1 --format=%h -- layout/coils.py layout/em_coils.py)
 coilfit: $(COILS:%=build/layout/%.gds)
-	OMP_NUM_THREADS=1 python3 -m aalsig.coilfit --em-run "$(EM_RUN)"
+	OMP_NUM_THREADS=1 python3 -m aalsig.coilfit --em-run "$(EM_RUN)" \
+	  $(foreach coil,$(COILS),$(if $(EM_RUN_$(coil)),--em-run-of "$(coil)=$(EM_RUN_$(coil))"))
 
 extract: layout netlist
 	signoff extract signoff/$(VIEW).toml
