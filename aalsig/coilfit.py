@@ -43,9 +43,6 @@ TC1 = 3.8e-3
 TOPVIA2_OHM = 1.1
 LAYERS = {"TopMetal2": (134, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0)}
 
-# corner parameters of the kit's cornerRES.lib and cornerCAP.lib at typ
-RSH_RSIL_TYP = 7.0
-
 
 def progress(message):
     print(f"aalsig.coilfit: {message}", flush=True)
