@@ -1,6 +1,6 @@
 # Aalsig
 
-CELLS := lna_rf bias injector detector
+CELLS := lna_rf bias injector detector ls1 ld1 ld2
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/aalsig.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -21,7 +21,7 @@ simulate = signoff sim $(CONFIG) $(1) --corner $(call corner_name,$(CORNER)) --s
 measure = $(call simulate,$(1),$(2)) || python3 -m aalsig.measured build/signoff/aalsig.sim.$(1)/spec/table.md
 latest = $$(ls -t build/signoff/aalsig.sim.$(1)/spec/$(1)/*/$(2) | head -n 1)
 
-.PHONY: all netlist layout em em-fine fingers extract sparams nf p1db iip3 testmode startup power package model modelbench calibrate tonesweep datasheet crossings test check clean
+.PHONY: all netlist layout em em-fine coilfit fingers extract sparams nf p1db iip3 testmode startup power package model modelbench calibrate tonesweep datasheet crossings test check clean
 
 all: netlist
 
@@ -90,6 +90,13 @@ build/em/ld1_fine.s2p: build/layout/ld1.gds layout/em_coils.py | $(EMVENV)/bin/p
 
 build/em/%.s2p: build/layout/%.gds layout/em_coils.py | $(EMVENV)/bin/palace
 	$(call em_run,$*)
+
+# Coil models fitted to the EM runs already in build/em, which this rule never starts.
+# EM_RUN names those runs in the first line of each model, and EM_RUN_COIL one coil's run.
+EM_RUN ?= make em at commit $(shell git log -1 --format=%h -- layout/coils.py layout/em_coils.py)
+coilfit: $(COILS:%=build/layout/%.gds)
+	OMP_NUM_THREADS=1 python3 -m aalsig.coilfit --em-run "$(EM_RUN)" \
+	  $(foreach coil,$(COILS),$(if $(EM_RUN_$(coil)),--em-run-of "$(coil)=$(EM_RUN_$(coil))"))
 
 extract: layout netlist
 	signoff extract signoff/$(VIEW).toml
