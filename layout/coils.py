@@ -8,8 +8,8 @@ from pathlib import Path
 # sizes in um, the inner diameter d across the flats of the innermost turn
 COILS = {
     "ls1": {"w": 6.0, "s": 2.1, "d": 114.0, "nr_r": 5},
-    "ld1": {"w": 4.0, "s": 8.0, "d": 245.0, "nr_r": 3},
-    "ld2": {"w": 4.0, "s": 3.0, "d": 148.0, "nr_r": 3},
+    "ld1": {"w": 4.0, "s": 5.0, "d": 261.0, "nr_r": 3},
+    "ld2": {"w": 5.0, "s": 5.0, "d": 175.0, "nr_r": 3},
 }
 
 
