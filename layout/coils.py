@@ -5,13 +5,14 @@ import os
 import sys
 from pathlib import Path
 
-# sizes in um, the inner diameter d across the flats of the innermost turn
+# Sizes in um, d being the inner diameter across the flats of the innermost turn.
+# Ld1 and Ld2 take wide spacings, because the turn-to-turn capacitance of the
+# symmetric spiral, more than the oxide under it, sets their self-resonance.
 COILS = {
     "ls1": {"w": 6.0, "s": 2.1, "d": 114.0, "nr_r": 5},
     "ld1": {"w": 4.0, "s": 8.0, "d": 245.0, "nr_r": 3},
     "ld2": {"w": 4.0, "s": 3.0, "d": 148.0, "nr_r": 3},
 }
-
 
 # Substrate tie placed 25 um outside the IND boundary and 15 um wide, the footprint
 # of the ground ring in the EM runs, so that the simulated ground is the drawn one.
