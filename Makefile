@@ -3,6 +3,7 @@
 CELLS := lna_rf bias injector detector ls1 ld1 ld2
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/aalsig.toml
+COILS_CONFIG := signoff/aalsig_coils.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
@@ -147,6 +148,8 @@ model: $(DRAWN)
 	@# a missed row leaves its runs in place; the fit itself fails on any run without output
 	-signoff sim $(CONFIG) sparams nf iip3 p1db --corner $(MODEL_CORNERS) --samples 0 --out build/model/runs
 	python3 -m aalsig.fitmodel --runs build/model/runs/spec --corners $(MODEL_CORNERS) --out model/aalsig_corners.spice
+	-signoff sim $(COILS_CONFIG) sparams nf iip3 p1db --corner $(MODEL_CORNERS) --samples 0 --out build/model/runs_coils
+	python3 -m aalsig.fitmodel --runs build/model/runs_coils/spec --corners $(MODEL_CORNERS) --out model/aalsig_coils_corners.spice
 
 modelbench: $(DRAWN)
 	@$(call measure,model)
@@ -174,6 +177,7 @@ CROSSINGS := tt_lv_cold,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot,ff_lv_hot,
 BENCHES ?= sparams nf testmode package startup
 crossings: $(DRAWN)
 	signoff sim signoff/crossings/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim signoff/crossings/crossings_coils.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings_coils
 
 test:
 	python3 -m pytest -v tests
