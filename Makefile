@@ -182,8 +182,12 @@ crossings: $(DRAWN)
 test:
 	python3 -m pytest -v tests
 
+# The drawn coils' configuration runs beside the others on half the cores, and its report follows theirs.
 check: $(DRAWN) test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; mkdir -p build; \
+	signoff run -j 4 $(COILS_CONFIG) > build/check_coils.log 2>&1 & coils=$$!; \
+	for config in $(filter-out $(COILS_CONFIG),$(CONFIGS)); do signoff run -j 4 $$config || status=1; done; \
+	wait $$coils || status=1; cat build/check_coils.log; exit $$status
 
 clean:
 	rm -rf build

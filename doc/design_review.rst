@@ -301,3 +301,74 @@ Cases found in drawing the IP
      - medium
      - `make fingers` merges each set of parallel fingers into one device with the summed width, junction areas and ng, keeping every extracted capacitance, and both configurations simulate that netlist through their `extracted` key. The step row of the detector moved by 0.5 %.
      - pex of `signoff run signoff/detector.toml`: the merged netlist matches the schematic and holds the extraction's capacitance, PASS. pytest tests/test_fingers.py.
+
+Cases from the review of the landing that drew the whole IP
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - V1
+     - The least S21 had 0.62 dB left at ss_cold with ideal coils, and with the capacitance that a kit spiral carries the amplifier missed 10 dB of S21 and the 3 dB ripple.
+     - high
+     - The coils are drawn from the kit's inductor2 (layout/coils.py), simulated by `make em` and fitted by `make coilfit` (doc/coils.md). The amplifier was retuned around them: Rs2 and its replica in rsil, M2's current up by about 15 %, Rdq1 294 ohm, Rdq2 234 ohm, Cmid 0.38 pF and Cout 1.64 pF. signoff/aalsig_coils.toml holds every row of the specification on the drawn coils' models.
+     - ``signoff run signoff/aalsig.toml``: every row met, least S21 11.24 dB at ss_cold. ``signoff run signoff/aalsig_coils.toml``: least S21 10.60 dB at ss_cold; NF 4.62 dB at ss_hot and a ripple of 3.11 dB at ss_cold are open in signoff/pending after three recorded attempts (doc/failures.md).
+   * - V2
+     - The output snubber costs about 0.45 dB of S21 to damp a loop through the ground bond shared by the output current, Ls1 and Cg1.
+     - medium
+     - Not drawn: the CG stage is not isolated, so it has no ground of its own. Without the snubber and with the drawn coils, S21 rose by only 0.15 dB and K behind the package fell to 0.997 at ff_cold, so the snubber stays (doc/failures.md).
+     - Row k_package in both configurations.
+   * - V3
+     - The LEF pins had no DIRECTION and no USE.
+     - low
+     - One table in layout/lef.tcl gives every pin of the blocks and the coils its direction and use, and lef.tcl stops on a pin that the table does not name.
+     - pytest tests/test_lef.py reads every LEF in build/layout and fails on a pin without them.
+   * - V4
+     - A via stack too small for its cut passed with a CIF warning, and the core's device procedure could draw two devices of equal parameter hash into one cell.
+     - low
+     - write_layout in layout/common.tcl deletes the GDS and stops on any feedback after `gds write`, and every block takes the tagged kit_cell of common.tcl.
+     - `make layout`: the three blocks drew the same GDS before and after (flattened XOR empty) and their extractions were identical.
+   * - V5
+     - The injector's picture showed neither R1 nor R2.
+     - low
+     - layout/plot_layout.py draws PolyRes, RES and SalBlock.
+     - The pictures of doc/layout.md, drawn again.
+
+Cases from the review of the plan for the drawn coils
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - C1
+     - The bias replica copied the lumped coil's 4 GHz loss as a DC drop, so a drawn coil of a few ohms would raise M1's current by up to 2.6 mA.
+     - high
+     - The coil's DC resistance is computed from its metal and held in the fit. The lumped coil keeps that resistance in series and the rest of its Q of 10 in a resistor across the inductance, and RR1 follows Ls1's 6.73 ohm. With the old RR1 M1 drew 7.56 mA (doc/failures.md).
+     - Row m1_current in both configurations, 4.32 to 4.78 mA at tt: 4.53 mA.
+   * - C2
+     - Coils of 7 nH would resonate near the band's top edge, and one set of L values cannot centre both coil models.
+     - high
+     - Ld1 and Ld2 take three turns 5 um apart (self-resonance 9.0 and 13.0 GHz). Ls1 keeps five turns at 2.1 um, whose 6.9 GHz self-resonance only adds to the capacitance at S1. Each configuration has its own L values: the lumped L is the drawn coil's effective inductance at 4 GHz (7.62, 6.58 and 3.84 nH).
+     - Both configurations, at the four corners.
+   * - C3
+     - A one-section pi model shows none of the resonances above self-resonance, where K was lowest.
+     - medium
+     - EM runs to 30 GHz, and a model of two pi sections with every element positive and passive over the sweep.
+     - doc/coils.md states the fit's worst error from 10 to 20 GHz; rows k_min and k_package on the drawn coils: K at least 12.0 on the bench and 1.04 behind the package.
+   * - C4
+     - The kit's extraction makes the substrate one node, so a separate CG ground would come out joined.
+     - medium
+     - No split ground was drawn (V2), so no row relies on one.
+     - Row k_package, one ground.

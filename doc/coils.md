@@ -7,8 +7,8 @@ Each coil is simulated once as a two-port with gds2palace and Palace, and a mode
 | Coil | Connects | w (um) | s (um) | d (um) | Turns | Outer diameter (um) | Block (um) | DC resistance (ohm) |
 |------|----------|--------|--------|--------|-------|---------------------|------------|---------------------|
 | Ls1 | S1 to VSS | 6 | 2.1 | 114 | 5 | 190.8 | 331.16 x 332.03 | 6.73 (1.22 in vias) |
-| Ld1 | VDD1 to D1 | 4 | 8 | 245 | 3 | 301.0 | 441.32 x 442.19 | 10.10 (1.65 in vias) |
-| Ld2 | VDD2 to D2 | 4 | 3 | 148 | 3 | 184.0 | 324.32 x 325.19 | 7.08 (1.65 in vias) |
+| Ld1 | VDD1 to D1 | 4 | 5 | 261 | 3 | 305.0 | 445.32 x 446.19 | 10.32 (1.65 in vias) |
+| Ld2 | VDD2 to D2 | 5 | 5 | 175 | 3 | 225.0 | 365.32 x 366.19 | 6.80 (1.65 in vias) |
 
 The sizes are the COILS table of layout/coils.py, and d is the inner diameter across the flats of the innermost turn. The DC resistance is computed from the layout as described under the model below.
 
@@ -42,7 +42,7 @@ The four series resistors carry tc1 = 3800 ppm/K (TC1RSTM2 of the process specif
 
 ## Results
 
-Every figure in this section comes from `make coilfit` at commit cd3d1a8, on build/em/ls1.s2p of `make em` at commit 9ea5295 and on build/em/ld1.s2p and build/em/ld2.s2p of `make em` at commit 481c03e. L and Q are seen from A with B on VSS. The capacitance at A is Im(Y11 + Y21)/ω and the one at B Im(Y22 + Y12)/ω, so it is the shunt branch of each end in the pi equivalent of the whole coil. The EM runs start at 0.5 GHz, and the model's DC row gives its limit as the frequency falls. A negative L above the self-resonance means that the coil looks capacitive from A.
+Every figure in this section comes from `make coilfit` at commit 1d618fe, on build/em/ls1.s2p of `make em` at commit 9ea5295 and on build/em/ld1.s2p and build/em/ld2.s2p of runs of layout/em_coils.py on the sizes that commit 1d618fe sets, the same script and settings as `make em`. L and Q are seen from A with B on VSS. The capacitance at A is Im(Y11 + Y21)/ω and the one at B Im(Y22 + Y12)/ω, so it is the shunt branch of each end in the pi equivalent of the whole coil. The EM runs start at 0.5 GHz, and the model's DC row gives its limit as the frequency falls. A negative L above the self-resonance means that the coil looks capacitive from A.
 
 ### Ls1
 
@@ -62,13 +62,13 @@ Every figure in this section comes from `make coilfit` at commit cd3d1a8, on bui
 
 | Frequency | L EM (nH) | L fit (nH) | Q EM | Q fit | C at A EM (fF) | C at A fit (fF) | C at B EM (fF) | C at B fit (fF) |
 |-----------|-----------|------------|------|-------|----------------|-----------------|----------------|-----------------|
-| DC | | 4.877 | | 0 | | 39.6 | | 39.4 |
-| 1 GHz | 5.022 | 4.858 | 4.54 | 2.96 | 61.7 | 39.5 | 62.2 | 39.3 |
-| 3 GHz | 5.368 | 5.245 | 9.80 | 8.00 | 41.4 | 38.9 | 41.7 | 38.8 |
-| 4 GHz | 5.725 | 5.635 | 10.20 | 9.40 | 38.9 | 38.4 | 39.1 | 38.4 |
-| 5 GHz | 6.271 | 6.231 | 9.52 | 9.64 | 37.6 | 37.9 | 37.9 | 38.1 |
-| 10 GHz | 19.672 | 16.735 | 0.65 | 0.46 | 36.6 | 35.6 | 36.8 | 36.6 |
-| 20 GHz | -0.372 | -0.420 | -1.11 | -1.53 | 41.9 | 39.9 | 42.3 | 26.7 |
+| DC | | 5.385 | | 0 | | 41.6 | | 40.4 |
+| 1 GHz | 5.532 | 5.368 | 4.82 | 3.19 | 59.2 | 40.3 | 59.6 | 41.2 |
+| 3 GHz | 6.032 | 5.924 | 9.85 | 8.38 | 40.5 | 38.9 | 40.8 | 39.9 |
+| 4 GHz | 6.584 | 6.514 | 9.88 | 9.47 | 38.0 | 38.2 | 38.2 | 39.0 |
+| 5 GHz | 7.486 | 7.475 | 8.76 | 9.08 | 36.8 | 37.4 | 37.0 | 38.3 |
+| 10 GHz | -16.115 | -15.620 | -2.13 | -2.09 | 35.7 | 34.9 | 35.9 | 36.0 |
+| 20 GHz | 0.383 | 0.391 | 0.83 | 0.76 | 41.0 | 42.8 | 40.2 | 25.1 |
 
 ![Ld1, L and Q from A with B on VSS, EM run and fit](coils/L_ld1.png)
 
@@ -76,13 +76,13 @@ Every figure in this section comes from `make coilfit` at commit cd3d1a8, on bui
 
 | Frequency | L EM (nH) | L fit (nH) | Q EM | Q fit | C at A EM (fF) | C at A fit (fF) | C at B EM (fF) | C at B fit (fF) |
 |-----------|-----------|------------|------|-------|----------------|-----------------|----------------|-----------------|
-| DC | | 3.094 | | 0 | | 25.6 | | 24.6 |
-| 1 GHz | 3.152 | 3.083 | 3.85 | 2.71 | 36.3 | 25.2 | 36.6 | 24.9 |
-| 3 GHz | 3.226 | 3.198 | 9.47 | 7.79 | 26.0 | 24.8 | 26.3 | 24.7 |
-| 4 GHz | 3.325 | 3.307 | 11.19 | 9.89 | 24.5 | 24.5 | 24.7 | 24.5 |
-| 5 GHz | 3.467 | 3.459 | 12.12 | 11.45 | 23.6 | 24.3 | 23.9 | 24.2 |
-| 10 GHz | 5.633 | 5.708 | 8.11 | 8.46 | 22.5 | 22.8 | 22.7 | 23.1 |
-| 20 GHz | -1.694 | -1.810 | -6.43 | -7.44 | 23.0 | 20.7 | 23.4 | 22.1 |
+| DC | | 3.502 | | 0 | | 34.4 | | 35.1 |
+| 1 GHz | 3.579 | 3.489 | 4.28 | 3.18 | 47.0 | 34.0 | 47.6 | 34.8 |
+| 3 GHz | 3.703 | 3.653 | 10.20 | 8.90 | 32.3 | 32.1 | 32.6 | 32.7 |
+| 4 GHz | 3.843 | 3.808 | 11.62 | 10.93 | 30.3 | 31.1 | 30.6 | 31.6 |
+| 5 GHz | 4.046 | 4.026 | 12.07 | 12.10 | 29.3 | 30.3 | 29.6 | 30.7 |
+| 10 GHz | 7.620 | 7.864 | 5.94 | 6.04 | 28.0 | 28.0 | 28.3 | 28.1 |
+| 20 GHz | -1.330 | -1.390 | -5.42 | -4.16 | 29.5 | 26.7 | 30.0 | 26.6 |
 
 ![Ld2, L and Q from A with B on VSS, EM run and fit](coils/L_ld2.png)
 
@@ -93,12 +93,12 @@ The self-resonance is seen from A with B on VSS. The Y error is the norm of the 
 | Coil | Self-resonance EM (GHz) | Self-resonance fit (GHz) | Worst Y error 3 to 5 GHz | Worst Y error 10 to 20 GHz | Worst L and Q error 3 to 5 GHz |
 |------|-------------------------|--------------------------|--------------------------|----------------------------|--------------------------------|
 | Ls1 | 6.93 | 6.92 | 0.72 % | 5.83 % at 14.6 GHz | 0.56 % and 1.9 % |
-| Ld1 | 10.34 | 10.25 | 4.16 % | 13.11 % at 19.8 GHz | 2.29 % and 18.4 % |
-| Ld2 | 14.08 | 14.10 | 2.71 % | 7.16 % at 16.8 GHz | 0.86 % and 17.8 % |
+| Ld1 | 9.03 | 8.97 | 3.45 % | 17.01 % at 20.0 GHz | 1.79 % and 14.9 % |
+| Ld2 | 13.03 | 12.95 | 2.34 % | 8.86 % at 20.0 GHz | 1.35 % and 12.8 % |
 
-The EM runs put less resistance in the metal than it has. At 0.5 GHz their series resistance (the real part of -1/Y21) is 5.29, 6.58 and 4.89 ohm for Ls1, Ld1 and Ld2, against 6.73, 10.10 and 7.08 ohm of metal at DC. The 'surface' conductor model is not valid where the skin depth is near the metal's thickness (3.7 um at 0.5 GHz against 3 um of TopMetal2), and the narrow coils Ld1 and Ld2 lose most by it. The fit holds the DC resistance, so its Q is lower than the EM run's below the band and in its lower half, by up to 18 % at 3 GHz for Ld1 and Ld2. gds2palace's notes put the peak Q of 'surface' 18 to 30 % high on coils like these, so the fitted Q is the more cautious of the two.
+The EM runs put less resistance in the metal than it has. At 0.5 GHz their series resistance (the real part of -1/Y21) is 5.29, 6.74 and 4.99 ohm for Ls1, Ld1 and Ld2, against 6.73, 10.32 and 6.80 ohm of metal at DC. The 'surface' conductor model is not valid where the skin depth is near the metal's thickness (3.7 um at 0.5 GHz against 3 um of TopMetal2), and the narrow coils Ld1 and Ld2 lose most by it. The fit holds the DC resistance, so its Q is lower than the EM run's below the band and in its lower half, by up to 15 % at 3 GHz for Ld1 and 13 % for Ld2. gds2palace's notes put the peak Q of 'surface' 18 to 30 % high on coils like these, so the fitted Q is the more cautious of the two.
 
-The same conflict costs Ld1 and Ld2 their substrate dispersion. The EM runs give 62 fF (Ld1) and 36 fF (Ld2) at each end at 1 GHz, falling to 39 and 25 fF at 4 GHz, while the fit holds the 4 GHz value down to DC. A substrate network that followed the fall would add loss below the band, where the fit's Q is already low, and the fit gives it up to hold the band. At 1 GHz, therefore, Ld1 carries 22 fF and Ld2 11 fF less at each end than its EM run, and the difference is gone by 4 GHz.
+The same conflict costs Ld1 and Ld2 their substrate dispersion. The EM runs give 59 fF (Ld1) and 47 fF (Ld2) at each end at 1 GHz, falling to 38 and 30 fF at 4 GHz, while the fit holds the 4 GHz value down to DC. A substrate network that followed the fall would add loss below the band, where the fit's Q is already low, and the fit gives it up to hold the band. At 1 GHz, therefore, Ld1 carries 19 fF and Ld2 13 fF less at each end than its EM run, and the difference is gone by 4 GHz.
 
 Several elements settle on their bounds (1 mohm, 0.001 fF or 5 pF). Such a branch then plays no part, and the two sections are not equal halves of the spiral. The element values are a fit, not a description of the layout.
 
@@ -106,24 +106,24 @@ The fitted elements at the typical corner, as spice/drawn/COIL.spice holds them:
 
 | Element | Ls1 | Ld1 | Ld2 |
 |---------|------|------|------|
-| r1 (ohm) | 3.363 | 5.052 | 3.538 |
-| r2 (ohm) | 3.363 | 5.052 | 3.538 |
-| l1 (nH) | 1.431 | 2.407 | 1.69 |
+| r1 (ohm) | 3.363 | 5.159 | 3.402 |
+| r2 (ohm) | 3.363 | 5.159 | 3.402 |
+| l1 (nH) | 1.431 | 3.15 | 1.765 |
 | lskin1 (nH) | 8.708 | 200 | 200 |
 | rskin1 (ohm) | 1420 | 0.001 | 0.001 |
-| cs1 (fF) | 0.001 | 47.68 | 48.1 |
-| l2 (nH) | 4.001 | 2.47 | 1.405 |
+| cs1 (fF) | 0.001 | 55.56 | 0.001 |
+| l2 (nH) | 4.001 | 2.235 | 1.736 |
 | lskin2 (nH) | 176.6 | 200 | 200 |
 | rskin2 (ohm) | 0.001 | 0.001 | 0.001 |
-| cs2 (fF) | 106.8 | 0.001 | 0.001 |
-| cox_a (fF) | 46.64 | 34.66 | 21.46 |
-| rsub_a (ohm) | 879.4 | 42.99 | 55.69 |
+| cs2 (fF) | 106.8 | 0.001 | 48.14 |
+| cox_a (fF) | 46.64 | 34.91 | 26.46 |
+| rsub_a (ohm) | 879.4 | 60.45 | 13.7 |
 | csub_a (fF) | 53.54 | 0.001 | 0.001 |
-| cox_m (fF) | 36.4 | 9.835 | 8.193 |
-| rsub_m (ohm) | 3.916e+04 | 2158 | 1968 |
+| cox_m (fF) | 36.4 | 13.32 | 15.96 |
+| rsub_m (ohm) | 3.916e+04 | 2176 | 2137 |
 | csub_m (fF) | 0.001 | 0.001 | 0.001 |
-| cox_b (fF) | 47.17 | 34.53 | 20.52 |
-| rsub_b (ohm) | 813.3 | 26.85 | 13.32 |
+| cox_b (fF) | 47.17 | 33.69 | 27.11 |
+| rsub_b (ohm) | 813.3 | 14.6 | 41.89 |
 | csub_b (fF) | 51.75 | 0.001 | 0.001 |
 
 ## Mesh

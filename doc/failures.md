@@ -138,3 +138,17 @@ The first coils were sized for inductance with the kit's usual 2.1 um spacing: L
 ## A small Ld1 raised the noise figure at the band's lower edge
 
 Sized for self-resonance alone, a drawn Ld1 of 4.7 nH put the D1 tank near 4.6 GHz, because the coil's own 45 fF joins the capacitance of D1. The CG stage then had little gain at 3 GHz, and NF at 3 GHz, ss_hot, rose from 3.93 to 4.57 dB with the other parts unchanged (plain ngspice on the tt-to-ss_hot decks of the sparams and nf benches). Ld1 was redrawn at about 5.5 nH with the same spacing, which keeps its self-resonance near 9 GHz and brings the tank back to about 4.1 GHz.
+
+## NF and ripple on the drawn coils' models
+
+The retune holds every row of the specification on the lumped coils, with 1.24 dB of S21 left at ss_cold, but two rows of the configuration on the drawn coils stay open (signoff/pending). The committed models carry TopMetal2's 3800 ppm/K and the kit's rsil corner factor, so Ld1's 10.3 ohm becomes 14.3 ohm at ss_hot, and its loss at D1 sets the noise there. Its own capacitance raises the Q of the D1 tank at the same time, and most at -40 C, where the metal loses least. Three attempts were simulated on the decks of `signoff sim signoff/aalsig_coils.toml` with the extracted core (plain ngspice, the changed values written into the decks):
+
+1. The first retune, around coils estimated from a trial run and then a Ld1 of 4.7 nH, reached S21 of 10.6 dB at ss_cold with a ripple under 3 dB, but NF at ss_hot was 4.57 to 4.76 dB (see the note on the small Ld1).
+2. With Ld1 at 5.5 nH and Rdq1, Rdq2, Cmid, Cout and both bias currents searched by Nelder-Mead against fits without the metal's temperature coefficient, NF was 4.41 dB and the ripple 2.84 dB. On the committed models the same circuit gives NF 4.62 dB at ss_hot and a ripple of 3.11 dB at ss_cold, which is the landed design.
+3. More current in M1 (12 to 15 %) with less in M2 (7 %), Rdq1 of 320 to 330 ohm and Cmid of 15.0 to 15.4 um reached NF of 4.39 to 4.46 dB, but the ripple at ss_cold rose to 3.07 to 3.20 dB, S11 at ff_cold to -7.5 dB, and K behind the package at ff_cold fell to 0.92. Rdq1 alone at 330 ohm gave NF 4.47 dB with a ripple of 3.48 dB.
+
+A wider Ld1 (6 um instead of 4 um) would cut its DC resistance by about a third and is the next step. It needs a new EM run and a new fit.
+
+## The output snubber stays
+
+With the drawn coils, removing Rsn and Csn raised the least S21 by only 0.15 dB, raised the ripple at ss_cold from 3.12 to 3.38 dB, and took K behind the package to 0.997 at ff_cold (plain ngspice on the decks of the sparams and package benches). The snubber therefore stays. The separate ground for the CG stage that would remove its cause was not drawn.

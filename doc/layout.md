@@ -8,11 +8,11 @@ Aalsig is placed on a chip as three drawn blocks: the core, the test-tone inject
 | injector | layout/injector.tcl | signoff/injector.toml | 17.58 x 64.80 | 1,139 |
 | detector | layout/detector.tcl | signoff/detector.toml | 263.39 x 147.10 | 38,745 |
 
-The three blocks take 129,884 um2, or 0.130 mm2. The sizes are the figures CELL.area_um2 of `signoff run` on each configuration and the sizes that layout/plot_layout.py prints from each GDS. The coils, the pads with their ESD diodes and the runs between the blocks lie outside these areas.
+The three blocks take 129,884 um2, or 0.130 mm2. The sizes are the figures CELL.area_um2 of `signoff run` on each configuration and the sizes that layout/plot_layout.py prints from each GDS. The coils ls1 (331.16 x 332.03 um), ld1 (445.32 x 446.19 um) and ld2 (365.32 x 366.19 um) are blocks of their own, drawn by layout/coils.py, and take 0.442 mm2 more, so the whole IP takes 0.573 mm2. The pads with their ESD diodes and the runs between the blocks lie outside these areas.
 
 ## Placing the blocks
 
-The injector sits above the core, with its INJ pin on its lower edge over the core's S1 pin on the core's top edge, and TESTIN on its top edge towards the test pad. The detector sits right of the core, with its RFOUT pin on its left edge near the top, level with the core's RFOUT pin on the core's right edge. VDET and IDET leave the detector's lower edge, and IDET runs to the core's IDET pin on the core's lower edge. spice/aalsig.spice joins the blocks and carries the estimated capacitance of these runs (10 to 20 fF a net, the kit's cparasitic), the three coils and the pads' diode pairs, so that every bench sees them.
+The injector sits above the core, with its INJ pin on its lower edge over the core's S1 pin on the core's top edge, and TESTIN on its top edge towards the test pad. The detector sits right of the core, with its RFOUT pin on its left edge near the top, level with the core's RFOUT pin on the core's right edge. VDET and IDET leave the detector's lower edge, and IDET runs to the core's IDET pin on the core's lower edge. S1, D1 and D2 leave the core's top edge at x = 70, 84 and 130 um, and the coils stand in a row above the core, Ls1 over S1, Ld1 over D1 and Ld2 over D2, each with its pins A and B on its lower edge and its ring's VSS pin beside B. The leads from the coils' pins to the core's pins are longer than the runs of the blocks, and the 10 fF that spice/aalsig.spice carries on S1, D1 and D2 is an estimate for a short run. spice/aalsig.spice joins the blocks and carries the estimated capacitance of these runs (10 to 20 fF a net, the kit's cparasitic), the three coils and the pads' diode pairs, so that every bench sees them.
 
 Each LEF view (build/layout/aalsig_core.lef, injector.lef and detector.lef) is written by Magic from the block's GDS with layout/lef.tcl, with every pin on its own metal and the rest of the metal as obstruction. Place and route tools take the blocks from these views, and signoff's lef item checks each against its layout.
 

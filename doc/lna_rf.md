@@ -1,6 +1,6 @@
 # RF cell
 
-The `lna_rf` cell holds the two RF transistors and the passives around them. M1 is a common-gate (CG) stage that takes the 50-ohm input at its source S1, and M2 is a common-source (CS) stage that drives the 50-ohm output. The three coils (Ls1 from S1 to VSS, Ld1 from VDD1 to D1 and Ld2 from VDD2 to D2) are outside the cell and outside the drawn core. They are the project's lumped model, an inductance with a series resistance that gives Q = 10 at 4 GHz.
+The `lna_rf` cell holds the two RF transistors and the passives around them. M1 is a common-gate (CG) stage that takes the 50-ohm input at its source S1, and M2 is a common-source (CS) stage that drives the 50-ohm output. The three coils (Ls1 from S1 to VSS, Ld1 from VDD1 to D1 and Ld2 from VDD2 to D2) are outside the cell and outside the drawn core. Each is a spiral of the kit's inductor2, drawn as a block of its own and simulated from a model fitted to an EM run (doc/coils.md). signoff/aalsig.toml keeps the specification's lumped coil instead, an inductance with a Q of 10 at 4 GHz, whose inductance is the drawn coil's effective value at 4 GHz and whose DC resistance is the drawn coil's.
 
 ## Ports
 
@@ -10,9 +10,9 @@ The `lna_rf` cell holds the two RF transistors and the passives around them. M1 
 | VSS | inout | ground and substrate |
 | RFIN | in | 50-ohm input, through Cin to S1 |
 | RFOUT | out | 50-ohm output, through Cout from D2 |
-| S1 | inout | source of M1, to Ls1 (7.0 nH) and the test injector |
-| D1 | inout | drain of M1, to Ld1 (6.7 nH) |
-| D2 | inout | drain of M2, to Ld2 (3.6 nH) |
+| S1 | inout | source of M1, to Ls1 and the test injector |
+| D1 | inout | drain of M1, to Ld1 |
+| D2 | inout | drain of M2, to Ld2 |
 | VB1 | in | gate bias of M1 from the bias cell |
 | VB2 | in | gate bias of M2 from the bias cell |
 | VDD1 | inout | filtered supply of the CG stage, where Ld1 returns |
@@ -75,23 +75,27 @@ Rsn (150 ohm) and Csn (0.1 pF) in series from RFOUT to VSS damp the output above
 
 Each stage has its own filtered supply. Rf1 (10 ohm) feeds VDD1 and Rf2 (5 ohm) feeds VDD2, and each node holds 8.4 pF of cap_cmim (C5, C6), so the RF currents of a stage close their loop on the die and the stages couple only weakly through VDD. C7 (8.4 pF) with R8 (3 ohm) in series damps the resonance of the die's capacitance with the bond wire of the supply. The package bench sweeps 0.1 to 1.5 nH of supply and 0 to 0.2 nH of ground inductance: K stays above 1 at every corner, and the die's supply settles within a microvolt after a 0.1 V step of the board supply. The first design shared one 7.4 pF capacitor between both stages and had K = -1.7 behind 0.3 nH of supply inductance (design review, case L3).
 
+## Retune for the drawn coils
+
+The drawn coils bring 30 to 40 fF of their own to S1, D1 and D2, which raises the Q of both tanks and takes gain from the band's edges, and Ld1's metal loads D1. The amplifier was retuned on both coil models at once: Rs2 and its replica RR2 became rsil, which removes M2's degeneration, M2's current rose from 7.2 to 8.3 mA, Rdq1 fell to 294 ohm, Rdq2 rose to 234 ohm, Cmid fell to 0.38 pF and Cout rose to 1.64 pF. The figures of both configurations are in the README.
+
 ## Devices
 
 | Device | Size | Reason |
 |--------|------|--------|
 | M1 | sg13_lv_nmos w=120u l=0.13u ng=24 | 4.55 mA gives gm1 + gmb1 of 42 mS, the CG stage of the technique |
-| M2 | sg13_lv_nmos w=100u l=0.13u ng=20 | 7.2 mA for gm2, and 100 um keeps its gate and Miller load on D1 small enough for flat gain |
+| M2 | sg13_lv_nmos w=100u l=0.13u ng=20 | 8.3 mA for gm2, and 100 um keeps its gate and Miller load on D1 small enough for flat gain |
 | C1 (Cin) | cap_cmim 58 x 58 um, 5 pF | 8 ohm at 4 GHz |
 | C2 (Cg1) | cap_cmim 58 x 58 um, 5 pF | grounds the CG gate |
-| C3 (Cmid) | cap_cmim 18.75 x 18.75 um, 0.55 pF | divides with the CS input to unload D1 |
-| C4 (Cout) | cap_cmim 30.2 x 30.2 um, 1.4 pF | series arm of the output match |
+| C3 (Cmid) | cap_cmim 15.92 x 15.92 um, 0.38 pF | divides with the CS input to unload D1 |
+| C4 (Cout) | cap_cmim 33.06 x 33.06 um, 1.64 pF | series arm of the output match |
 | C5, C6 | cap_cmim 75 x 75 um, 8.4 pF each | return of each stage's RF current on the die |
 | C7 | cap_cmim 75 x 75 um, 8.4 pF | supply decoupling, damped by R8 |
 | R1 (Rg1) | rsil w=0.5u l=142u, 2 kohm | isolates VB1 from G1 |
 | R2 (Rg2) | rsil w=0.5u l=726u, 10 kohm, eleven bars | keeps its noise off D1, and the narrowest rsil loads G2 least |
-| R3 (Rdq1) | rppd w=2u l=2.18u, 310 ohm | sets Re(Z2) and the Q of the D1 tank |
-| R4 (Rdq2) | rppd w=2u l=1.41u, 210 ohm | output match with Ld2 and Cout |
-| R5 (Rs2) | rppd w=50u l=0.5u, 4.6 ohm | light degeneration, flat over temperature |
+| R3 (Rdq1) | rppd w=2u l=1.99u, 294 ohm | sets Re(Z2) and the Q of the D1 tank |
+| R4 (Rdq2) | rppd w=2u l=1.53u, 234 ohm | output match with Ld2 and Cout |
+| R5 (Rs2) | rsil w=50u l=0.5u, 0.25 ohm | M2's source contact without degeneration, which the drawn coils' capacitance leaves no gain for |
 | R6 (Rf1) | rppd w=20u l=0.5u, 10 ohm | filter of the CG stage's supply, 4.6 mA |
 | R7 (Rf2) | rppd w=40u l=0.5u, 5 ohm | filter of the CS stage's supply, 7.2 mA |
 | R8 | rppd w=70u l=0.5u, 3 ohm | damps C7 against the bond wire |
