@@ -30,7 +30,7 @@ set mn_l 1.0;       set mn1_w 4.0;  set mn2_w 16.0; set mn2_nf 4
 set mns_w 2.0;      set ms_w 1.0
 set mr_w 5.0;       set mr_l 0.13
 set rb_w 1.0;   set rb_l 20.5
-set rr1_w 2.0;  set rr1_l 1.241
+set rr1_w 2.0;  set rr1_l 1.24
 set rr2_w 2.5;  set rr2_l 0.5
 
 # PMOS mirror row, left to right: units of MPB1 (b1, two fingers), MPB2 (b2,

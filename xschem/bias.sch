@@ -70,7 +70,7 @@ C {lab_pin.sym} 780 -50 0 0 {name=l36 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 820 -20 0 1 {name=l37 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 820 -50 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {one M1 finger, N1=24} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 100 0 0 {name=RR1 w=2u l=1.241u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 100 0 0 {name=RR1 w=2u l=1.24u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 70 0 1 {name=l39 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 820 130 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {about 24 x Ls1's 6.7 ohm at DC, 196 ohm with its contacts} 860 90 0 0 0.2 0.2 {}

@@ -128,7 +128,28 @@ The fitted elements at the typical corner, as spice/drawn/COIL.spice holds them:
 
 ## Mesh
 
-MESH
+Ld1 was run again at a 3 um mesh (`make em-fine`). In the band the two meshes agree closely, and they part only near 20 GHz, where the coil is past its self-resonance and its admittance is small:
+
+| Figure | 5 um mesh | 3 um mesh |
+|--------|-----------|-----------|
+| L at 1 GHz (nH) | 5.532 | 5.557 |
+| L at 4 GHz (nH) | 6.584 | 6.581 |
+| Q at 4 GHz | 9.88 | 10.06 |
+| C at A at 1 GHz (fF) | 59.2 | 58.5 |
+| Self-resonance (GHz) | 9.03 | 9.16 |
+| Worst Y difference, 3 to 5 GHz | 0.42 % | |
+| Worst Y difference, to 20 GHz | 27.7 % at 18.4 GHz | |
+
+The cost of each run, read from Palace's own log, with the machine shared by other work:
+
+| Run | Mesh | Processes | Wall time | Peak memory |
+|-----|------|-----------|-----------|-------------|
+| Ls1 | 5 um | 4 | 813 s | 4.9 GB |
+| Ld1 | 5 um | 3 | 1340 s | 5.7 GB |
+| Ld2 | 5 um | 3 | 1101 s | 4.5 GB |
+| Ld1 | 3 um | 4 | 1440 s | 9.6 GB |
+
+The 5 um runs of Ld1 and Ld2 were made with layout/em_coils.py at the sizes of commit 1d618fe, and the 3 um run of Ld1 by `make em-fine` at commit e53de6e.
 
 ## Sign-off
 

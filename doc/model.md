@@ -1,6 +1,6 @@
 # Behavioural model
 
-model/aalsig.va is a Verilog-A two-port that stands for the `aalsig` cell between RFIN and RFOUT, with the coils and the test path in their normal state (TEST_EN low). It compiles with OpenVAF and runs in ngspice's .sp, .noise, .ac and transient analyses. model/aalsig_corners.spice holds one `.model` card for each corner of the sign-off configuration, fitted by `make model` to the transistor benches on the extracted core.
+model/aalsig.va is a Verilog-A two-port that stands for the `aalsig` cell between RFIN and RFOUT, with the coils and the test path in their normal state (TEST_EN low). It compiles with OpenVAF and runs in ngspice's .sp, .noise, .ac and transient analyses. model/aalsig_corners.spice holds one `.model` card for each corner of the sign-off configuration, fitted by `make model` to the transistor benches on the extracted core with the specification's lumped coils. model/aalsig_coils_corners.spice holds the cards for the amplifier on the drawn coils' models (signoff/aalsig_coils.toml), fitted the same way, and that configuration's model bench runs with `--parameters model/aalsig_coils_corners.spice`.
 
 ## Equations
 
