@@ -25,47 +25,62 @@ Aalsig is a 3.0 to 5.0 GHz low-noise amplifier for the receive path of a sub-6 G
 
 ## Results
 
-Every figure below comes from one run of `make check` at commit 6cd2306, which ran `signoff run signoff/aalsig.toml` with the three drawn blocks simulated from their capacitance extractions: the core and the injector as Magic extracts them, and the detector with each set of parallel fingers merged back into one device (`make fingers`, doc/layout.md). The top level adds the kit's 2 kV diode pairs on the pads, the estimated wire loads of the runs between the blocks, the coils and the pads, and the benches add their own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C). The rows of the model compare model/aalsig.va, with the committed parameters of model/aalsig_corners.spice, with the same transistors at each corner (doc/model.md).
+Aalsig is signed off in two configurations that share the same drawn core, injector and detector and differ only in their coils. signoff/aalsig.toml holds the specification's locked rows with the specification's lumped coil, an inductance with a Q of 10 at 4 GHz, whose inductance is the drawn coil's effective value at 4 GHz (Ls1 7.62 nH, Ld1 6.58 nH, Ld2 3.84 nH) and whose DC resistance is the drawn coil's. signoff/aalsig_coils.toml holds every row of the specification again, as the project's own with the same limits, on the models fitted to the EM runs of the drawn coils (doc/coils.md). Both run the three drawn blocks from their capacitance extractions: the core and the injector as Magic extracts them, and the detector with each set of parallel fingers merged back into one device (`make fingers`, doc/layout.md). The top level adds the kit's 2 kV diode pairs on the pads and the estimated wire loads of the runs between the blocks, the coils and the pads, and the benches add their own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C).
+
+Every figure below comes from one run of `make check` at commit fc243b4. The commits after it put RR1 on the 5 nm grid (1.241 to 1.24 um), aimed the Ld1 slip at s21_band, and changed documents.
+
+On the lumped coils (signoff/aalsig.toml):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |--------|-------|----|--------|---------|---------|
-| S21 at 4 GHz | at least 10 dB | 14.36 dB | 13.88 dB | 13.03 dB | 14.34 dB |
-| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.21 dB | 11.51 dB | 10.62 dB | 12.44 dB |
-| S21 ripple over 3.0 to 5.0 GHz | at most 3 dB (project) | 2.30 dB | 2.55 dB | 2.57 dB | 2.02 dB |
-| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -9.46 dB | -10.09 dB | -11.55 dB | -9.00 dB |
-| S22, greatest over 3.0 to 5.0 GHz | none | -7.87 dB | -8.41 dB | -8.59 dB | -7.46 dB |
-| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.55 dB | 4.12 dB | 3.35 dB | 2.95 dB |
-| NF at 4 GHz (stretch) | at most 3.5 dB | 3.17 dB | 3.69 dB | 2.98 dB | 2.63 dB |
-| Rollett K, least over 0.1 to 20 GHz | above 1 | 9.59 | 8.95 | 12.02 | 11.35 |
-| B1, least over 0.1 to 20 GHz | above 0 | 0.0038 | 0.0049 | 0.0049 | 0.0028 |
-| K behind the package, least of the sweep | at least 1 (project) | 1.21 | 1.29 | 1.44 | 1.17 |
-| Supply ringing after a 0.1 V step | at most 1 mV (project) | 0.00002 mV | 0.00006 mV | 0.00005 mV | 0.00001 mV |
-| Input P1dB at 4 GHz | at least -21 dBm | -10.8 dBm | -11.4 dBm | -11.4 dBm | -9.9 dBm |
-| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0.00 dB | 0.66 dB | 0.09 dB | 0.00 dB |
-| VDET step for a -25 dBm tone | at least 10 mV (project) | 20.6 mV | 15.8 mV | 14.8 mV | 20.5 mV |
-| Supply power, test mode off | at most 18 mW | 15.41 mW |  |  |  |
-| Start-up current, 10 us after a 1 us ramp or a release | at least 4 mA | 12.85 mA | 12.25 mA | 7.56 mA | 12.93 mA |
-| Start-up time | at most 5 us | 0.93 us | 0.96 us | 1.03 us | 0.91 us |
-| Detector bias after a ramp or a release, VDD less its mirror gate | at least 0.3 V (project) | 0.57 V | 0.62 V | 0.59 V | 0.51 V |
-| Headroom of the VB1 and VB2 replicas | at least 0.15 V (project) | 0.49, 0.45 V | 0.33, 0.30 V | 0.37, 0.33 V | 0.64, 0.60 V |
-| Phase margin of the detector's op-amp loop | at least 45 degrees (project) | 71.2 | 72.6 | 67.5 | 68.3 |
-| IIP3 at 4 GHz, two tones 20 MHz apart | none | -1.20 dBm | -1.65 dBm | -2.92 dBm | -0.25 dBm |
-| Model: S21 at 4 GHz less the transistors' | at most 0.5 dB | 0.012 dB | 0.012 dB | 0.011 dB | 0.013 dB |
-| Model: greatest S21 error over 3.0 to 5.0 GHz | at most 1 dB (project) | 0.15 dB | 0.14 dB | 0.13 dB | 0.14 dB |
-| Model: greatest NF error over 3.0 to 5.0 GHz | at most 0.3 dB (project) | 0.005 dB | 0.006 dB | 0.005 dB | 0.004 dB |
-| Model: IIP3 (stretch) | at least -8 dBm | -1.03 dBm | -1.51 dBm | -2.72 dBm | -0.09 dBm |
-| Model: IIP3 less the transistors' | at most 1 dB (project) | 0.17 dB | 0.15 dB | 0.20 dB | 0.16 dB |
-| Model: P1dB less the transistors' | at most 1 dB (project) | 0.04 dB | 0.02 dB | 0.36 dB | 0.04 dB |
+| S21 at 4 GHz | at least 10 dB | 14.88 dB |  |  |  |
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.92 dB | 12.09 dB | 11.24 dB | 13.20 dB |
+| S21 ripple over 3.0 to 5.0 GHz | at most 3 dB (project) | 2.08 dB | 2.34 dB | 2.37 dB | 1.76 dB |
+| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -9.48 dB | -10.26 dB | -11.69 dB | -8.88 dB |
+| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.48 dB | 4.08 dB | 3.32 dB | 2.87 dB |
+| NF at 4 GHz (stretch) | at most 3.5 dB | 3.24 dB | 3.81 dB | 3.07 dB | 2.66 dB |
+| Rollett K, least over 0.1 to 20 GHz | above 1 | 11.62 | 10.83 | 14.06 | 13.77 |
+| B1, least over 0.1 to 20 GHz | above 0 | 0.0046 | 0.0059 | 0.0060 | 0.0035 |
+| K behind the package, least of the sweep | at least 1 (project) | 1.14 | 1.23 | 1.37 | 1.10 |
+| Input P1dB at 4 GHz | at least -21 dBm | -9.9 dBm | -10.7 dBm | -9.8 dBm | -9.0 dBm |
+| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0.00 dB | 0.69 dB | 0.12 dB | 0.00 dB |
+| VDET step for a -25 dBm tone | at least 10 mV (project) | 23.0 mV | 17.1 mV | 16.2 mV | 23.0 mV |
+| Supply power, test mode off | at most 18 mW | 16.76 mW |  |  |  |
+| M1's current | 4.32 to 4.78 mA (project) | 4.53 mA |  |  |  |
+| Start-up current, 10 us after a 1 us ramp | at least 4 mA | 13.97 mA | 13.11 mA | 8.10 mA | 14.28 mA |
+| Start-up time | at most 5 us | 0.93 us | 0.95 us | 1.03 us | 0.92 us |
+| Model: S21 at 4 GHz less the transistors' | at most 0.5 dB | 0.015 dB | 0.014 dB | 0.014 dB | 0.016 dB |
+| Model: IIP3 (stretch) | at least -8 dBm | -0.11 dBm | -0.76 dBm | -1.16 dBm | 1.46 dBm |
 
-Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.04 dB and the test-mode gain error at or below 0.22 dB. The supply current is greatest with fast devices, bcs passives, 1.32 V and 85 C: 19.64 mA, or 25.92 mW, which the project row supply_current_max holds at no more than 22 mA. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and tester pins on the board's ground. B1 is least at 0.1 GHz, where Cin and Cout make both ports nearly total reflections. The crossings of the corners, outside CI, are in doc/crossings.md, the new crossing of fast devices, bcs passives, 1.32 V and 85 C included.
+On the drawn coils' models (signoff/aalsig_coils.toml):
 
-Against the landing before the test path was drawn, the least S21 over the band is 0.8 to 1.0 dB lower at the four corners. Rg2 in rsil, as the specification's bias asks, costs about 0.35 dB, the pads' diode pairs about 0.1 dB, and the output snubber about 0.45 dB. The snubber holds K behind the package above 1, which the pads' diodes had taken to 0.94 at the hot fast crossings (doc/failures.md).
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|--------|-------|----|--------|---------|---------|
+| S21 at 4 GHz | at least 10 dB | 14.76 dB |  |  |  |
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.34 dB | 10.90 dB | 10.60 dB | 13.07 dB |
+| S21 ripple over 3.0 to 5.0 GHz | at most 3 dB (project) | 2.48 dB | 2.58 dB | 3.11 dB | 2.43 dB |
+| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -8.93 dB | -9.72 dB | -10.57 dB | -8.15 dB |
+| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.69 dB | 4.62 dB | 3.42 dB | 2.83 dB |
+| NF at 4 GHz (stretch) | at most 3.5 dB | 3.29 dB | 4.09 dB | 3.05 dB | 2.53 dB |
+| Rollett K, least over 0.1 to 20 GHz | above 1 | 12.02 | 13.13 | 13.95 | 12.40 |
+| B1, least over 0.1 to 20 GHz | above 0 | 0.0046 | 0.0070 | 0.0056 | 0.0028 |
+| K behind the package, least of the sweep | at least 1 (project) | 1.12 | 1.17 | 1.24 | 1.04 |
+| Input P1dB at 4 GHz | at least -21 dBm | -9.8 dBm | -10.1 dBm | -9.5 dBm | -9.1 dBm |
+| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0.09 dB | 0.63 dB | 0.08 dB | 0.04 dB |
+| Supply power, test mode off | at most 18 mW | 16.76 mW |  |  |  |
+| M1's current | 4.32 to 4.78 mA (project) | 4.53 mA |  |  |  |
+| Start-up current, 10 us after a 1 us ramp | at least 4 mA | 13.97 mA | 12.75 mA | 8.18 mA | 14.77 mA |
+| Start-up time | at most 5 us | 0.94 us | 0.97 us | 1.03 us | 0.92 us |
+| Model: S21 at 4 GHz less the transistors' | at most 0.5 dB | 0.013 dB | 0.013 dB | 0.012 dB | 0.014 dB |
+| Model: IIP3 (stretch) | at least -8 dBm | 0.20 dBm | -0.24 dBm | -0.99 dBm | 1.03 dBm |
 
-The transistors' IIP3 is measured inside the model bench, with the two-tone deck of `make iip3`, and no row holds it. The signoff run therefore leaves the iip3 bench itself out and says so.
+On the lumped coils the least S21 has 1.24 dB left at ss_cold, against 0.62 dB before the retune. On the drawn coils it has 0.60 dB, and two rows are open in signoff/pending after three recorded attempts (doc/failures.md): NF at ss_hot is 4.62 dB, because Ld1's metal gains 39 % of resistance at 85 C with wcs passives and loads D1, and the ripple at ss_cold is 3.11 dB, because the coils' own capacitance raises the Q of both tanks. The changes of the retune against the landing before it: NF at ss_hot 4.08 dB against 4.12 dB, input P1dB -10.7 dBm or better against -11.4 dBm, power at tt 16.76 mW against 15.41 mW, and the greatest supply current, with fast devices, bcs passives, 1.32 V and 85 C, 21.63 mA against 19.64 mA (project row supply_current_max, at most 22 mA).
 
-`signoff run signoff/aalsig.toml` ends SIGNOFF PASS, and its four planted faults are caught: the start-up device cut in the core's layout (startup_current), the injector's R2 drawn at half its length (testmode_error), Ld1 given the value of Ld2 (model_s21), and the wire load at RFOUT written in picofarad in the top level (s21_band). Each drawn block has a configuration of its own, signoff/core.toml, signoff/injector.toml and signoff/detector.toml, which passes DRC, LVS, capacitance extraction and the LEF check, holds one row on that block alone (core_vb2_headroom, injector_tone_current and detector_step), and catches a layout fault (the cut start-up device, the short R2, and the drains of MC and ME swapped). The one open item is the stretch row of NF at 4 GHz, 3.69 dB at ss_hot, which gates nothing and is listed in `signoff/pending` with its three attempts in doc/failures.md.
+Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.71 dB on the lumped coils and 12.11 dB on the drawn coils, and the test-mode gain error at or below 0.20 dB. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and tester pins on the board's ground. Both configurations keep the output snubber (Rsn and Csn), which holds K behind the package above 1. Without it, on the drawn coils, K at ff_cold fell to 0.997 (doc/failures.md). The crossings of the corners, outside CI, were not run again for this retune, and doc/crossings.md still describes the design before it.
 
-The datasheet, doc/datasheet.md, is generated by `make datasheet` from the whole run of `make check`. It adds the plots, the pins, the drawn blocks and their areas, the pads' protection, the greatest supply current, the package that the stability rows assume and the test-mode procedure.
+`signoff run signoff/aalsig.toml` ends SIGNOFF PASS, and its four planted faults are caught: the start-up device cut in the core's layout (startup_current), the injector's R2 drawn at half its length (testmode_error), Ld1 given the value of Ld2 (s21_band), and the wire load at RFOUT written in picofarad in the top level (s21_band). `signoff run signoff/aalsig_coils.toml` ends SIGNOFF OPEN with the two rows above. Each drawn block and each coil has a configuration of its own (core, injector, detector, ls1, ld1 and ld2), which passes DRC, LVS, capacitance extraction and the LEF check and holds one row on that block alone. The stretch row of NF at 4 GHz stays open as before, 3.81 dB at ss_hot on the lumped coils.
+
+The datasheet, doc/datasheet.md, is generated by `make datasheet` from the whole run of `make check`. It was not generated again for this work, so it still describes the design before the retune.
 
 ## The drawn IP
 
@@ -123,9 +138,9 @@ make check
 | `make startup` | supply current, start-up time and bias headroom |
 | `make power` | supply power after a supply ramp, test mode off |
 | `make package` | K and B1 over the package sweep and the supply ringing after a step |
-| `make model` | fits the Verilog-A model at the four corners from the sparams, nf, iip3 and p1db benches and writes model/aalsig_corners.spice (doc/model.md) |
+| `make model` | fits the Verilog-A model at the four corners from the sparams, nf, iip3 and p1db benches, on the lumped coils into model/aalsig_corners.spice and on the drawn coils' models into model/aalsig_coils_corners.spice (doc/model.md) |
 | `make modelbench CORNER=tt` | runs the committed model against the transistors at one corner |
-| `make crossings` | the benches at the crossings of signoff/crossings/crossings.toml, outside CI, into build/crossings |
+| `make crossings` | the benches at the crossings of signoff/crossings/crossings.toml and, on the drawn coils, crossings_coils.toml, outside CI, into build/crossings and build/crossings_coils |
 | `make calibrate` | runs the testmode bench at tt and writes data/testmode_calibration.toml |
 | `make tonesweep` | runs the testmode bench at tt with tones from -35 to -10 dBm, outside CI, and writes data/testmode_tone_sweep.csv |
 | `make datasheet` | writes doc/datasheet.md and its plots in doc/datasheet from the last whole run of `make check`, and refuses a run that is partial, failed, incomplete or older than the tree |
@@ -144,6 +159,6 @@ CORNER takes tt, ss (ss_hot), ff (ff_cold) or a corner name from the configurati
 | model/ | the Verilog-A model and its parameters at each corner, generated by `make model` |
 | tests/ | pytest suite, test inputs in tests/cases and the planted faults in tests/faults |
 | layout/ | the Magic Tcl scripts that draw the core, the injector and the detector, their shared procedures (common.tcl), the LEF writer (lef.tcl), the coils' script (coils.py) and their EM runs (em_coils.py), and the script that draws the pictures of doc/layout.md from each GDS |
-| signoff/ | the configurations (aalsig.toml for the whole amplifier, and core.toml, injector.toml and detector.toml for the drawn blocks), the locked limits, the pending list, and the crossings configuration in signoff/crossings |
+| signoff/ | the configurations (aalsig.toml for the whole amplifier on the lumped coils, aalsig_coils.toml on the drawn coils' models, core.toml, injector.toml and detector.toml for the drawn blocks, and ls1.toml, ld1.toml and ld2.toml for the coils), the locked limits, the pending list, and the crossings configurations in signoff/crossings |
 | doc/ | the datasheet, cell and model notes, design review and design failures |
 | data/ | the test-mode calibration, generated by `make calibrate`, and the tone sweep, generated by `make tonesweep` |

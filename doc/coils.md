@@ -12,6 +12,18 @@ Each coil is simulated once as a two-port with gds2palace and Palace, and a mode
 
 The sizes are the COILS table of layout/coils.py, and d is the inner diameter across the flats of the innermost turn. The DC resistance is computed from the layout as described under the model below.
 
+## Sizes
+
+In the kit's symmetric spiral the neighbouring turns belong to opposite halves of the winding, so the capacitance between them carries much of the coil's voltage and sets the self-resonance more than the oxide does. Ld1 and Ld2 therefore have three turns 5 um apart, which puts Ld1's self-resonance at 9.0 GHz and Ld2's at 13.0 GHz. Ld1 is 5.5 nH at 1 GHz so that, with its own capacitance added to that of D1, the D1 tank stays near 4.1 GHz. A first Ld1 of 4.7 nH took the tank to about 4.6 GHz and NF at 3 GHz up by 0.6 dB (doc/failures.md). Ls1 keeps five turns 2.1 um apart. Its 6.9 GHz self-resonance only adds to the capacitance at S1, which Ls1 resonates near the band's lower edge. A sizing estimate calibrated on the EM runs puts the best Q seen from one end of a 5.5 nH inductor2 near 9.5, against 8.9 for this one, so Ls1 was not drawn again.
+
+Each configuration carries its own inductances. The lumped coil of signoff/aalsig.toml (spice/coils.spice) takes the drawn coil's effective inductance at 4 GHz seen from A with B grounded, its own capacitance included, and the drawn coil's DC resistance, so that both put their tanks at the same frequency at 4 GHz:
+
+| Coil | Drawn, L at 1 GHz (nH) | Drawn, effective L at 4 GHz (nH) | Lumped L (nH) | DC resistance of both (ohm) |
+|------|------------------------|----------------------------------|---------------|-----------------------------|
+| Ls1 | 5.62 | 7.62 | 7.62 | 6.73 |
+| Ld1 | 5.53 | 6.58 | 6.58 | 10.32 |
+| Ld2 | 3.58 | 3.84 | 3.84 | 6.80 |
+
 ## Electromagnetic runs
 
 `make em` runs layout/em_coils.py on each coil's GDS, outside CI. It keeps the coil's TopMetal2, TopVia2 and TopMetal1, puts a ground ring on gds2palace's SUBGND layer in the footprint of the drawn substrate tie, and places a 50-ohm via port from the ring up to each lead over the middle of the ring (port 1 at A, port 2 at B). The stackup is gds2palace's SG13G2_FEM_200um.xml. The runs use the conductor model 'surface', order 2, a refined mesh of 5 um, 50 um of margin and of air with absorbing boundaries on all six sides, and an adaptive sweep from 0.5 to 30 GHz in 0.1 GHz steps. `make em-fine` repeats Ld1 at a 3 um mesh. Each run writes build/em/COIL.s2p and its cost in build/em/COIL.json. The ring and the ports define what L, Q and the end capacitances below mean.
@@ -167,16 +179,16 @@ signoff checks the coils as follows.
 
 The bench benches/coil_COIL.sp drives A with an AC current at 4 GHz, with B and VSS grounded, and prints the effective inductance l_nh and the Q seen from A. The row holds l_nh within 10 % of the EM run's value at 4 GHz at every corner. Q is printed and held by no row.
 
-`signoff run signoff/COIL.toml` at commit 4f0d957 ends SIGNOFF PASS for each coil. DRC finds no violation, LVS matches one inductor2 and the three ports, pex takes the model with 199.1 fF (Ls1), 69.19 fF (Ld1) and 41.98 fF (Ld2) of wiring, which is the sum of the end capacitors at A and B, and the LEF passes its three items. The bench gives:
+`signoff run signoff/COIL.toml` in `make check` at commit fc243b4 ends SIGNOFF PASS for each coil. DRC finds no violation, LVS matches one inductor2 and the three ports, pex takes the model with 199.1 fF (Ls1), 68.6 fF (Ld1) and 53.6 fF (Ld2) of wiring, which is the sum of the end capacitors at A and B, and the LEF passes its three items. The bench gives:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |--------|-------|----|--------|---------|---------|
 | Ls1, L at 4 GHz (nH) | 6.86 to 8.38 | 7.61 | 7.90 | 7.93 | 7.34 |
 | Ls1, Q at 4 GHz | none | 8.85 | 7.23 | 9.56 | 10.82 |
-| Ld1, L at 4 GHz (nH) | 5.15 to 6.30 | 5.64 | 5.71 | 5.73 | 5.55 |
-| Ld1, Q at 4 GHz | none | 9.40 | 6.66 | 10.45 | 14.78 |
-| Ld2, L at 4 GHz (nH) | 2.99 to 3.66 | 3.31 | 3.33 | 3.33 | 3.28 |
-| Ld2, Q at 4 GHz | none | 9.89 | 7.06 | 11.39 | 15.50 |
+| Ld1, L at 4 GHz (nH) | 5.93 to 7.24 | 6.51 | 6.64 | 6.66 | 6.39 |
+| Ld1, Q at 4 GHz | none | 9.47 | 6.70 | 10.32 | 14.84 |
+| Ld2, L at 4 GHz (nH) | 3.46 to 4.23 | 3.81 | 3.84 | 3.84 | 3.78 |
+| Ld2, Q at 4 GHz | none | 10.93 | 7.87 | 12.49 | 16.93 |
 
 L moves by a few percent with cap_cpara, which shifts the self-resonance. Q follows the series resistance, which rises by 39 % at ss_hot (wcs and 85 C) and falls by 36 % at ff_cold (bcs and -40 C).
 

@@ -152,3 +152,17 @@ A wider Ld1 (6 um instead of 4 um) would cut its DC resistance by about a third 
 ## The output snubber stays
 
 With the drawn coils, removing Rsn and Csn raised the least S21 by only 0.15 dB, raised the ripple at ss_cold from 3.12 to 3.38 dB, and took K behind the package to 0.997 at ff_cold (plain ngspice on the decks of the sparams and package benches). The snubber therefore stays. The separate ground for the CG stage that would remove its cause was not drawn.
+
+## The coils' drawing and sign-off
+
+- The substrate tie around each coil first broke LU.d1 of the kit's deck, with its Activ more than 6 um from a contact. Contact rows at most 4 um apart cure it.
+- Magic read the tie's Activ back 0.13 um larger, so the LEF outline missed the GDS by 0.03 um. pSD now encloses Activ by 0.13 um.
+- The kit's parameter text sits off the 5 nm grid, and Magic rescaled its whole grid when it read the coil. layout/coils.py snaps the texts to the grid.
+- At w = 3 um the PCell puts a single 1.1 ohm TopVia2 at each change of level. The coils are at least 4 um wide, which gives two by two vias.
+- signoff refuses an extracted netlist with inductors in it ("l1 is no kit device, resistor or capacitor") and counts the kit's inductor2 device. Each coil's netlist now holds the inductor2 instance with its fitted elements as parameters, and spice/drawn/inductor2.spice, included through `[spice] include`, is its model. signoff also wants numeric values, so the corner factors are written as `scale=`, and it wants at least half of Magic's capacitance in the cell, so the substrate networks of both ends stay at cell level.
+- The kit's LVS deck joins TopMetal1 and TopMetal2 wherever they overlap in the plane, so a coil with its underpass left out still matches, and DRC is clean too. tests/test_coil_layout.py traces each spiral from A to B in the GDS, and the planted fault of signoff/ld1.toml runs it.
+
+## Smaller slips of this work
+
+- RR1 at 1.241 um put the edge of its EXTBlock off the 5 nm grid, which the kit's DRC refused in the core. RR1 is now 1.24 um.
+- The tone-sweep collector refused its result because two documents were edited while the sweep ran. The collector was run again on the same simulations with the tree at the sweep's commit.
