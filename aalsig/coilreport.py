@@ -91,18 +91,13 @@ def mesh_table(coarse, fine, em_dir):
     common = np.intersect1d(runs[0][0], runs[1][0])
     pick = [np.isin(freq, common) for freq, _ in runs]
     error = coilfit.relative_error(runs[1][1][pick[1]], runs[0][1][pick[0]])
+    band = (common >= coilfit.BAND[0]) & (common <= coilfit.BAND[1])
     held = common <= coilfit.HELD
-    lines.append(f"| Worst Y difference to 20 GHz | {100 * error[held].max():.2f} % | |")
+    worst = int(np.argmax(np.where(held, error, -1)))
+    lines.append("")
+    lines.append(f"The Y matrices of the two runs differ by at most {100 * error[band].max():.2f} % from 3 to 5 GHz "
+                 f"and {100 * error[worst]:.2f} % up to 20 GHz, at {common[worst] / 1e9:.1f} GHz.")
     return "\n".join(lines)
-
-
-def run_cost(cost):
-    """Wall time in s and peak memory in GB of one EM run, from either form of make em's cost file."""
-    if "palace_wall_s" in cost:
-        return cost["palace_wall_s"], cost["palace_peak_memory_gb"]
-    if "wall_s" in cost and "PeakNodeMemoryMegabytes" in cost:
-        return cost["wall_s"], cost["PeakNodeMemoryMegabytes"]["Max"] / 1024
-    raise ValueError(f"cost file of {cost.get('coil')} holds neither palace_wall_s nor wall_s")
 
 
 def cost_table(em_dir, runs):
@@ -110,7 +105,9 @@ def cost_table(em_dir, runs):
              "|-----|-----------|-----------|-----------------|------------------|"]
     for run in runs:
         cost = load(Path(em_dir) / f"{run}.json", "make em")
-        wall, memory = run_cost(cost)
+        if "wall_s" not in cost or "peak_memory_gb" not in cost:
+            raise ValueError(f"build/em/{run}.json lacks wall_s or peak_memory_gb")
+        wall, memory = cost["wall_s"], cost["peak_memory_gb"]
         lines.append(f"| build/em/{run}.s2p | {cost['cellsize_um']:g} | {cost['processes']} | {wall / 60:.1f} | {memory:.2f} |")
     return "\n".join(lines)
 

@@ -128,7 +128,29 @@ The fitted elements at the typical corner, as spice/drawn/COIL.spice holds them:
 
 ## Mesh
 
-MESH
+Ld1 was run again at a 3 um mesh (`make em-fine`, build/em/ld1_fine.s2p of `make em-fine` at commit 481c03e) to see how far the 5 um mesh of the other runs can be trusted. Both runs are read the same way as the results above, by `python3 -m aalsig.coilreport`.
+
+| Figure | 5 um mesh | 3 um mesh |
+|--------|-----------|-----------|
+| L at 1 GHz (nH) | 5.022 | 5.051 |
+| Q at 1 GHz | 4.54 | 4.57 |
+| L at 4 GHz (nH) | 5.725 | 5.743 |
+| Q at 4 GHz | 10.20 | 10.34 |
+| L at 10 GHz (nH) | 19.672 | 21.748 |
+| Q at 10 GHz | 0.65 | 0.85 |
+| C at A at 1 GHz (fF) | 61.7 | 60.9 |
+| Self-resonance (GHz) | 10.34 | 10.45 |
+
+The Y matrices of the two runs differ by at most 0.48 % from 3 to 5 GHz, 3.0 % at 10 GHz and 13.2 % at 20 GHz, so the coarse mesh holds the band well and the region near and above the self-resonance only to the fit's own accuracy. The finer mesh moves the self-resonance up by 1 % and Q at 4 GHz up by 1.4 %.
+
+Palace's own log gives the cost of each run, which make em copies into build/em/COIL.json. The machine was shared with other jobs during the runs, so the wall times are upper bounds.
+
+| Run | Mesh (um) | Processes | Wall time (min) | Peak memory (GB) |
+|-----|-----------|-----------|-----------------|------------------|
+| build/em/ls1.s2p | 5 | 4 | 13.5 | 4.90 |
+| build/em/ld1.s2p | 5 | 4 | 18.4 | 5.50 |
+| build/em/ld2.s2p | 5 | 4 | 10.4 | 3.50 |
+| build/em/ld1_fine.s2p | 3 | 4 | 31.5 | 9.60 |
 
 ## Sign-off
 
