@@ -26,7 +26,7 @@ The other 17 elements are fitted by least squares (scipy's least_squares, trust 
 
 - the error of Y11, Y21 and Y22, each divided by the norm of the simulated Y matrix,
 - the error of the shunt admittance at each end (Y11 + Y21 and Y22 + Y12), divided by its own size, with a weight of 0.3,
-- the error of the reactance and of the resistance seen from each end with the other end on VSS, divided by the simulated reactance and resistance, at frequencies below 0.8 times that end's self-resonance.
+- the error of the reactance seen from each end with the other end on VSS, divided by the simulated impedance, and the error of the resistance, divided by the simulated resistance, both at frequencies below 0.8 times that end's self-resonance.
 
 Each frequency carries a weight of 3 from 3.0 to 5.0 GHz, 1 elsewhere up to 20 GHz, and 0.3 from 20 to 30 GHz. The fit starts from eight fixed points derived from the simulated Y parameters at their lowest frequencies, first with the two sections and the two ends held equal, then with every element free from the two best of those. The optimiser is limited to 4,000 evaluations of the residuals in all, and the result does not depend on anything but its inputs.
 
