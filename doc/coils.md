@@ -150,7 +150,7 @@ Ld1 was run again at a 3 um mesh (`make em-fine`). In the band the two meshes ag
 | C at A at 1 GHz (fF) | 59.2 | 58.5 |
 | Self-resonance (GHz) | 9.03 | 9.16 |
 | Worst Y difference, 3 to 5 GHz | 0.42 % | |
-| Worst Y difference, to 20 GHz | 27.7 % at 18.4 GHz | |
+| Worst Y difference, to 20 GHz | 25.2 % at 18.7 GHz | |
 
 The cost of each run, read from Palace's own log, with the machine shared by other work:
 
