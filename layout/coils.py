@@ -14,11 +14,6 @@ COILS = {
     "ld2": {"w": 5.0, "s": 5.0, "d": 175.0, "nr_r": 3},
 }
 
-# Substrate tie placed 25 um outside the IND boundary and 15 um wide, the footprint
-# of the ground ring in the EM runs, so that the simulated ground is the drawn one.
-RING_GAP = 25.0
-RING_WIDTH = 15.0
-SLIT = 10.0
 LEAD_EXTENSION = 40.0
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +26,8 @@ sys.path.insert(0, str(KLAYOUT_TECH / "python" / "pycell4klayout-api" / "source"
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+from coil_layers import (IND, RING_GAP, RING_WIDTH, SLIT, TOPMETAL1, TOPMETAL1_PIN,  # noqa: E402
+                         TOPMETAL1_TEXT, TOPMETAL2, TOPVIA2)
 
 ACTIV = (1, 0)
 PSD = (14, 0)
@@ -38,12 +35,6 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
-TOPMETAL1 = (126, 0)
-TOPMETAL1_PIN = (126, 2)
-TOPMETAL1_TEXT = (126, 25)
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
-IND = (27, 0)
 
 # sheet and via resistances of the kit's typical corner, in ohm
 TOPMETAL1_SHEET = 0.018

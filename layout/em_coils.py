@@ -13,23 +13,16 @@ import gdspy
 import numpy as np
 from gds2palace import gds_reader, simulation_setup, stackup_reader, utilities
 
+from coil_layers import IND, RING_GAP, RING_WIDTH, SLIT, TOPMETAL1, TOPMETAL1_PIN, TOPMETAL1_TEXT, TOPMETAL2, TOPVIA2
+
 ROOT = Path(__file__).resolve().parent.parent
 LAYOUT_DIR = ROOT / "build" / "layout"
 EM_DIR = ROOT / "build" / "em"
 
-TOPMETAL2 = (134, 0)
-TOPVIA2 = (133, 0)
-TOPMETAL1 = (126, 0)
-TOPMETAL1_PIN = (126, 2)
-TOPMETAL1_TEXT = (126, 25)
-IND = (27, 0)
 SUBGND = 250
 PORT_LAYERS = {"A": 201, "B": 202}
 
-# EM ground ring and ports, fixed once: they define what L, Q and the end capacitances mean
-RING_GAP = 25.0
-RING_WIDTH = 15.0
-SLIT = 10.0
+# EM ports, fixed once: with the ring they define what L, Q and the end capacitances mean
 PORT_DEPTH = 0.5
 
 FSTART = 0.5e9
