@@ -6,8 +6,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .datasheet_data import (CALIBRATION, CORE_VIEW, MARKDOWN, MODEL_VIEW, PLOTS, RUN, TONE_SWEEP, Refused,
-                             check_run, gather, load_config, load_run, progress, read_coils, read_package,
+from .datasheet_data import (CALIBRATION, COILS_CONFIG, COILS_MODEL_VIEW, COILS_RUN, COILS_VIEW, CORE_VIEW,
+                             MARKDOWN, MODEL_VIEW, PLOTS, RUN, TONE_SWEEP, Refused, check_run, gather,
+                             load_config, load_run, progress, read_coils, read_drawn_coils, read_package,
                              read_pending, read_pins, read_protection, read_testmode_timing, read_tone_sweep,
                              required_places)
 from .datasheet_plots import (draw_layout, plot_nf, plot_p1db, plot_sparameter, plot_startup,
@@ -16,17 +17,24 @@ from .datasheet_text import write_markdown
 from .repository import ROOT, head_commit
 from .testmode import read_calibration
 
-__all__ = ["CORE_VIEW", "MODEL_VIEW", "Refused", "draw_layout", "generate", "main"]
+__all__ = ["COILS_MODEL_VIEW", "COILS_VIEW", "CORE_VIEW", "MODEL_VIEW", "Refused", "draw_layout", "generate",
+           "main"]
 
 
 # Generation
 
-def generate(root=ROOT, run_folder=RUN, markdown=MARKDOWN, plots=PLOTS):
+def generate(root=ROOT, run_folder=RUN, markdown=MARKDOWN, plots=PLOTS, coils_run_folder=COILS_RUN):
     root = Path(root)
     config = load_config(root)
     run = load_run(root, run_folder)
     check_run(root, config, run)
     progress(f"accepted {run.label()}, verdict {run.verdict}")
+
+    # accept the run on the drawn coils by the same rules
+    coils_config = load_config(root, COILS_CONFIG, limits_file=False, views=(COILS_VIEW, COILS_MODEL_VIEW))
+    coils_run = load_run(root, coils_run_folder)
+    check_run(root, coils_config, coils_run)
+    progress(f"accepted {coils_run.label()} of {COILS_CONFIG}, verdict {coils_run.verdict}")
 
     # data
     data = gather(root, config, run)
@@ -35,6 +43,7 @@ def generate(root=ROOT, run_folder=RUN, markdown=MARKDOWN, plots=PLOTS):
             "pins": read_pins(root),
             "protection": read_protection(root),
             "coils": read_coils(root),
+            "drawn": read_drawn_coils(root),
             "package": read_package(root),
             "testmode_timing": read_testmode_timing(root),
             "sweep": read_tone_sweep(root),
@@ -82,11 +91,12 @@ def generate(root=ROOT, run_folder=RUN, markdown=MARKDOWN, plots=PLOTS):
         figures.append(("tone_sweep.png", "Predicted gain and VDET step against the tone level at tt",
                         CORE_VIEW, f"From {TONE_SWEEP}, made by make tonesweep at commit {sweep['commit']}"))
         extras["layout"] = draw_layout(root, staging / "layout.png", stamp)
-        figures.append(("layout.png", "Drawn blocks: core, injector and detector", "drawn blocks",
+        figures.append(("layout.png", "Drawn blocks: the coils Ls1, Ld1 and Ld2 in a row, and the core, "
+                        "injector and detector below", "drawn blocks",
                         f"From their GDS in build/layout, of the {run.label()}"))
         progress(f"drew {len(figures)} plots")
 
-        text = write_markdown(config, run, data, extras, figures, stamp)
+        text = write_markdown(config, run, data, extras, figures, stamp, coils_config, coils_run)
 
         # replace the old outputs
         if target.exists():

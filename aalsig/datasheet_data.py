@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
+from . import coilfit
 from .band import band_worst
 from .benchfiles import read_columns, read_named_values, read_nf_table, read_printed_figures
 from .compression import input_p1db
@@ -21,6 +22,10 @@ from .repository import changed_files, git, head_commit
 
 CONFIG = "signoff/aalsig.toml"
 RUN = "build/signoff/aalsig"
+COILS_CONFIG = "signoff/aalsig_coils.toml"
+COILS_RUN = "build/signoff/aalsig_coils"
+DRAWN_MODELS = "spice/drawn"
+COIL_SCRIPT = "layout/coils.py"
 MARKDOWN = "doc/datasheet.md"
 PLOTS = "doc/datasheet"
 CALIBRATION = "data/testmode_calibration.toml"
@@ -37,6 +42,8 @@ GENERATOR_PLAIN = "aalsig/datasheet.py (make datasheet)"
 ACCEPTED = ("PASS", "OPEN")
 CORE_VIEW = "extracted core, injector and detector"
 MODEL_VIEW = "model against the extracted blocks"
+COILS_VIEW = "extracted core, injector and detector on the drawn coils' models"
+COILS_MODEL_VIEW = "model against the extracted blocks on the drawn coils' models"
 PASSBAND = (3.0e9, 5.0e9)
 CENTRE = 4.0e9
 TONE_REFERENCE_DBM = -25.0
@@ -87,10 +94,6 @@ class Row:
         owner = "specification" if self.source == "limits" else "project"
         return f"{owner}, stretch" if self.stretch else owner
 
-    @property
-    def view(self):
-        return MODEL_VIEW if self.bench == "model" else CORE_VIEW
-
     def limit_text(self):
         unit = f" {self.unit}" if self.unit else ""
         parts = []
@@ -118,10 +121,21 @@ class Config:
     corners: list
     rows: dict
     layout: dict = field(default_factory=dict)
+    source: str = CONFIG
+    views: tuple = (CORE_VIEW, MODEL_VIEW)
 
     @property
     def corner_names(self):
         return [corner["name"] for corner in self.corners]
+
+    @property
+    def name(self):
+        """The name that signoff gives a run of this configuration."""
+        return self.path.stem
+
+    def view(self, row):
+        core, model = self.views
+        return model if row.bench == "model" else core
 
 
 def _read_toml(path):
@@ -134,16 +148,20 @@ def _read_toml(path):
         raise Refused(f"{path}: {error}") from None
 
 
-def load_config(root, config=CONFIG):
+def load_config(root, config=CONFIG, limits_file=True, views=(CORE_VIEW, MODEL_VIEW)):
+    """Rows and corners of a configuration, with those of its limits file where it must have one."""
     path = Path(root) / config
     project = _read_toml(path)
-    if "include" not in project:
+    if "include" in project:
+        limits = _read_toml(Path(root) / project["include"])
+    elif limits_file:
         raise Refused(f"{config} includes no limits file")
-    limits = _read_toml(Path(root) / project["include"])
+    else:
+        limits = {}
 
     corners = limits.get("corner", []) + project.get("corner", [])
     if not corners:
-        raise Refused(f"{config} and {project['include']} name no corner")
+        raise Refused(f"{config} and its limits file name no corner")
     rows = {}
     for source, data in (("limits", limits), ("project", project)):
         for entry in data.get("spec", []):
@@ -156,7 +174,7 @@ def load_config(root, config=CONFIG):
                 raise Refused(f"row {row.name} is given twice in {config} and its limits file")
             rows[row.name] = row
     layout = {cell["name"]: cell["layout"] for cell in project.get("cell", []) if "layout" in cell}
-    return Config(path=path, corners=corners, rows=rows, layout=layout)
+    return Config(path=path, corners=corners, rows=rows, layout=layout, source=config, views=tuple(views))
 
 
 # Run and its checks
@@ -255,16 +273,17 @@ def check_run(root, config, run):
     """Refuse a run that is not a whole, current run of this tree."""
     root = Path(root)
     run_name = run.folder.relative_to(root) if run.folder.is_relative_to(root) else run.folder
+    last_run = f"the last signoff run of {config.source}"
 
     # verdict
-    if run.report.get("name") != "aalsig":
-        raise Refused(f"{run_name}/report.json is a run of {run.report.get('name')!r}, not of aalsig")
+    if run.report.get("name") != config.name:
+        raise Refused(f"{run_name}/report.json is a run of {run.report.get('name')!r}, not of {config.name}")
     verdict = run.report["verdict"]
     if verdict not in ACCEPTED:
-        raise Refused(f"the last signoff run ({run_name}) has verdict {verdict}; "
+        raise Refused(f"{last_run} ({run_name}) has verdict {verdict}; "
                       f"only PASS or OPEN make a datasheet")
     if run.report.get("not_run"):
-        raise Refused(f"the last signoff run left out {', '.join(run.report['not_run'])}; "
+        raise Refused(f"{last_run} left out {', '.join(run.report['not_run'])}; "
                       f"run make check")
 
     # Only a commit that changes more than the datasheet makes the run stale.
@@ -275,22 +294,22 @@ def check_run(root, config, run):
     run.commit, run.commit_time = last[0], int(last[1])
     if run.time < run.commit_time:
         committed = datetime.fromtimestamp(run.commit_time, timezone.utc).strftime("%Y-%m-%d %H:%M:%S UTC")
-        raise Refused(f"the last signoff run ({run.date}) is older than commit {run.commit[:12]} "
+        raise Refused(f"{last_run} ({run.date}) is older than commit {run.commit[:12]} "
                       f"({committed}); run make check first")
 
     # inputs unchanged since the run
     inputs = run.report["inputs"]
     if not inputs:
-        raise Refused("report.json lists no inputs, so the run cannot be matched to this tree")
+        raise Refused(f"{run_name}/report.json lists no inputs, so the run cannot be matched to this tree")
     for path, digest in sorted(inputs.items()):
         file = root / path
         if not file.is_file():
-            raise Refused(f"input {path} of the last signoff run is missing now; run make check")
+            raise Refused(f"input {path} of {last_run} is missing now; run make check")
         if _sha256(file) != digest:
-            raise Refused(f"input {path} changed since the last signoff run; run make check")
+            raise Refused(f"input {path} changed since {last_run}; run make check")
     for cell, layout in config.layout.items():
         if not any(os.path.normpath(path) == os.path.normpath(layout) for path in inputs):
-            raise Refused(f"the layout {layout} of {cell} is not an input of the last signoff run")
+            raise Refused(f"the layout {layout} of {cell} is not an input of {last_run}")
 
     # tree unchanged since HEAD
     changed = changed_files(root, ignore=(MARKDOWN, PLOTS))
@@ -302,13 +321,13 @@ def check_run(root, config, run):
     rows = values_by_row(run)
     for name, entries in rows.items():
         if name not in config.rows:
-            raise Refused(f"values.csv holds row {name}, which {CONFIG} does not define")
+            raise Refused(f"{run_name}/spec/values.csv holds row {name}, which {config.source} does not define")
         row = config.rows[name]
         places = {entry["where"] for entry in entries}
         missing = [place for place in required_places(row, config)
                    if place not in places and not any(p.startswith(place + " ") for p in places)]
         if missing:
-            raise Refused(f"row {name} of the last signoff run lacks {', '.join(missing)}; "
+            raise Refused(f"row {name} of {last_run} lacks {', '.join(missing)}; "
                           f"run make check")
 
     # rows without values must be open or stretch
@@ -318,7 +337,7 @@ def check_run(root, config, run):
             continue
         item = items.get(name)
         if not item or "pending" not in item:
-            raise Refused(f"row {name} has no values in the last signoff run and is not open")
+            raise Refused(f"row {name} has no values in {last_run} and is not open")
 
     # values and report agree
     for name, entries in rows.items():
@@ -328,14 +347,14 @@ def check_run(root, config, run):
         if worst is None:
             continue
         if figure is None:
-            raise Refused(f"report.json has no figure for row {name}")
+            raise Refused(f"{run_name}/report.json has no figure for row {name}")
         if not math.isclose(worst, figure, rel_tol=1e-4, abs_tol=1e-9):
-            raise Refused(f"values.csv gives {worst:g} for row {name} and report.json {figure:g}; "
+            raise Refused(f"{run_name}: values.csv gives {worst:g} for row {name} and report.json {figure:g}; "
                           f"they are not from one run")
 
     # every drawn block was simulated from its extraction
     if not config.layout:
-        raise Refused(f"{CONFIG} gives no cell a layout, so no block was simulated from its extraction")
+        raise Refused(f"{config.source} gives no cell a layout, so no block was simulated from its extraction")
     for cell in config.layout:
         netlist = run.folder / "netlists" / f"{cell}.spice"
         if not netlist.is_file() or "extracted" not in netlist.read_text().splitlines()[0]:
@@ -504,6 +523,73 @@ def read_coils(root):
     # Ls1 returns to VSS through the current sense of M1
     coils = [(name.capitalize(), a, "VSS" if b.endswith("_RETURN") else b, *values[cell]) for name, a, b, cell in places]
     return coils, quality.groups()
+
+
+# frequencies of the fitted models' figures, and the sweep for their self-resonance
+DRAWN_L_LOW = 1e9
+DRAWN_SWEEP = np.linspace(0.5e9, 30e9, 2951)
+MODEL_HEADER = re.compile(r"^\*\s*Generated by .*? from (\S+) of (.+), fit at commit (.+?)\s*$")
+
+
+def read_drawn_coil(root, name, drawn):
+    """Figures of one committed fitted model at the typical corner, seen from A with B on VSS."""
+    file = f"{DRAWN_MODELS}/{name}.spice"
+    path = Path(root) / file
+    if not path.is_file():
+        raise Refused(f"{file} is missing; make coilfit writes it")
+    lines = path.read_text().splitlines()
+    source = MODEL_HEADER.match(lines[0]) if lines else None
+    if not source:
+        raise Refused(f"{file}: the first line does not name the EM run and the commit of the fit")
+    if not any(re.match(rf"^\.subckt\s+{name}\s+A\s+B\s+VSS\s*$", line, re.IGNORECASE) for line in lines):
+        raise Refused(f"{file}: no .subckt {name} A B VSS")
+    try:
+        params, size = coilfit.read_spice(path)
+    except (ValueError, IndexError) as error:
+        raise Refused(f"{file}: {error}") from None
+    missing = [key for key in ("r1", "r2", *coilfit.NAMES) if key not in params]
+    if missing or set(size) != {"w", "s", "d", "nr_r"}:
+        raise Refused(f"{file}: the model lacks {', '.join(missing) or 'its drawn size'}")
+    bad = [key for key, value in params.items() if not (math.isfinite(value) and value > 0)]
+    if bad:
+        raise Refused(f"{file}: {', '.join(bad)} is not a positive number")
+    if any(key not in drawn or not math.isclose(size[key], drawn[key], rel_tol=1e-6) for key in size):
+        fitted, table = (" ".join(f"{key}={value:g}" for key, value in sorted(item.items())) for item in (size, drawn))
+        raise Refused(f"{file} was fitted to {fitted}, but {COIL_SCRIPT} draws {table}; "
+                      f"run make em and make coilfit")
+
+    at = np.array([DRAWN_L_LOW, CENTRE])
+    spot = coilfit.figures(at, coilfit.y_params(params, at))
+    resonance = coilfit.self_resonance(DRAWN_SWEEP, coilfit.y_params(params, DRAWN_SWEEP))
+    return {
+        "size": size,
+        "l_low": float(spot["l"][0]),
+        "l_centre": float(spot["l"][1]),
+        "q_centre": float(spot["q"][1]),
+        "resonance": None if resonance is None else float(resonance),
+        "rdc": coilfit.dc_figures(params)["r"],
+        "file": file,
+        "em_file": source.group(1),
+        "em_run": source.group(2),
+        "fit_commit": source.group(3),
+    }
+
+
+def read_drawn_coils(root):
+    """The drawn coils' fitted models in coil order, checked against the sizes that the layout draws."""
+    script = Path(root) / COIL_SCRIPT
+    try:
+        drawn = coilfit.drawn_sizes(script)
+    except (OSError, SyntaxError, ValueError) as error:
+        raise Refused(f"cannot read the COILS table of {COIL_SCRIPT}: {error}") from None
+    if sorted(drawn) != sorted(coilfit.COILS):
+        raise Refused(f"{COIL_SCRIPT} draws {', '.join(sorted(drawn))}, not {', '.join(coilfit.COILS)}")
+    coils = {}
+    for name in coilfit.COILS:
+        coils[name] = read_drawn_coil(root, name, drawn[name])
+        progress(f"{name}: {coils[name]['l_centre'] * 1e9:.2f} nH and Q {coils[name]['q_centre']:.2f} "
+                 f"at 4 GHz on {coils[name]['file']}")
+    return coils
 
 
 def read_package(root):

@@ -9,11 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .coilfit import COILS as COIL_BLOCKS
 from .datasheet_data import (CENTRE, CORE_VIEW, GENERATOR_PLAIN, PASSBAND, TONE_BOUND_DB,
                              TONE_REFERENCE_DBM, TONE_SWEEP, Refused)
 
 FIGURE_PIXELS = (640, 420)
 BLOCKS = ("aalsig_core", "injector", "detector")
+LAYOUT_HEIGHT = 640
 FIGURE_DPI = 100
 
 def _figure():
@@ -185,27 +187,29 @@ def _block_picture(root, python, cell, raw):
 
 
 def draw_layout(root, path, stamp):
-    """Draw every drawn block side by side and return their sizes in um."""
+    """Draw the coils in a row above the blocks and return every size in um."""
     python = os.environ.get("PYTHON_EXE")
     if not python:
         raise Refused("PYTHON_EXE is not set; it must name a Python with the klayout module")
     import matplotlib.image
 
-    # one panel a block, each framed with its size, then the stamp under all three
+    # one panel a cell, coils on top as they are placed, then the stamp under all six
     plt, figure, _ = _figure()
     figure.clf()
+    figure.set_size_inches(FIGURE_PIXELS[0] / FIGURE_DPI, LAYOUT_HEIGHT / FIGURE_DPI)
     sizes = {}
-    for index, cell in enumerate(BLOCKS, start=1):
+    cells = COIL_BLOCKS + BLOCKS
+    for index, cell in enumerate(cells, start=1):
         raw = path.with_name(f"layout_{cell}_raw.png")
         sizes[cell] = _block_picture(root, python, cell, raw)
-        axes = figure.add_subplot(1, len(BLOCKS), index)
+        axes = figure.add_subplot(2, len(BLOCKS), index)
         axes.imshow(matplotlib.image.imread(str(raw)), interpolation="nearest")
         axes.set_axis_off()
         axes.set_title(f"{cell}\n{sizes[cell][0]:g} x {sizes[cell][1]:g} um", fontsize=8)
         raw.unlink()
-    title = "Drawn blocks of Aalsig"
+    title = "Drawn coils and blocks of Aalsig, each at its own scale"
     figure.suptitle(title, fontsize=10)
-    gds = ", ".join(f"build/layout/{cell}.gds" for cell in BLOCKS)
-    _save(plt, figure, path, stamp, f"{gds} of the {stamp['run']}. View: drawn blocks",
-          title, margins=(0.02, 0.98, 0.86, 0.14))
-    return sizes
+    gds = ", ".join(f"{cell}.gds" for cell in cells)
+    _save(plt, figure, path, stamp, f"{gds} in build/layout, of the {stamp['run']}. View: drawn blocks",
+          title, margins=(0.02, 0.98, 0.9, 0.09))
+    return {cell: sizes[cell] for cell in BLOCKS + COIL_BLOCKS}

@@ -18,9 +18,10 @@ PNG = ROOT / "doc/layout.png"
 PIXELS = 900
 
 # Layers drawn, bottom to top: NWell, Activ, GatPoly, the resistors, Metal1 to Metal5, MIM, TopMetal1,
-# and the label texts. A resistor's body is PolyRes, not GatPoly, with RES over rsil and SalBlock over rppd.
+# TopMetal2 (the coils' spirals), and the label texts. A resistor's body is PolyRes, not GatPoly, with
+# RES over rsil and SalBlock over rppd.
 SHOWN = [(31, 0), (1, 0), (5, 0), (128, 0), (24, 0), (28, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0),
-         (36, 0), (126, 0), (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)]
+         (36, 0), (126, 0), (134, 0), (8, 25), (10, 25), (30, 25), (50, 25), (67, 25), (126, 25)]
 
 
 def shown_path(path):

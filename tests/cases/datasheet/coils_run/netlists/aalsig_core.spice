@@ -1,0 +1,3 @@
+* aalsig_core, extracted by Magic
+.subckt aalsig_core
+.ends aalsig_core

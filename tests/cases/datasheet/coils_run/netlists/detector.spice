@@ -1,0 +1,3 @@
+* detector, extracted by the project
+.subckt detector
+.ends detector

@@ -1,0 +1,3 @@
+* injector, extracted by Magic
+.subckt injector
+.ends injector

@@ -1,0 +1,3 @@
+* ld1, extracted by the project
+.subckt ld1
+.ends ld1

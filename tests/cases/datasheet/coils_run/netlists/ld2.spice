@@ -1,0 +1,3 @@
+* ld2, extracted by the project
+.subckt ld2
+.ends ld2
