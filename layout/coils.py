@@ -10,7 +10,7 @@ from pathlib import Path
 # symmetric spiral, more than the oxide under it, sets their self-resonance.
 COILS = {
     "ls1": {"w": 6.0, "s": 2.1, "d": 114.0, "nr_r": 5},
-    "ld1": {"w": 4.0, "s": 5.0, "d": 261.0, "nr_r": 3},
+    "ld1": {"w": 6.0, "s": 5.0, "d": 266.0, "nr_r": 3},
     "ld2": {"w": 5.0, "s": 5.0, "d": 175.0, "nr_r": 3},
 }
 
