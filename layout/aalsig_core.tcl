@@ -7,24 +7,24 @@ set m1_w 5.0;   set m1_l 0.13;  set m1_nf 24
 set m2_w 5.0;   set m2_l 0.13;  set m2_nf 20
 set cin_side 58.0
 set cg1_side 58.0
-set cmid_side 15.92
-set cout_side 33.06
+set cmid_side 15.45
+set cout_side 41.84
 set csn_side 8.2
 set c5_side 75.0
 set c6_side 75.0
 set c7_side 75.0
 set rg1_w 0.5;  set rg1_l 142.0
 set rg2_w 0.5;  set rg2_l 726.0; set rg2_bars 11
-set rdq1_w 2.0; set rdq1_l 1.99
-set rdq2_w 2.0; set rdq2_l 1.53
+set rdq1_w 2.0; set rdq1_l 1.88
+set rdq2_w 2.0; set rdq2_l 1.89
 set rsn_w 8.0;  set rsn_l 4.4
 set rs2_w 50.0; set rs2_l 0.5
 set rf1_w 20.0; set rf1_l 0.5
 set rf2_w 40.0; set rf2_l 0.5
 set r8_w 70.0;  set r8_l 0.5
 set mp_w 20.0;      set mp_l 0.5;   set mp_nf 2
-set mpb1_w 160.7;   set mpb1_nf 16
-set mpb2_w 405.8;   set mpb2_nf 39
+set mpb1_w 184.24;   set mpb1_nf 16
+set mpb2_w 369.72;   set mpb2_nf 39
 set mpw_w 0.5;      set mpw_l 20.0
 set mn_l 1.0;       set mn1_w 4.0;  set mn2_w 16.0; set mn2_nf 4
 set mns_w 2.0;      set ms_w 1.0

@@ -8,7 +8,7 @@ x1 A B coil l=7.62n rdc=6.73
 .ends ls1
 
 .subckt ld1 A B VSS
-x1 A B coil l=6.58n rdc=10.32
+x1 A B coil l=6.55n rdc=6.77
 .ends ld1
 
 .subckt ld2 A B VSS

@@ -58,7 +58,7 @@ C {lab_pin.sym} 420 180 0 1 {name=l29 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 420 150 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {start-up, off in operation} 460 140 0 0 0.2 0.2 {}
 T {VB1 replica} 780 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPB1 l=0.5u w=160.7u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -200 0 0 {name=MPB1 l=0.5u w=184.24u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -170 0 1 {name=l31 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 780 -200 0 0 {name=l32 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 820 -230 0 1 {name=l33 sig_type=std_logic lab=VDD}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 820 70 0 1 {name=l39 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 820 130 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {about 24 x Ls1's 6.7 ohm at DC, 196 ohm with its contacts} 860 90 0 0 0.2 0.2 {}
 T {VB2 replica} 1180 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPB2 l=0.5u w=405.8u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPB2 l=0.5u w=369.72u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -170 0 1 {name=l41 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1180 -200 0 0 {name=l42 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1220 -230 0 1 {name=l43 sig_type=std_logic lab=VDD}

@@ -35,14 +35,14 @@ C {sg13g2_pr/cap_cmim.sym} 360 -150 0 0 {name=C2 model=cap_cmim w=58e-6 l=58e-6 
 C {lab_pin.sym} 360 -180 0 1 {name=l11 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 360 -120 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {Cg1 5 pF, grounds the CG gate} 390 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 580 -150 0 0 {name=C3 model=cap_cmim w=15.92e-6 l=15.92e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 -150 0 0 {name=C3 model=cap_cmim w=15.45e-6 l=15.45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 580 -180 0 1 {name=l13 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 580 -120 0 1 {name=l14 sig_type=std_logic lab=G2}
-T {Cmid 0.38 pF, divides with the CS input to unload D1} 610 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -300 50 0 0 {name=C4 model=cap_cmim w=33.06e-6 l=33.06e-6 m=1 spiceprefix=X}
+T {Cmid 0.36 pF, divides with the CS input to unload D1} 610 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -300 50 0 0 {name=C4 model=cap_cmim w=41.84e-6 l=41.84e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 20 0 1 {name=l15 sig_type=std_logic lab=D2}
 C {lab_pin.sym} -300 80 0 1 {name=l16 sig_type=std_logic lab=RFOUT}
-T {Cout 1.64 pF, series arm of the output match} -270 90 0 0 0.15 0.15 {}
+T {Cout 2.63 pF, series arm of the output match} -270 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/rsil.sym} -80 50 0 0 {name=R1 w=0.5e-6 l=142e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -80 20 0 1 {name=l17 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} -80 80 0 1 {name=l18 sig_type=std_logic lab=G1}
@@ -51,14 +51,14 @@ C {sg13g2_pr/rsil.sym} 140 50 0 0 {name=R2 w=0.5e-6 l=726e-6 model=rsil body=VSS
 C {lab_pin.sym} 140 20 0 1 {name=l19 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 140 80 0 1 {name=l20 sig_type=std_logic lab=G2}
 T {Rg2 10 kohm, keeps its noise off D1; 0.5 um wide to load G2 least} 170 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 360 50 0 0 {name=R3 w=2e-6 l=1.99e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 50 0 0 {name=R3 w=2e-6 l=1.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 20 0 1 {name=l21 sig_type=std_logic lab=VDD1}
 C {lab_pin.sym} 360 80 0 1 {name=l22 sig_type=std_logic lab=D1}
-T {Rdq1 294 ohm, sets Re(Z2) and the interstage Q; rppd tracks the bias} 390 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 580 50 0 0 {name=R4 w=2e-6 l=1.53e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Rdq1 278 ohm, sets Re(Z2) and the interstage Q; rppd tracks the bias} 390 90 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 580 50 0 0 {name=R4 w=2e-6 l=1.89e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 580 20 0 1 {name=l23 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 580 80 0 1 {name=l24 sig_type=std_logic lab=D2}
-T {Rdq2 234 ohm, output match with Ld2 and Cout} 610 90 0 0 0.15 0.15 {}
+T {Rdq2 280 ohm, output match with Ld2 and Cout} 610 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -300 250 0 0 {name=R5 w=50e-6 l=0.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 220 0 1 {name=l25 sig_type=std_logic lab=SR2}
 C {lab_pin.sym} -300 280 0 1 {name=l26 sig_type=std_logic lab=VSS}
