@@ -63,7 +63,7 @@ C {lab_pin.sym} 820 -170 0 1 {name=l31 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 780 -200 0 0 {name=l32 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 820 -230 0 1 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -200 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {sets M1 to 4.53 mA at tt} 860 -210 0 0 0.2 0.2 {}
+T {sets M1 to 5.11 mA at tt} 860 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -50 0 0 {name=MR1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -80 0 1 {name=l35 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 780 -50 0 0 {name=l36 sig_type=std_logic lab=VB1}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1220 -170 0 1 {name=l41 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1180 -200 0 0 {name=l42 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1220 -230 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -200 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {sets M2 to 8.3 mA at tt} 1260 -210 0 0 0.2 0.2 {}
+T {sets M2 to 7.6 mA at tt} 1260 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -50 0 0 {name=MR2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -80 0 1 {name=l45 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 1180 -50 0 0 {name=l46 sig_type=std_logic lab=VB2}

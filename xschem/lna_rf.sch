@@ -20,7 +20,7 @@ C {lab_pin.sym} -280 -180 0 1 {name=l1 sig_type=std_logic lab=D1}
 C {lab_pin.sym} -320 -150 0 0 {name=l2 sig_type=std_logic lab=G1}
 C {lab_pin.sym} -280 -120 0 1 {name=l3 sig_type=std_logic lab=S1}
 C {lab_pin.sym} -280 -150 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {CG, 38 mS plus 4 mS body at 4.6 mA} -270 -110 0 0 0.15 0.15 {}
+T {CG at 5.1 mA, its gm and the CS loading set the 50 ohm match} -270 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -80 -150 0 0 {name=M2 w=100u l=0.13u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 -180 0 1 {name=l5 sig_type=std_logic lab=D2}
 C {lab_pin.sym} -100 -150 0 0 {name=l6 sig_type=std_logic lab=G2}
