@@ -141,13 +141,15 @@ Sized for self-resonance alone, a drawn Ld1 of 4.7 nH put the D1 tank near 4.6 G
 
 ## NF and ripple on the drawn coils' models
 
-The retune holds every row of the specification on the lumped coils, with 1.24 dB of S21 left at ss_cold, but two rows of the configuration on the drawn coils stay open (signoff/pending). The committed models carry TopMetal2's 3800 ppm/K and the kit's rsil corner factor, so Ld1's 10.3 ohm becomes 14.3 ohm at ss_hot, and its loss at D1 sets the noise there. Its own capacitance raises the Q of the D1 tank at the same time, and most at -40 C, where the metal loses least. Three attempts were simulated on the decks of `signoff sim signoff/aalsig_coils.toml` with the extracted core (plain ngspice, the changed values written into the decks):
+The first retune held every row of the specification on the lumped coils, with 1.24 dB of S21 left at ss_cold, but two rows of the configuration on the drawn coils stayed open. The committed models carry TopMetal2's 3800 ppm/K and the kit's rsil corner factor, so Ld1's 10.3 ohm becomes 14.3 ohm at ss_hot, and its loss at D1 sets the noise there. Its own capacitance raises the Q of the D1 tank at the same time, and most at -40 C, where the metal loses least. The attempts were simulated on the decks of `signoff sim signoff/aalsig_coils.toml` with the extracted core (plain ngspice, the changed values written into the decks):
 
 1. The first retune, around coils estimated from a trial run and then a Ld1 of 4.7 nH, reached S21 of 10.6 dB at ss_cold with a ripple under 3 dB, but NF at ss_hot was 4.57 to 4.76 dB (see the note on the small Ld1).
 2. With Ld1 at 5.5 nH and Rdq1, Rdq2, Cmid, Cout and both bias currents searched by Nelder-Mead against fits without the metal's temperature coefficient, NF was 4.41 dB and the ripple 2.84 dB. On the committed models the same circuit gives NF 4.62 dB at ss_hot and a ripple of 3.11 dB at ss_cold, which is the landed design.
 3. More current in M1 (12 to 15 %) with less in M2 (7 %), Rdq1 of 320 to 330 ohm and Cmid of 15.0 to 15.4 um reached NF of 4.39 to 4.46 dB, but the ripple at ss_cold rose to 3.07 to 3.20 dB, S11 at ff_cold to -7.5 dB, and K behind the package at ff_cold fell to 0.92. Rdq1 alone at 330 ohm gave NF 4.47 dB with a ripple of 3.48 dB.
 
-A wider Ld1 (6 um instead of 4 um) would cut its DC resistance by about a third and is the next step. It needs a new EM run and a new fit.
+4. A wider Ld1 closed both rows, barely. At 6 um wide and 266 um inside, its DC resistance is 6.8 ohm instead of 10.3 ohm, while its effective inductance at 4 GHz (6.55 nH) and its self-resonance (8.7 GHz) hardly move (`make em`, 5 um mesh, 1076 s and 5.9 GB). With the old circuit it lowered NF at ss_hot only to 4.53 dB and raised the ripple at ss_cold to 3.29 dB, because the wider metal has more capacitance to the substrate and its single-ended Q at 4 GHz rose only from 9.9 to 10.8. A noise breakdown at 3 GHz, ss_hot, showed Rdq1 as the largest contributor (29 % of the output noise), Ld1 next (9.5 %) and Ls1 third (3 %). Nelder-Mead over Rdq1, Rdq2, Cmid, Cout and both bias currents on both coil models then gave the landed retune: Rdq1 278 ohm, Rdq2 280 ohm, Cmid 0.36 pF, Cout 2.63 pF, M1 at 5.11 mA and M2 at about 7.6 mA. `signoff sim` at commit 4621822 gives, on the drawn coils, NF 4.48 dB at ss_hot, a ripple of 2.92 dB at ss_cold, least S21 10.53 dB and S11 -7.45 dB at ff_cold, and K behind the package 1.12 at ff_cold.
+
+Three other coils were run and not taken. Ld1 at 8 um (5.2 ohm) had the same single-ended Q of 10.7, more capacitance and a self-resonance of 8.2 GHz, and its ripple was 0.25 dB worse. Ls1 of four turns at 5 um spacing reached 9.9 nH at 4 GHz with its self-resonance at 6.8 GHz, and Ls1 of three turns, 305 um inside, gave 8.2 nH and Q 9.1 at 4 GHz with the resonance at 7.6 GHz but no lower NF. Both Ls1 runs kept the coil's L rising as steeply towards 4 GHz as the landed five-turn Ls1. The margins left are thin (0.02 dB of NF and 0.08 dB of ripple), so a further step needs damping of D1 that does not add noise.
 
 ## The output snubber stays
 
