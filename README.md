@@ -25,7 +25,7 @@ Aalsig is a 3.0 to 5.0 GHz low-noise amplifier for the receive path of a sub-6 G
 
 ## Results
 
-Aalsig is signed off in two configurations that share the same drawn core, injector and detector and differ only in their coils. signoff/aalsig.toml holds the specification's locked rows with the specification's lumped coil, an inductance with a Q of 10 at 4 GHz, whose inductance is the drawn coil's effective value at 4 GHz (Ls1 7.62 nH, Ld1 6.58 nH, Ld2 3.84 nH) and whose DC resistance is the drawn coil's. signoff/aalsig_coils.toml holds every row of the specification again, as the project's own with the same limits, on the models fitted to the EM runs of the drawn coils (doc/coils.md). Both run the three drawn blocks from their capacitance extractions: the core and the injector as Magic extracts them, and the detector with each set of parallel fingers merged back into one device (`make fingers`, doc/layout.md). The top level adds the kit's 2 kV diode pairs on the pads and the estimated wire loads of the runs between the blocks, the coils and the pads, and the benches add their own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C).
+Aalsig is signed off in two configurations that share the same drawn core, injector and detector and differ only in their coils. signoff/aalsig.toml holds the specification's locked rows with the specification's lumped coil, an inductance with a Q of 10 at 4 GHz, whose inductance is the drawn coil's effective value at 4 GHz (Ls1 7.62 nH, Ld1 6.55 nH, Ld2 3.84 nH) and whose DC resistance is the drawn coil's. signoff/aalsig_coils.toml holds every row of the specification again, as the project's own with the same limits, on the models fitted to the EM runs of the drawn coils (doc/coils.md). Both run the three drawn blocks from their capacitance extractions: the core and the injector as Magic extracts them, and the detector with each set of parallel fingers merged back into one device (`make fingers`, doc/layout.md). The top level adds the kit's 2 kV diode pairs on the pads and the estimated wire loads of the runs between the blocks, the coils and the pads, and the benches add their own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C).
 
 Every figure below comes from one run of `make check` at commit fc243b4. The commits after it put RR1 on the 5 nm grid (1.241 to 1.24 um), aimed the Ld1 slip at s21_band, and changed documents.
 
@@ -92,10 +92,10 @@ Aalsig is placed on a chip as three blocks and three coils, each with a GDS and 
 | injector | 17.58 x 64.80 | the test pad's termination, the switch and the series resistor into S1 |
 | detector | 263.39 x 147.10 | the rectifier, its replica, the difference stages, the op-amp and the output filter |
 | ls1 | 331.16 x 332.03 | Ls1, the kit's inductor2 of five turns, 6 um wide, with its substrate-tie ring |
-| ld1 | 445.32 x 446.19 | Ld1, three turns, 4 um wide and 5 um apart, with its ring |
+| ld1 | 462.32 x 463.19 | Ld1, three turns, 6 um wide and 5 um apart, with its ring |
 | ld2 | 365.32 x 366.19 | Ld2, three turns, 5 um wide and 5 um apart, with its ring |
 
-The three blocks take 0.130 mm2 and the coils 0.442 mm2, so the whole IP takes 0.573 mm2. The injector sits above the core's S1 pin and the detector right of its RFOUT pin. S1, D1 and D2 leave the core's upper edge, and the coils stand in a row above it, Ls1 over S1, Ld1 over D1 and Ld2 over D2, with their pins A and B on their lower edges (doc/layout.md, doc/coils.md). The pads and the runs between the blocks and coils are modelled in spice/aalsig.spice. RFIN, RFOUT, TESTIN, TEST_EN and VDET each carry the kit's diodevdd_2kv and diodevss_2kv pair, about 55 fF a pad. The chip's supply clamp between VDD and VSS is outside the IP, and the integrator provides it.
+The three blocks take 0.130 mm2 and the coils 0.458 mm2, so the whole IP takes 0.588 mm2. The injector sits above the core's S1 pin and the detector right of its RFOUT pin. S1, D1 and D2 leave the core's upper edge, and the coils stand in a row above it, Ls1 over S1, Ld1 over D1 and Ld2 over D2, with their pins A and B on their lower edges (doc/layout.md, doc/coils.md). The pads and the runs between the blocks and coils are modelled in spice/aalsig.spice. RFIN, RFOUT, TESTIN, TEST_EN and VDET each carry the kit's diodevdd_2kv and diodevss_2kv pair, about 55 fF a pad. The chip's supply clamp between VDD and VSS is outside the IP, and the integrator provides it.
 
 ## Logic
 

@@ -31,10 +31,10 @@ The start-up circuit is MPW, MNS and MS. MPW is a long, weak PMOS that pulls the
 | MPW | pmos w=0.5u l=20u | weak pull-up, under 1.4 uA |
 | MNS | nmos w=2u l=1u | senses MN1 current, overrides MPW |
 | MS | nmos w=1u l=1u | start-up device, off in operation |
-| MPB1 | pmos w=160.7u l=0.5u ng=16 | sets M1 to 4.53 mA at tt |
+| MPB1 | pmos w=184.24u l=0.5u ng=16 | sets M1 to 5.11 mA at tt |
 | MR1 | nmos w=5u l=0.13u ng=1 | one M1 finger, N1 = 24 |
 | RR1 | rppd w=2u l=1.24u | about 196 ohm with its contacts, for 24 x Ls1's 6.73 ohm at DC |
-| MPB2 | pmos w=405.8u l=0.5u ng=39 | sets M2 to 8.3 mA at tt |
+| MPB2 | pmos w=369.72u l=0.5u ng=39 | sets M2 to about 7.6 mA at tt |
 | MR2 | nmos w=5u l=0.13u ng=1 | one M2 finger, N2 = 20 |
 | RR2 | rsil w=2.5u l=0.5u | about 5 ohm, 20 x Rs2 |
 | MPD | pmos w=20u l=0.5u ng=2 | one unit, 20 uA into IDET |

@@ -7,21 +7,21 @@ Each coil is simulated once as a two-port with gds2palace and Palace, and a mode
 | Coil | Connects | w (um) | s (um) | d (um) | Turns | Outer diameter (um) | Block (um) | DC resistance (ohm) |
 |------|----------|--------|--------|--------|-------|---------------------|------------|---------------------|
 | Ls1 | S1 to VSS | 6 | 2.1 | 114 | 5 | 190.8 | 331.16 x 332.03 | 6.73 (1.22 in vias) |
-| Ld1 | VDD1 to D1 | 4 | 5 | 261 | 3 | 305.0 | 445.32 x 446.19 | 10.32 (1.65 in vias) |
+| Ld1 | VDD1 to D1 | 6 | 5 | 266 | 3 | 322.0 | 462.32 x 463.19 | 6.77 (0.73 in vias) |
 | Ld2 | VDD2 to D2 | 5 | 5 | 175 | 3 | 225.0 | 365.32 x 366.19 | 6.80 (1.65 in vias) |
 
 The sizes are the COILS table of layout/coils.py, and d is the inner diameter across the flats of the innermost turn. The DC resistance is computed from the layout as described under the model below.
 
 ## Sizes
 
-In the kit's symmetric spiral the neighbouring turns belong to opposite halves of the winding, so the capacitance between them carries much of the coil's voltage and sets the self-resonance more than the oxide does. Ld1 and Ld2 therefore have three turns 5 um apart, which puts Ld1's self-resonance at 9.0 GHz and Ld2's at 13.0 GHz. Ld1 is 5.5 nH at 1 GHz so that, with its own capacitance added to that of D1, the D1 tank stays near 4.1 GHz. A first Ld1 of 4.7 nH took the tank to about 4.6 GHz and NF at 3 GHz up by 0.6 dB (doc/failures.md). Ls1 keeps five turns 2.1 um apart. Its 6.9 GHz self-resonance only adds to the capacitance at S1, which Ls1 resonates near the band's lower edge. A sizing estimate calibrated on the EM runs puts the best Q seen from one end of a 5.5 nH inductor2 near 9.5, against 8.9 for this one, so Ls1 was not drawn again.
+In the kit's symmetric spiral the neighbouring turns belong to opposite halves of the winding, so the capacitance between them carries much of the coil's voltage and sets the self-resonance more than the oxide does. Ld1 and Ld2 therefore have three turns 5 um apart, which puts Ld1's self-resonance at 8.7 GHz and Ld2's at 13.0 GHz. Ld1 is 5.4 nH at 1 GHz so that, with its own capacitance added to that of D1, the D1 tank stays near 4 GHz. A first Ld1 of 4.7 nH took the tank to about 4.6 GHz and NF at 3 GHz up by 0.6 dB. Ld1 is 6 um wide, which gives it 6.8 ohm at DC instead of the 10.3 ohm of a 4 um winding and brought NF at ss_hot under its limit. An 8 um winding had no better Q from one end, because its capacitance to the substrate grows with it (doc/failures.md). Ls1 keeps five turns 2.1 um apart. Its 6.9 GHz self-resonance only adds to the capacitance at S1, which Ls1 resonates near the band's lower edge. A sizing estimate calibrated on the EM runs puts the best Q seen from one end of a 5.5 nH inductor2 near 9.5, against 8.9 for this one, so Ls1 was not drawn again.
 
 Each configuration carries its own inductances. The lumped coil of signoff/aalsig.toml (spice/coils.spice) takes the drawn coil's effective inductance at 4 GHz seen from A with B grounded, its own capacitance included, and the drawn coil's DC resistance, so that both put their tanks at the same frequency at 4 GHz:
 
 | Coil | Drawn, L at 1 GHz (nH) | Drawn, effective L at 4 GHz (nH) | Lumped L (nH) | DC resistance of both (ohm) |
 |------|------------------------|----------------------------------|---------------|-----------------------------|
 | Ls1 | 5.62 | 7.62 | 7.62 | 6.73 |
-| Ld1 | 5.53 | 6.58 | 6.58 | 10.32 |
+| Ld1 | 5.42 | 6.55 | 6.55 | 6.77 |
 | Ld2 | 3.58 | 3.84 | 3.84 | 6.80 |
 
 ## Electromagnetic runs
@@ -54,7 +54,7 @@ The four series resistors carry tc1 = 3800 ppm/K (TC1RSTM2 of the process specif
 
 ## Results
 
-Every figure in this section comes from `make coilfit` at commit 1d618fe, on build/em/ls1.s2p of `make em` at commit 9ea5295 and on build/em/ld1.s2p and build/em/ld2.s2p of runs of layout/em_coils.py on the sizes that commit 1d618fe sets, the same script and settings as `make em`. L and Q are seen from A with B on VSS. The capacitance at A is Im(Y11 + Y21)/ω and the one at B Im(Y22 + Y12)/ω, so it is the shunt branch of each end in the pi equivalent of the whole coil. The EM runs start at 0.5 GHz, and the model's DC row gives its limit as the frequency falls. A negative L above the self-resonance means that the coil looks capacitive from A.
+Every figure in this section comes from `make coilfit` at commit 8027b00, on build/em/ls1.s2p of `make em` at commit 9ea5295, on build/em/ld2.s2p of a run of layout/em_coils.py on the sizes that commit 1d618fe sets, and on build/em/ld1.s2p of a run on the sizes that commit e919e59 sets, both with the same script and settings as `make em`. L and Q are seen from A with B on VSS. The capacitance at A is Im(Y11 + Y21)/ω and the one at B Im(Y22 + Y12)/ω, so it is the shunt branch of each end in the pi equivalent of the whole coil. The EM runs start at 0.5 GHz, and the model's DC row gives its limit as the frequency falls. A negative L above the self-resonance means that the coil looks capacitive from A.
 
 ### Ls1
 
@@ -74,13 +74,13 @@ Every figure in this section comes from `make coilfit` at commit 1d618fe, on bui
 
 | Frequency | L EM (nH) | L fit (nH) | Q EM | Q fit | C at A EM (fF) | C at A fit (fF) | C at B EM (fF) | C at B fit (fF) |
 |-----------|-----------|------------|------|-------|----------------|-----------------|----------------|-----------------|
-| DC | | 5.385 | | 0 | | 41.6 | | 40.4 |
-| 1 GHz | 5.532 | 5.368 | 4.82 | 3.19 | 59.2 | 40.3 | 59.6 | 41.2 |
-| 3 GHz | 6.032 | 5.924 | 9.85 | 8.38 | 40.5 | 38.9 | 40.8 | 39.9 |
-| 4 GHz | 6.584 | 6.514 | 9.88 | 9.47 | 38.0 | 38.2 | 38.2 | 39.0 |
-| 5 GHz | 7.486 | 7.475 | 8.76 | 9.08 | 36.8 | 37.4 | 37.0 | 38.3 |
-| 10 GHz | -16.115 | -15.620 | -2.13 | -2.09 | 35.7 | 34.9 | 35.9 | 36.0 |
-| 20 GHz | 0.383 | 0.391 | 0.83 | 0.76 | 41.0 | 42.8 | 40.2 | 25.1 |
+| DC | | 5.229 | | 0 | | 69.9 | | 73.7 |
+| 1 GHz | 5.423 | 5.230 | 6.31 | 4.67 | 67.2 | 61.4 | 67.9 | 59.1 |
+| 3 GHz | 5.949 | 5.826 | 11.46 | 10.52 | 44.6 | 44.8 | 45.0 | 46.1 |
+| 4 GHz | 6.546 | 6.467 | 10.80 | 10.66 | 41.9 | 42.6 | 42.2 | 43.9 |
+| 5 GHz | 7.547 | 7.547 | 9.01 | 9.21 | 40.5 | 41.5 | 40.8 | 42.4 |
+| 10 GHz | -11.541 | -10.439 | -2.86 | -2.65 | 39.4 | 39.7 | 39.8 | 38.0 |
+| 20 GHz | 0.781 | 1.280 | 1.13 | 2.02 | 45.9 | 36.4 | 45.4 | 38.1 |
 
 ![Ld1, L and Q from A with B on VSS, EM run and fit](coils/L_ld1.png)
 
@@ -105,12 +105,12 @@ The self-resonance is seen from A with B on VSS. The Y error is the norm of the 
 | Coil | Self-resonance EM (GHz) | Self-resonance fit (GHz) | Worst Y error 3 to 5 GHz | Worst Y error 10 to 20 GHz | Worst L and Q error 3 to 5 GHz |
 |------|-------------------------|--------------------------|--------------------------|----------------------------|--------------------------------|
 | Ls1 | 6.93 | 6.92 | 0.72 % | 5.83 % at 14.6 GHz | 0.56 % and 1.9 % |
-| Ld1 | 9.03 | 8.97 | 3.45 % | 17.01 % at 20.0 GHz | 1.79 % and 14.9 % |
+| Ld1 | 8.68 | 8.56 | 2.32 % | 21.40 % at 20.0 GHz | 2.07 % and 8.2 % |
 | Ld2 | 13.03 | 12.95 | 2.34 % | 8.86 % at 20.0 GHz | 1.35 % and 12.8 % |
 
-The EM runs put less resistance in the metal than it has. At 0.5 GHz their series resistance (the real part of -1/Y21) is 5.29, 6.74 and 4.99 ohm for Ls1, Ld1 and Ld2, against 6.73, 10.32 and 6.80 ohm of metal at DC. The 'surface' conductor model is not valid where the skin depth is near the metal's thickness (3.7 um at 0.5 GHz against 3 um of TopMetal2), and the narrow coils Ld1 and Ld2 lose most by it. The fit holds the DC resistance, so its Q is lower than the EM run's below the band and in its lower half, by up to 15 % at 3 GHz for Ld1 and 13 % for Ld2. gds2palace's notes put the peak Q of 'surface' 18 to 30 % high on coils like these, so the fitted Q is the more cautious of the two.
+The EM runs put less resistance in the metal than it has. At 0.5 GHz their series resistance (the real part of -1/Y21) is 5.29, 4.90 and 4.99 ohm for Ls1, Ld1 and Ld2, against 6.73, 6.77 and 6.80 ohm of metal at DC. The 'surface' conductor model is not valid where the skin depth is near the metal's thickness (3.7 um at 0.5 GHz against 3 um of TopMetal2), and the narrow Ld2 loses most by it. The fit holds the DC resistance, so its Q is lower than the EM run's below the band and in its lower half, by up to 8 % at 3 GHz for Ld1 and 13 % for Ld2. gds2palace's notes put the peak Q of 'surface' 18 to 30 % high on coils like these, so the fitted Q is the more cautious of the two.
 
-The same conflict costs Ld1 and Ld2 their substrate dispersion. The EM runs give 59 fF (Ld1) and 47 fF (Ld2) at each end at 1 GHz, falling to 38 and 30 fF at 4 GHz, while the fit holds the 4 GHz value down to DC. A substrate network that followed the fall would add loss below the band, where the fit's Q is already low, and the fit gives it up to hold the band. At 1 GHz, therefore, Ld1 carries 19 fF and Ld2 13 fF less at each end than its EM run, and the difference is gone by 4 GHz.
+The same conflict costs Ld1 and Ld2 their substrate dispersion. The EM runs give 67 fF (Ld1) and 47 fF (Ld2) at each end at 1 GHz, falling to 42 and 30 fF at 4 GHz. The fit of Ld2 holds the 4 GHz value down to DC, because a substrate network that followed the fall would add loss below the band, where the fit's Q is already low. At 1 GHz, therefore, Ld2 carries 13 fF less at each end than its EM run, and Ld1 6 to 9 fF less, and the difference is gone by 4 GHz.
 
 Several elements settle on their bounds (1 mohm, 0.001 fF or 5 pF). Such a branch then plays no part, and the two sections are not equal halves of the spiral. The element values are a fit, not a description of the layout.
 
@@ -118,29 +118,29 @@ The fitted elements at the typical corner, as spice/drawn/COIL.spice holds them:
 
 | Element | Ls1 | Ld1 | Ld2 |
 |---------|------|------|------|
-| r1 (ohm) | 3.363 | 5.159 | 3.402 |
-| r2 (ohm) | 3.363 | 5.159 | 3.402 |
-| l1 (nH) | 1.431 | 3.15 | 1.765 |
+| r1 (ohm) | 3.363 | 3.387 | 3.402 |
+| r2 (ohm) | 3.363 | 3.387 | 3.402 |
+| l1 (nH) | 1.431 | 2.248 | 1.765 |
 | lskin1 (nH) | 8.708 | 200 | 200 |
 | rskin1 (ohm) | 1420 | 0.001 | 0.001 |
-| cs1 (fF) | 0.001 | 55.56 | 0.001 |
-| l2 (nH) | 4.001 | 2.235 | 1.736 |
+| cs1 (fF) | 0.001 | 0.001 | 0.001 |
+| l2 (nH) | 4.001 | 2.981 | 1.736 |
 | lskin2 (nH) | 176.6 | 200 | 200 |
 | rskin2 (ohm) | 0.001 | 0.001 | 0.001 |
-| cs2 (fF) | 106.8 | 0.001 | 48.14 |
-| cox_a (fF) | 46.64 | 34.91 | 26.46 |
-| rsub_a (ohm) | 879.4 | 60.45 | 13.7 |
+| cs2 (fF) | 106.8 | 64.42 | 48.14 |
+| cox_a (fF) | 46.64 | 39.28 | 26.46 |
+| rsub_a (ohm) | 879.4 | 13.5 | 13.7 |
 | csub_a (fF) | 53.54 | 0.001 | 0.001 |
-| cox_m (fF) | 36.4 | 13.32 | 15.96 |
-| rsub_m (ohm) | 3.916e+04 | 2176 | 2137 |
+| cox_m (fF) | 36.4 | 61.21 | 15.96 |
+| rsub_m (ohm) | 3.916e+04 | 2019 | 2137 |
 | csub_m (fF) | 0.001 | 0.001 | 0.001 |
-| cox_b (fF) | 47.17 | 33.69 | 27.11 |
-| rsub_b (ohm) | 813.3 | 14.6 | 41.89 |
-| csub_b (fF) | 51.75 | 0.001 | 0.001 |
+| cox_b (fF) | 47.17 | 43.11 | 27.11 |
+| rsub_b (ohm) | 813.3 | 90.89 | 41.89 |
+| csub_b (fF) | 51.75 | 120.4 | 0.001 |
 
 ## Mesh
 
-Ld1 was run again at a 3 um mesh (`make em-fine`). In the band the two meshes agree closely, and they part only near 20 GHz, where the coil is past its self-resonance and its admittance is small:
+The Ld1 of the first retune (4 um wide, 261 um inside) was run again at a 3 um mesh (`make em-fine` at commit e53de6e). The run was not repeated for the wider Ld1, so the table below is the mesh study of that coil, made with the same script and settings. In the band the two meshes agree closely, and they part only near 20 GHz, where the coil is past its self-resonance and its admittance is small:
 
 | Figure | 5 um mesh | 3 um mesh |
 |--------|-----------|-----------|
@@ -157,11 +157,12 @@ The cost of each run, read from Palace's own log, with the machine shared by oth
 | Run | Mesh | Processes | Wall time | Peak memory |
 |-----|------|-----------|-----------|-------------|
 | Ls1 | 5 um | 4 | 813 s | 4.9 GB |
-| Ld1 | 5 um | 3 | 1340 s | 5.7 GB |
+| Ld1, 6 um wide | 5 um | 4 | 1076 s | 5.9 GB |
+| Ld1, 4 um wide | 5 um | 3 | 1340 s | 5.7 GB |
 | Ld2 | 5 um | 3 | 1101 s | 4.5 GB |
-| Ld1 | 3 um | 4 | 1440 s | 9.6 GB |
+| Ld1, 4 um wide | 3 um | 4 | 1440 s | 9.6 GB |
 
-The 5 um runs of Ld1 and Ld2 were made with layout/em_coils.py at the sizes of commit 1d618fe, and the 3 um run of Ld1 by `make em-fine` at commit e53de6e.
+The 5 um runs of the 4 um Ld1 and of Ld2 were made with layout/em_coils.py at the sizes of commit 1d618fe, the run of the 6 um Ld1 at the sizes of commit e919e59, and the 3 um run by `make em-fine` at commit e53de6e.
 
 ## Sign-off
 

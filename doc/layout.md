@@ -8,7 +8,7 @@ Aalsig is placed on a chip as three drawn blocks: the core, the test-tone inject
 | injector | layout/injector.tcl | signoff/injector.toml | 17.58 x 64.80 | 1,139 |
 | detector | layout/detector.tcl | signoff/detector.toml | 263.39 x 147.10 | 38,745 |
 
-The three blocks take 129,884 um2, or 0.130 mm2. The sizes are the figures CELL.area_um2 of `signoff run` on each configuration and the sizes that layout/plot_layout.py prints from each GDS. The coils ls1 (331.16 x 332.03 um), ld1 (445.32 x 446.19 um) and ld2 (365.32 x 366.19 um) are blocks of their own, drawn by layout/coils.py, and take 0.442 mm2 more, so the whole IP takes 0.573 mm2. The pads with their ESD diodes and the runs between the blocks lie outside these areas.
+The three blocks take 129,884 um2, or 0.130 mm2. The sizes are the figures CELL.area_um2 of `signoff run` on each configuration and the sizes that layout/plot_layout.py prints from each GDS. The coils ls1 (331.16 x 332.03 um), ld1 (462.32 x 463.19 um) and ld2 (365.32 x 366.19 um) are blocks of their own, drawn by layout/coils.py, and take 0.458 mm2 more, so the whole IP takes 0.588 mm2. The pads with their ESD diodes and the runs between the blocks lie outside these areas.
 
 ## Placing the blocks
 

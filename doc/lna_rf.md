@@ -24,7 +24,7 @@ M1 runs at about 40 mS, well above the 20 mS that a plain 1/gm match would allow
 
 Re(Zin1) = ((Rds1 + R2)^2 + X2^2) / ((1 + gm1 Rds1)(Rds1 + R2)), with Z2 = R2 + jX2.
 
-The numbers below are at tt and 4 GHz on the extracted core. They come from plain ngspice on the tt deck that `signoff sim signoff/aalsig.toml sparams --corner tt` writes. The 24 fingers of M1 were probed for gm, gmb and gds at the operating point. Z2 was read with an AC current into D1 and the fingers of M1 removed, so it holds no capacitance of M1. Zin1 was read with an AC current into S1, with Ls1 replaced by a 1 H choke in series with the coil's 17.6 ohm, which keeps the bias, and with RFIN left open.
+The numbers below are at tt and 4 GHz on the extracted core. They come from plain ngspice on the tt deck that `signoff sim signoff/aalsig.toml sparams --corner tt` writes. The 24 fingers of M1 were probed for gm, gmb and gds at the operating point. They describe the design before the retunes for the drawn coils, with M1 at 4.55 mA, and were not measured again. After the second retune the fingers give gm1 + gmb1 of 45 mS at 5.11 mA (the nf deck of `signoff sim signoff/aalsig_coils.toml --corner tt` at commit 4621822, probed at its operating point). Z2 was read with an AC current into D1 and the fingers of M1 removed, so it holds no capacitance of M1. Zin1 was read with an AC current into S1, with Ls1 replaced by a 1 H choke in series with the coil's 17.6 ohm, which keeps the bias, and with RFIN left open.
 
 | Quantity | Value |
 |----------|-------|
@@ -77,24 +77,24 @@ Each stage has its own filtered supply. Rf1 (10 ohm) feeds VDD1 and Rf2 (5 ohm) 
 
 ## Retune for the drawn coils
 
-The drawn coils bring 30 to 40 fF of their own to S1, D1 and D2, which raises the Q of both tanks and takes gain from the band's edges, and Ld1's metal loads D1. The amplifier was retuned on both coil models at once: Rs2 and its replica RR2 became rsil, which removes M2's degeneration, M2's current rose from 7.2 to 8.3 mA, Rdq1 fell to 294 ohm, Rdq2 rose to 234 ohm, Cmid fell to 0.38 pF and Cout rose to 1.64 pF. The figures of both configurations are in the README.
+The drawn coils bring 30 to 40 fF of their own to S1, D1 and D2, which raises the Q of both tanks and takes gain from the band's edges, and Ld1's metal loads D1. The amplifier was retuned on both coil models at once: Rs2 and its replica RR2 became rsil, which removes M2's degeneration, M2's current rose from 7.2 to 8.3 mA, Rdq1 fell to 294 ohm, Rdq2 rose to 234 ohm, Cmid fell to 0.38 pF and Cout rose to 1.64 pF. With Ld1 drawn 6 um wide, a second retune moved M1 from 4.53 to 5.11 mA and M2 from 8.3 to about 7.6 mA, set Rdq1 to 278 ohm and Rdq2 to 280 ohm, Cmid to 0.36 pF and Cout to 2.63 pF. Rdq1 is the largest source of noise at the band's lower edge, so the wider coil's lower loss was spent on a little more damping of D1 and a lower ripple. The figures of both configurations are in the README.
 
 ## Devices
 
 | Device | Size | Reason |
 |--------|------|--------|
-| M1 | sg13_lv_nmos w=120u l=0.13u ng=24 | 4.55 mA gives gm1 + gmb1 of 42 mS, the CG stage of the technique |
-| M2 | sg13_lv_nmos w=100u l=0.13u ng=20 | 8.3 mA for gm2, and 100 um keeps its gate and Miller load on D1 small enough for flat gain |
+| M1 | sg13_lv_nmos w=120u l=0.13u ng=24 | 5.11 mA gives gm1 + gmb1 of 45 mS, the CG stage of the technique |
+| M2 | sg13_lv_nmos w=100u l=0.13u ng=20 | 7.6 mA for gm2, and 100 um keeps its gate and Miller load on D1 small enough for flat gain |
 | C1 (Cin) | cap_cmim 58 x 58 um, 5 pF | 8 ohm at 4 GHz |
 | C2 (Cg1) | cap_cmim 58 x 58 um, 5 pF | grounds the CG gate |
-| C3 (Cmid) | cap_cmim 15.92 x 15.92 um, 0.38 pF | divides with the CS input to unload D1 |
-| C4 (Cout) | cap_cmim 33.06 x 33.06 um, 1.64 pF | series arm of the output match |
+| C3 (Cmid) | cap_cmim 15.45 x 15.45 um, 0.36 pF | divides with the CS input to unload D1 |
+| C4 (Cout) | cap_cmim 41.84 x 41.84 um, 2.63 pF | series arm of the output match |
 | C5, C6 | cap_cmim 75 x 75 um, 8.4 pF each | return of each stage's RF current on the die |
 | C7 | cap_cmim 75 x 75 um, 8.4 pF | supply decoupling, damped by R8 |
 | R1 (Rg1) | rsil w=0.5u l=142u, 2 kohm | isolates VB1 from G1 |
 | R2 (Rg2) | rsil w=0.5u l=726u, 10 kohm, eleven bars | keeps its noise off D1, and the narrowest rsil loads G2 least |
-| R3 (Rdq1) | rppd w=2u l=1.99u, 294 ohm | sets Re(Z2) and the Q of the D1 tank |
-| R4 (Rdq2) | rppd w=2u l=1.53u, 234 ohm | output match with Ld2 and Cout |
+| R3 (Rdq1) | rppd w=2u l=1.88u, 278 ohm | sets Re(Z2) and the Q of the D1 tank |
+| R4 (Rdq2) | rppd w=2u l=1.89u, 280 ohm | output match with Ld2 and Cout |
 | R5 (Rs2) | rsil w=50u l=0.5u, 0.25 ohm | M2's source contact without degeneration, which the drawn coils' capacitance leaves no gain for |
 | R6 (Rf1) | rppd w=20u l=0.5u, 10 ohm | filter of the CG stage's supply, 4.6 mA |
 | R7 (Rf2) | rppd w=40u l=0.5u, 5 ohm | filter of the CS stage's supply, 7.2 mA |
