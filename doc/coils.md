@@ -140,29 +140,31 @@ The fitted elements at the typical corner, as spice/drawn/COIL.spice holds them:
 
 ## Mesh
 
-The Ld1 of the first retune (4 um wide, 261 um inside) was run again at a 3 um mesh (`make em-fine` at commit e53de6e). The run was not repeated for the wider Ld1, so the table below is the mesh study of that coil, made with the same script and settings. In the band the two meshes agree closely, and they part only near 20 GHz, where the coil is past its self-resonance and its admittance is small:
+Ld1 was run again at a 3 um mesh (`make em-fine` at commit 41bcfe9). In the band the two meshes agree closely, and they part only near 20 GHz, where the coil is past its self-resonance and its admittance is small:
 
 | Figure | 5 um mesh | 3 um mesh |
 |--------|-----------|-----------|
-| L at 1 GHz (nH) | 5.532 | 5.557 |
-| L at 4 GHz (nH) | 6.584 | 6.581 |
-| Q at 4 GHz | 9.88 | 10.06 |
-| C at A at 1 GHz (fF) | 59.2 | 58.5 |
-| Self-resonance (GHz) | 9.03 | 9.16 |
-| Worst Y difference, 3 to 5 GHz | 0.42 % | |
-| Worst Y difference, to 20 GHz | 25.2 % at 18.7 GHz | |
+| L at 1 GHz (nH) | 5.423 | 5.447 |
+| L at 4 GHz (nH) | 6.546 | 6.541 |
+| Q at 4 GHz | 10.80 | 11.03 |
+| C at A at 1 GHz (fF) | 67.2 | 66.5 |
+| Self-resonance (GHz) | 8.68 | 8.81 |
+| Worst Y difference, 3 to 5 GHz | 0.50 % | |
+| Worst Y difference, to 20 GHz | 25.5 % at 17.6 GHz | |
+
+The Ld1 of the first retune (4 um wide, 261 um inside) gave the same picture: 0.42 % in the band, 25.2 % at 18.7 GHz, and Q at 4 GHz 9.88 against 10.06.
 
 The cost of each run, read from Palace's own log, with the machine shared by other work:
 
 | Run | Mesh | Processes | Wall time | Peak memory |
 |-----|------|-----------|-----------|-------------|
 | Ls1 | 5 um | 4 | 813 s | 4.9 GB |
-| Ld1, 6 um wide | 5 um | 4 | 1076 s | 5.9 GB |
-| Ld1, 4 um wide | 5 um | 3 | 1340 s | 5.7 GB |
+| Ld1 | 5 um | 4 | 1076 s | 5.9 GB |
 | Ld2 | 5 um | 3 | 1101 s | 4.5 GB |
-| Ld1, 4 um wide | 3 um | 4 | 1440 s | 9.6 GB |
+| Ld1 | 3 um | 4 | 1429 s | 10.4 GB |
+| Ld1 of the first retune | 3 um | 4 | 1440 s | 9.6 GB |
 
-The 5 um runs of the 4 um Ld1 and of Ld2 were made with layout/em_coils.py at the sizes of commit 1d618fe, the run of the 6 um Ld1 at the sizes of commit e919e59, and the 3 um run by `make em-fine` at commit e53de6e.
+The 5 um run of Ld2 was made with layout/em_coils.py at the sizes of commit 1d618fe, and that of Ld1 at the sizes of commit e919e59, with the script and settings of `make em`.
 
 ## Sign-off
 

@@ -6,7 +6,7 @@ CI judges the amplifier at four corners. The ranges of the specification also al
 make crossings
 ```
 
-which runs `signoff sim signoff/crossings/crossings.toml sparams nf testmode package startup` at the seven crossings into build/crossings. The configuration includes signoff/aalsig.toml and adds the crossings as corners, so every bench and row is the same as in CI, with the core, the injector and the detector simulated from their extractions and the pads' diode pairs in place. The test-mode error uses the calibration that CI uses (data/testmode_calibration.toml, made at tt and 27 C).
+which runs `signoff sim signoff/crossings/crossings.toml sparams nf testmode package startup` at the seven crossings into build/crossings, and the same with signoff/crossings/crossings_coils.toml into build/crossings_coils. The first configuration includes signoff/aalsig.toml (the lumped coils) and the second signoff/aalsig_coils.toml (the drawn coils' fitted models), and each adds the crossings as corners, so every bench and row is the same as in CI, with the core, the injector and the detector simulated from their extractions and the pads' diode pairs in place. The test-mode error uses the calibration that CI uses (data/testmode_calibration.toml, made at tt and 27 C).
 
 | Crossing | MOS | Passives | VDD | Temperature |
 |----------|-----|----------|-----|-------------|
@@ -20,29 +20,57 @@ which runs `signoff sim signoff/crossings/crossings.toml sparams nf testmode pac
 
 ## Results
 
-Every figure below comes from one run of `make crossings` at commit 4bd8f9c, whose circuit is the one of this landing. Every row holds at every crossing, so none is listed in signoff/pending. The stretch row of NF at 4 GHz misses at ss_bcs_hot and ff_lv_hot, as it does at ss_hot.
+Every figure below comes from the two commands of `make crossings`, run with `-j 4` at commit 41bcfe9, whose circuit is the one of this landing.
+
+### Lumped coils
+
+Every row holds at every crossing. The stretch row of NF at 4 GHz misses at ss_bcs_hot and ff_lv_hot, as it does at ss_hot.
 
 | Figure | Limit | tt_lv_cold | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_lv_hot | ff_bcs_hot |
 |--------|-------|---|---|---|---|---|---|---|
-| S21 at 4 GHz (dB) |  | 13.13 | 12.51 | 13.07 | 14.96 | 15.62 | 13.89 | 14.79 |
-| S21, least over the band (dB) | at least 10 | 10.97 | 10.65 | 11.24 | 12.51 | 13.19 | 12.02 | 12.91 |
-| S21 ripple (dB) | at most 3 | 2.29 | 1.95 | 1.92 | 2.67 | 2.66 | 1.98 | 2.00 |
-| S11, greatest over the band (dB) | at most -7 | -10.75 | -10.54 | -9.36 | -9.90 | -8.81 | -8.68 | -8.14 |
-| S22, greatest over the band (dB) |  | -8.23 | -8.01 | -7.84 | -8.00 | -7.77 | -7.46 | -7.22 |
-| NF, greatest over the band (dB) | at most 4.5 | 3.26 | 3.35 | 4.18 | 2.93 | 3.71 | 3.92 | 3.77 |
-| NF at 4 GHz (dB) | at most 3.5 (stretch) | 2.90 | 2.99 | 3.76 | 2.60 | 3.32 | 3.52 | 3.39 |
-| Rollett K, least | above 1 | 11.99 | 14.38 | 11.01 | 9.41 | 7.24 | 9.30 | 8.91 |
-| K behind the package, least | at least 1 | 1.38 | 1.37 | 1.24 | 1.23 | 1.11 | 1.15 | 1.08 |
-| Supply ringing after the step (mV) | at most 1 | 0.00002 | 0.00001 | 0.00002 | 0.00003 | 0.00005 | 0.00001 | 0.00001 |
-| Test-mode gain error (dB) | at most 2.5 | 0.11 | 0.37 | 0.50 | 0.22 | 0.48 | 0.46 | 0.23 |
-| VDET step (mV) | at least 10 | 15.1 | 12.3 | 13.6 | 24.8 | 24.6 | 16.6 | 21.5 |
-| Start-up current (mA) | at least 4 | 9.04 | 9.37 | 15.12 | 10.51 | 15.97 | 16.98 | 19.64 |
-| Start-up time (us) | at most 5 | 0.96 | 1.00 | 0.96 | 0.90 | 0.90 | 0.94 | 0.91 |
-| Headroom of VB1 and VB2 (V) | at least 0.15 | 0.39, 0.36 | 0.34, 0.30 | 0.30, 0.25 | 0.67, 0.64 | 0.64, 0.61 | 0.38, 0.34 | 0.59, 0.56 |
+| S21 at 4 GHz (dB) |  | 13.33 | 12.55 | 13.10 | 15.42 | 16.10 | 14.14 | 15.09 |
+| S21, least over the band (dB) | at least 10 | 11.56 | 10.99 | 11.62 | 13.32 | 14.01 | 12.64 | 13.59 |
+| S21 ripple (dB) | at most 3 | 1.83 | 1.59 | 1.51 | 2.21 | 2.21 | 1.54 | 1.55 |
+| S11, greatest over the band (dB) | at most -7 | -10.33 | -10.07 | -9.05 | -9.42 | -8.46 | -8.33 | -7.74 |
+| S22, greatest over the band (dB) |  | -8.98 | -9.04 | -9.11 | -8.74 | -8.68 | -8.89 | -8.64 |
+| NF, greatest over the band (dB) | at most 4.5 | 3.13 | 3.26 | 4.11 | 2.79 | 3.56 | 3.81 | 3.65 |
+| NF at 4 GHz (dB) | at most 3.5 (stretch) | 2.91 | 3.01 | 3.83 | 2.60 | 3.34 | 3.56 | 3.41 |
+| Rollett K, least | above 1 | 14.52 | 17.72 | 14.06 | 11.21 | 8.91 | 11.96 | 11.46 |
+| K behind the package, least | at least 1 | 1.27 | 1.28 | 1.17 | 1.13 | 1.03 | 1.09 | 1.02 |
+| Supply ringing after the step (mV) | at most 1 | 0.00002 | 0.00001 | 0.00001 | 0.00002 | 0.00004 | 0.00001 | 0.00001 |
+| Test-mode gain error (dB) | at most 2.5 | 0.11 | 0.38 | 0.51 | 0.23 | 0.51 | 0.47 | 0.21 |
+| VDET step (mV) | at least 10 | 15.7 | 12.4 | 13.6 | 27.6 | 27.2 | 17.5 | 23.1 |
+| Start-up current (mA) | at least 4 | 9.73 | 10.12 | 16.35 | 11.35 | 17.21 | 18.46 | 21.46 |
+| Start-up time (us) | at most 5 | 0.95 | 1.00 | 0.95 | 0.90 | 0.91 | 0.94 | 0.91 |
+| Headroom of VB1 and VB2 (V) | at least 0.15 | 0.42, 0.37 | 0.37, 0.32 | 0.34, 0.27 | 0.70, 0.66 | 0.69, 0.64 | 0.43, 0.37 | 0.65, 0.59 |
 
-The narrowest margins are S21 at 5 GHz at ss_bcs_cold (0.65 dB over its limit), where slow devices run cold at the low supply with low-resistance drain loads, the NF at ss_bcs_hot (0.32 dB), where the slow devices run at their highest current and temperature, and K behind 1.5 nH of supply and 0.2 nH of ground inductance at ff_bcs_hot (1.08), where the gain above the band is highest. The output snubber holds that K; without it the pads' diode pairs took it to 0.95 at this crossing (doc/failures.md). B1 is least at 0.1 GHz at every crossing, for the same reason as at the corners.
+The narrowest margins are K behind 1.5 nH of supply and 0.2 nH of ground inductance at ff_bcs_hot (1.02) and ff_wcs_hot (1.03), where the gain above the band is highest, S21 at 5 GHz at ss_bcs_cold (0.99 dB over its limit), and NF at ss_bcs_hot (0.39 dB). The output snubber holds that K; without it the pads' diode pairs took it to 0.95 at ff_bcs_hot in an earlier design (doc/failures.md).
 
-At ff_bcs_hot, with fast devices, bcs passives, 1.32 V and 85 C, the amplifier draws 19.6 mA, its greatest current over the operating conditions. Every bench's bias window (5 to 25 mA, VB1 from 0.45 to 0.95 V, VB2 from 0.5 to 1.0 V) holds the bias's range over the corners and crossings (7.6 to 19.6 mA, VB1 0.65 to 0.78 V, VB2 0.68 to 0.83 V) with margin on both sides, so this crossing is measured like the others. CI holds the same current in the project row supply_current_max, at ff_cold's process, passives and supply at 85 C.
+### Drawn coils
+
+Every row holds at every crossing but one: the S21 ripple at ff_wcs_cold is 3.02 dB against its 3 dB limit, and the item stands in signoff/pending. Fast devices at -40 C with wcs passives give the D1 tank its highest Q, because the coils' metal loses least in the cold, and the extra capacitance of wcs lowers the tank towards the band's lower half. The stretch row of NF at 4 GHz misses at ss_bcs_hot, ff_wcs_hot and ff_lv_hot.
+
+| Figure | Limit | tt_lv_cold | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_lv_hot | ff_bcs_hot |
+|--------|-------|---|---|---|---|---|---|---|
+| S21 at 4 GHz (dB) |  | 13.71 | 13.09 | 13.06 | 15.60 | 15.46 | 14.10 | 15.05 |
+| S21, least over the band (dB) | at least 10 | 11.05 | 10.46 | 10.44 | 12.70 | 12.84 | 11.58 | 12.49 |
+| S21 ripple (dB) | at most 3 | 2.70 | 2.63 | 2.62 | 3.02 | 2.68 | 2.52 | 2.56 |
+| S11, greatest over the band (dB) | at most -7 | -9.42 | -9.27 | -8.67 | -8.60 | -8.20 | -7.99 | -7.37 |
+| S22, greatest over the band (dB) |  | -9.20 | -9.10 | -9.24 | -8.92 | -9.17 | -9.02 | -8.79 |
+| NF, greatest over the band (dB) | at most 4.5 | 3.17 | 3.25 | 4.39 | 2.86 | 4.00 | 4.07 | 3.90 |
+| NF at 4 GHz (dB) | at most 3.5 (stretch) | 2.81 | 2.87 | 3.88 | 2.55 | 3.56 | 3.60 | 3.46 |
+| Rollett K, least | above 1 | 13.52 | 15.92 | 14.19 | 10.85 | 10.26 | 12.08 | 11.57 |
+| K behind the package, least | at least 1 | 1.25 | 1.31 | 1.24 | 1.13 | 1.08 | 1.15 | 1.08 |
+| Supply ringing after the step (mV) | at most 1 | 0.00002 | 0.00001 | 0.00001 | 0.00002 | 0.00003 | 0.00001 | 0.00001 |
+| Test-mode gain error (dB) | at most 2.5 | 0.09 | 0.36 | 0.41 | 0.27 | 0.48 | 0.46 | 0.23 |
+| VDET step (mV) | at least 10 | 17.3 | 14.1 | 13.8 | 29.0 | 23.6 | 17.3 | 22.8 |
+| Start-up current (mA) | at least 4 | 9.95 | 10.46 | 16.28 | 11.52 | 16.58 | 18.37 | 21.34 |
+| Start-up time (us) | at most 5 | 0.95 | 1.00 | 0.97 | 0.92 | 0.90 | 0.93 | 0.91 |
+| Headroom of VB1 and VB2 (V) | at least 0.15 | 0.42, 0.37 | 0.37, 0.32 | 0.34, 0.27 | 0.70, 0.66 | 0.69, 0.64 | 0.43, 0.37 | 0.65, 0.59 |
+
+The other narrowest margins are S11 at ff_bcs_hot (0.37 dB), S21 at ss_bcs_hot (0.44 dB) and NF at ss_bcs_hot (0.11 dB).
+
+At ff_bcs_hot, with fast devices, bcs passives, 1.32 V and 85 C, the amplifier draws 21.5 mA, its greatest current over the operating conditions. Every bench's bias window (5 to 25 mA, VB1 from 0.45 to 0.95 V, VB2 from 0.5 to 1.0 V) holds the bias's range over the corners and crossings with margin on both sides, so this crossing is measured like the others. CI holds the same current in the project row supply_current_max, at ff_cold's process, passives and supply at 85 C. B1 is least at 0.1 GHz at every crossing, for the same reason as at the corners.
 
 ## Not run here
 

@@ -151,6 +151,8 @@ The first retune held every row of the specification on the lumped coils, with 1
 
 Three other coils were run and not taken. Ld1 at 8 um (5.2 ohm) had the same single-ended Q of 10.7, more capacitance and a self-resonance of 8.2 GHz, and its ripple was 0.25 dB worse. Ls1 of four turns at 5 um spacing reached 9.9 nH at 4 GHz with its self-resonance at 6.8 GHz, and Ls1 of three turns, 305 um inside, gave 8.2 nH and Q 9.1 at 4 GHz with the resonance at 7.6 GHz but no lower NF. Both Ls1 runs kept the coil's L rising as steeply towards 4 GHz as the landed five-turn Ls1. The margins left are thin (0.02 dB of NF and 0.08 dB of ripple), so a further step needs damping of D1 that does not add noise.
 
+The crossings then showed the ripple on the drawn coils at 3.02 dB at ff_wcs_cold, where fast devices at -40 C meet the wcs passives' larger capacitance and the coils' least loss (`make crossings` at commit 41bcfe9). It stays in signoff/pending. Lowering Rdq1 flattens the response but costs NF at ss_hot, which has only 0.02 dB left: on the plain ngspice decks of attempt 4, Rdq1 at 1.75 um instead of 1.99 um cut the ripple at ss_cold by 0.32 dB and raised NF at ss_hot by 0.15 dB.
+
 ## The output snubber stays
 
 With the drawn coils, removing Rsn and Csn raised the least S21 by only 0.15 dB, raised the ripple at ss_cold from 3.12 to 3.38 dB, and took K behind the package to 0.997 at ff_cold (plain ngspice on the decks of the sparams and package benches). The snubber therefore stays. The separate ground for the CG stage that would remove its cause was not drawn.
