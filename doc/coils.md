@@ -14,7 +14,7 @@ The sizes are the COILS table of layout/coils.py, and d is the inner diameter ac
 
 ## Sizes
 
-In the kit's symmetric spiral the neighbouring turns belong to opposite halves of the winding, so the capacitance between them carries much of the coil's voltage and sets the self-resonance more than the oxide does. Ld1 and Ld2 therefore have three turns 5 um apart, which puts Ld1's self-resonance at 8.7 GHz and Ld2's at 13.0 GHz. Ld1 is 5.4 nH at 1 GHz so that, with its own capacitance added to that of D1, the D1 tank stays near 4 GHz. A first Ld1 of 4.7 nH took the tank to about 4.6 GHz and NF at 3 GHz up by 0.6 dB. Ld1 is 6 um wide, which gives it 6.8 ohm at DC instead of the 10.3 ohm of a 4 um winding and brought NF at ss_hot under its limit. An 8 um winding had no better Q from one end, because its capacitance to the substrate grows with it (doc/failures.md). Ls1 keeps five turns 2.1 um apart. Its 6.9 GHz self-resonance only adds to the capacitance at S1, which Ls1 resonates near the band's lower edge. A sizing estimate calibrated on the EM runs puts the best Q seen from one end of a 5.5 nH inductor2 near 9.5, against 8.9 for this one, so Ls1 was not drawn again.
+In the kit's symmetric spiral the neighbouring turns belong to opposite halves of the winding, so the capacitance between them carries much of the coil's voltage and sets the self-resonance more than the oxide does. Ld1 and Ld2 therefore have three turns 5 um apart, which puts Ld1's self-resonance at 8.7 GHz and Ld2's at 13.0 GHz. Ld1 is 5.4 nH at 1 GHz so that, with its own capacitance added to that of D1, the D1 tank stays near 4 GHz. A first Ld1 of 4.7 nH took the tank to about 4.6 GHz and NF at 3 GHz up by 0.6 dB. Ld1 is 6 um wide, which gives it 6.8 ohm at DC instead of the 10.3 ohm of a 4 um winding and brought NF at ss_hot under its limit. An 8 um winding had no better Q from one end, because its capacitance to the substrate grows with it (doc/failures.md). Ls1 keeps five turns 2.1 um apart. Its 6.9 GHz self-resonance only adds to the capacitance at S1, which Ls1 resonates near the band's lower edge. A sizing estimate calibrated on the EM runs puts the best Q seen from one end of a 5.5 nH inductor2 near 9.5, against 8.9 for this one, so Ls1 was not drawn again. Two Ls1 of four and of three turns 5 um apart were run in the second retune, and neither gave a lower NF (doc/failures.md).
 
 Each configuration carries its own inductances. The lumped coil of signoff/aalsig.toml (spice/coils.spice) takes the drawn coil's effective inductance at 4 GHz seen from A with B grounded, its own capacitance included, and the drawn coil's DC resistance, so that both put their tanks at the same frequency at 4 GHz:
 
@@ -182,14 +182,14 @@ signoff checks the coils as follows.
 
 The bench benches/coil_COIL.sp drives A with an AC current at 4 GHz, with B and VSS grounded, and prints the effective inductance l_nh and the Q seen from A. The row holds l_nh within 10 % of the EM run's value at 4 GHz at every corner. Q is printed and held by no row.
 
-`signoff run signoff/COIL.toml` in `make check` at commit fc243b4 ends SIGNOFF PASS for each coil. DRC finds no violation, LVS matches one inductor2 and the three ports, pex takes the model with 199.1 fF (Ls1), 68.6 fF (Ld1) and 53.6 fF (Ld2) of wiring, which is the sum of the end capacitors at A and B, and the LEF passes its three items. The bench gives:
+`signoff run signoff/COIL.toml` in the CI run of commit a188e39 ends SIGNOFF PASS for each coil. DRC finds no violation, LVS matches one inductor2 and the three ports, pex takes the model with 199.1 fF (Ls1), 202.8 fF (Ld1) and 53.6 fF (Ld2) of wiring, which is the sum of the end capacitors at A and B, and the LEF passes its three items. The bench gives:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |--------|-------|----|--------|---------|---------|
 | Ls1, L at 4 GHz (nH) | 6.86 to 8.38 | 7.61 | 7.90 | 7.93 | 7.34 |
 | Ls1, Q at 4 GHz | none | 8.85 | 7.23 | 9.56 | 10.82 |
-| Ld1, L at 4 GHz (nH) | 5.93 to 7.24 | 6.51 | 6.64 | 6.66 | 6.39 |
-| Ld1, Q at 4 GHz | none | 9.47 | 6.70 | 10.32 | 14.84 |
+| Ld1, L at 4 GHz (nH) | 5.89 to 7.20 | 6.47 | 6.61 | 6.63 | 6.34 |
+| Ld1, Q at 4 GHz | none | 10.66 | 8.29 | 11.83 | 14.18 |
 | Ld2, L at 4 GHz (nH) | 3.46 to 4.23 | 3.81 | 3.84 | 3.84 | 3.78 |
 | Ld2, Q at 4 GHz | none | 10.93 | 7.87 | 12.49 | 16.93 |
 

@@ -74,4 +74,4 @@ At ff_bcs_hot, with fast devices, bcs passives, 1.32 V and 85 C, the amplifier d
 
 ## Not run here
 
-Input P1dB and supply power are not run at the crossings. P1dB is -9.9 to -11.4 dBm at the four corners (`make check`), far from its -21 dBm limit, and the supply power is specified at tt only. The start-up current in the table above is the whole amplifier's current at each crossing.
+Input P1dB and supply power are not run at the crossings. P1dB is -8.2 to -10.4 dBm at the four corners on the lumped coils and -8.3 to -10.0 dBm on the drawn coils (the CI run of commit a188e39), far from its -21 dBm limit, and the supply power is specified at tt only. The start-up current in the table above is the whole amplifier's current at each crossing.
