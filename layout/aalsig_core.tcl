@@ -15,7 +15,7 @@ set c6_side 75.0
 set c7_side 75.0
 set rg1_w 0.5;  set rg1_l 142.0
 set rg2_w 0.5;  set rg2_l 726.0; set rg2_bars 11
-set rdq1_w 2.0; set rdq1_l 1.88
+set rdq1_w 2.0; set rdq1_l 1.95
 set rdq2_w 2.0; set rdq2_l 1.89
 set rsn_w 8.0;  set rsn_l 4.4
 set rs2_w 50.0; set rs2_l 0.5
@@ -30,7 +30,7 @@ set mn_l 1.0;       set mn1_w 4.0;  set mn2_w 16.0; set mn2_nf 4
 set mns_w 2.0;      set ms_w 1.0
 set mr_w 5.0;       set mr_l 0.13
 set rb_w 1.0;   set rb_l 20.5
-set rr1_w 2.0;  set rr1_l 1.24
+set rr1_w 2.0;  set rr1_l 1.53
 set rr2_w 2.5;  set rr2_l 0.5
 
 # PMOS mirror row, left to right: units of MPB1 (b1, two fingers), MPB2 (b2,

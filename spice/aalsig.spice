@@ -1,6 +1,7 @@
 * Aalsig
 
 .include coils.spice
+.include lead.spice
 .include aalsig_core.spice
 
 .subckt aalsig RFIN RFOUT TESTIN TEST_EN VDET VDD VSS
@@ -8,19 +9,19 @@ xcore VDD VSS RFIN RFOUT S1 D1 D2 IDET VDD1 VDD2 aalsig_core
 xinj TESTIN TEST_EN S1 VSS injector
 xdet VDD VSS RFOUT IDET VDET detector
 
-* coils, outside the drawn core
-xls1 S1 LS1_RETURN VSS ls1
-xld1 VDD1 D1 VSS ld1
-xld2 VDD2 D2 VSS ld2
+* coils, outside the drawn core, each at the end of its lead (doc/layout.md)
+xls1 S1_COIL LS1_RETURN VSS ls1
+xld1 VDD1 D1_COIL VSS ld1
+xld2 VDD2 D2_COIL VSS ld2
+xlead1 S1 S1_COIL VSS lead len=430
+xlead2 D1 D1_COIL VSS lead len=80
+xlead3 D2 D2_COIL VSS lead len=420
 
 * M1's current, returned from Ls1 to VSS through a sense source that the benches read
 vm1 LS1_RETURN VSS 0
 
-* estimated wire loads of the runs from the core's edge to the coils, pads and detector
+* estimated wire loads of the runs from the core's edge to the pads and detector
 xw4 RFIN VSS cparasitic c=10f
-xw5 S1 VSS cparasitic c=10f
-xw6 D1 VSS cparasitic c=10f
-xw7 D2 VSS cparasitic c=10f
 xw8 RFOUT VSS cparasitic c=10f
 xw9 IDET VSS cparasitic c=10f
 

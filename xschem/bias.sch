@@ -70,10 +70,10 @@ C {lab_pin.sym} 780 -50 0 0 {name=l36 sig_type=std_logic lab=VB1}
 C {lab_pin.sym} 820 -20 0 1 {name=l37 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 820 -50 0 1 {name=l38 sig_type=std_logic lab=VSS}
 T {one M1 finger, N1=24} 860 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 820 100 0 0 {name=RR1 w=2u l=1.24u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 100 0 0 {name=RR1 w=2u l=1.53u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 70 0 1 {name=l39 sig_type=std_logic lab=src1}
 C {lab_pin.sym} 820 130 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {about 24 x Ls1's 6.7 ohm at DC, 196 ohm with its contacts} 860 90 0 0 0.2 0.2 {}
+T {24 x (Ls1's 6.7 ohm + its lead's 1.6 ohm) at DC, 233 ohm with contacts} 860 90 0 0 0.2 0.2 {}
 T {VB2 replica} 1180 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPB2 l=0.5u w=369.72u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -170 0 1 {name=l41 sig_type=std_logic lab=VB2}

@@ -51,10 +51,10 @@ C {sg13g2_pr/rsil.sym} 140 50 0 0 {name=R2 w=0.5e-6 l=726e-6 model=rsil body=VSS
 C {lab_pin.sym} 140 20 0 1 {name=l19 sig_type=std_logic lab=VB2}
 C {lab_pin.sym} 140 80 0 1 {name=l20 sig_type=std_logic lab=G2}
 T {Rg2 10 kohm, keeps its noise off D1; 0.5 um wide to load G2 least} 170 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 360 50 0 0 {name=R3 w=2e-6 l=1.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 50 0 0 {name=R3 w=2e-6 l=1.95e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 20 0 1 {name=l21 sig_type=std_logic lab=VDD1}
 C {lab_pin.sym} 360 80 0 1 {name=l22 sig_type=std_logic lab=D1}
-T {Rdq1 278 ohm, sets Re(Z2) and the interstage Q; rppd tracks the bias} 390 90 0 0 0.15 0.15 {}
+T {Rdq1 287 ohm, sets Re(Z2) and the interstage Q; rppd tracks the bias} 390 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 580 50 0 0 {name=R4 w=2e-6 l=1.89e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 580 20 0 1 {name=l23 sig_type=std_logic lab=VDD2}
 C {lab_pin.sym} 580 80 0 1 {name=l24 sig_type=std_logic lab=D2}
