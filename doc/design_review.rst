@@ -355,7 +355,7 @@ Cases from the review of the plan for the drawn coils
    * - C1
      - The bias replica copied the lumped coil's 4 GHz loss as a DC drop, so a drawn coil of a few ohms would raise M1's current by up to 2.6 mA.
      - high
-     - The coil's DC resistance is computed from its metal and held in the fit. The lumped coil keeps that resistance in series and the rest of its Q of 10 in a resistor across the inductance, and RR1 follows Ls1's 6.73 ohm. With the old RR1 M1 drew 7.56 mA (doc/failures.md).
+     - The coil's DC resistance is computed from its metal and held in the fit. The lumped coil keeps that resistance in series and the rest of its Q of 10 in a resistor across the inductance, and RR1 follows Ls1's 6.73 ohm and, since its lead is modelled, the lead's 1.58 ohm. With the old RR1 M1 drew 7.56 mA (doc/failures.md).
      - Row m1_current in both configurations, 4.85 to 5.37 mA at tt around the second retune's 5.11 mA: 5.11 mA in the CI run of commit a188e39.
    * - C2
      - Coils of 7 nH would resonate near the band's top edge, and one set of L values cannot centre both coil models.

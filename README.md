@@ -25,7 +25,7 @@ Aalsig is a 3.0 to 5.0 GHz low-noise amplifier for the receive path of a sub-6 G
 
 ## Results
 
-Aalsig is signed off in two configurations that share the same drawn core, injector and detector and differ only in their coils. signoff/aalsig.toml holds the specification's locked rows with the specification's lumped coil, an inductance with a Q of 10 at 4 GHz, whose inductance is the drawn coil's effective value at 4 GHz (Ls1 7.62 nH, Ld1 6.55 nH, Ld2 3.84 nH) and whose DC resistance is the drawn coil's. signoff/aalsig_coils.toml holds every row of the specification again, as the project's own with the same limits, on the models fitted to the EM runs of the drawn coils (doc/coils.md). Both run the three drawn blocks from their capacitance extractions: the core and the injector as Magic extracts them, and the detector with each set of parallel fingers merged back into one device (`make fingers`, doc/layout.md). The top level adds the kit's 2 kV diode pairs on the pads and the estimated wire loads of the runs between the blocks, the coils and the pads, and the benches add their own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C).
+Aalsig is signed off in two configurations that share the same drawn core, injector and detector and differ only in their coils. signoff/aalsig.toml holds the specification's locked rows with the specification's lumped coil, an inductance with a Q of 10 at 4 GHz, whose inductance is the drawn coil's effective value at 4 GHz (Ls1 7.62 nH, Ld1 6.55 nH, Ld2 3.84 nH) and whose DC resistance is the drawn coil's. signoff/aalsig_coils.toml holds every row of the specification again, as the project's own with the same limits, on the models fitted to the EM runs of the drawn coils (doc/coils.md). Both run the three drawn blocks from their capacitance extractions: the core and the injector as Magic extracts them, and the detector with each set of parallel fingers merged back into one device (`make fingers`, doc/layout.md). The top level adds the kit's 2 kV diode pairs on the pads, a model of each coil's leads to the core (spice/lead.spice) and the estimated wire loads of the other runs between the blocks and the pads, and the benches add their own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C).
 
 Every figure below comes from one run of .ci/run (which runs `make check`) in a fresh clone of commit a188e39, with an empty HOME. The commits after it changed documents only.
 

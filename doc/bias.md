@@ -18,7 +18,7 @@ VB1 and VB2 carry no DC current. They must reach the RF gates through the series
 
 The multiplier is MP1/MP2 (1:1 PMOS mirror) over MN1 (diode) and MN2 (four fingers of MN1) with RB in the MN2 source. The NMOS pair uses L = 1 um for matching. The PMOS devices use L = 0.5 um and 10 um fingers, with two fingers per unit, so that their saturation voltage stays low enough for the replica stacks at 1.08 V. RB is an rppd of about 5.3 kohm because its low temperature coefficient (+170 ppm/K) keeps the reference close to constant gm.
 
-The replica for M1 is MR1, a single 5 um finger of M1 (N1 = 24) at L = 0.13 um, with RR1 in its source for the DC drop of Ls1, 24 times the drawn coil's 6.73 ohm. The replica for M2 is MR2, a single M2 finger (N2 = 20), with RR2 = 20 x Rs2 in rsil like Rs2. The drop across Ls1 is only about 30 mV, so RR1 stays an rppd although the coil's metal has a temperature coefficient. Each replica runs at VDS = VGS while its RF device sits near 1.1 V, so the feeding PMOS (MPB1, MPB2) was trimmed on the whole amplifier with the extracted core until M1 and M2 gave 4.55 mA and 7.2 mA at tt (design review R9). This is why MPB1 and MPB2 use 11.2 um and 9.13 um fingers instead of the 10 um unit. Fingers much wider than the unit must be avoided, because the kit's PMOS model gives less current per micron there: at the same bias, 18 fingers of 25.75 um carried only 46 % of what 50 fingers of 9.27 um did.
+The replica for M1 is MR1, a single 5 um finger of M1 (N1 = 24) at L = 0.13 um, with RR1 in its source for the DC drop of Ls1 and its lead, 24 times the drawn coil's 6.73 ohm and the lead's 1.58 ohm. The replica for M2 is MR2, a single M2 finger (N2 = 20), with RR2 = 20 x Rs2 in rsil like Rs2. The drop across Ls1 is only about 30 mV, so RR1 stays an rppd although the coil's metal has a temperature coefficient. Each replica runs at VDS = VGS while its RF device sits near 1.1 V, so the feeding PMOS (MPB1, MPB2) was trimmed on the whole amplifier with the extracted core until M1 and M2 gave 4.55 mA and 7.2 mA at tt (design review R9). This is why MPB1 and MPB2 use 11.2 um and 9.13 um fingers instead of the 10 um unit. Fingers much wider than the unit must be avoided, because the kit's PMOS model gives less current per micron there: at the same bias, 18 fingers of 25.75 um carried only 46 % of what 50 fingers of 9.27 um did.
 
 The start-up circuit is MPW, MNS and MS. MPW is a long, weak PMOS that pulls the node `start` up to VDD. MNS copies the MN1 current and pulls `start` down once the multiplier conducts. While the multiplier is in its zero state, `start` is high, and MS conducts from `pgate` to `ngate`, which turns on both the PMOS mirror and the NMOS pair. In operation MS sits at a VGS of -0.35 V to -0.47 V and carries less than 0.1 pA at every corner. The only standing start-up current is the MPW pull-up (0.5 uA to 1.35 uA).
 
@@ -33,7 +33,7 @@ The start-up circuit is MPW, MNS and MS. MPW is a long, weak PMOS that pulls the
 | MS | nmos w=1u l=1u | start-up device, off in operation |
 | MPB1 | pmos w=184.24u l=0.5u ng=16 | sets M1 to 5.11 mA at tt |
 | MR1 | nmos w=5u l=0.13u ng=1 | one M1 finger, N1 = 24 |
-| RR1 | rppd w=2u l=1.24u | about 196 ohm with its contacts, for 24 x Ls1's 6.73 ohm at DC |
+| RR1 | rppd w=2u l=1.53u | about 233 ohm with its contacts, for 24 x (Ls1's 6.73 ohm + its lead's 1.58 ohm) at DC |
 | MPB2 | pmos w=369.72u l=0.5u ng=39 | sets M2 to about 7.6 mA at tt |
 | MR2 | nmos w=5u l=0.13u ng=1 | one M2 finger, N2 = 20 |
 | RR2 | rsil w=2.5u l=0.5u | about 5 ohm, 20 x Rs2 |

@@ -20,7 +20,7 @@ which runs `signoff sim signoff/crossings/crossings.toml sparams nf testmode pac
 
 ## Results
 
-Every figure below comes from the two commands of `make crossings`, run with `-j 4` at commit 41bcfe9, whose circuit is the one of this landing.
+Every figure below comes from the two commands of `make crossings`, run with `-j 4` at commit 41bcfe9. The coils' leads were modelled after that run (spice/lead.spice, with RR1 and Rdq1 changed to suit), and the crossings were not run again, so these figures are of the circuit without the leads. At the four corners the leads, with those changes, moved NF at ss_hot on the drawn coils from 4.48 to 4.44 dB and the ripple at ss_cold from 2.92 to 2.93 dB (`signoff sim` on the tree of commit c79cdd8).
 
 ### Lumped coils
 

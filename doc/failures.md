@@ -153,6 +153,10 @@ Three other coils were run and not taken. Ld1 at 8 um (5.2 ohm) had the same sin
 
 The crossings then showed the ripple on the drawn coils at 3.02 dB at ff_wcs_cold, where fast devices at -40 C meet the wcs passives' larger capacitance and the coils' least loss (`make crossings` at commit 41bcfe9). It stays in signoff/pending. Lowering Rdq1 flattens the response but costs NF at ss_hot, which has only 0.02 dB left: on the plain ngspice decks of attempt 4, Rdq1 at 1.75 um instead of 1.99 um cut the ripple at ss_cold by 0.32 dB and raised NF at ss_hot by 0.15 dB.
 
+## The coils' leads were a short-run estimate
+
+Until the second retune, spice/aalsig.spice carried 10 fF on S1, D1 and D2 for the runs to the coils, an estimate for a short run, while the coils stand in a row above the core with leads of 80 to 430 um. spice/lead.spice now models each lead pair from its length. On the decks of `signoff sim signoff/aalsig_coils.toml` (plain ngspice), the leads took NF at ss_hot on the drawn coils from 4.49 to 4.53 dB and lowered the ripple at ss_cold from 2.92 to 2.87 dB, and the lead's 1.6 ohm at DC took M1 from 5.11 to 4.85 mA at tt, because RR1 did not copy it. RR1 now copies the lead's resistance as well (1.53 um instead of 1.24 um), and Rdq1 went from 278 to 287 ohm, which gives NF 4.44 dB at ss_hot and a ripple of 2.93 dB at ss_cold (`signoff sim` on the tree of commit c79cdd8). The first lead model wrote the loop inductance as 0.83e-15 H/um, a thousand times too small, and the figures were wrong by 0.05 dB of NF and 0.25 dB of ripple until the unit was corrected.
+
 ## The output snubber stays
 
 With the drawn coils, removing Rsn and Csn raised the least S21 by only 0.15 dB, raised the ripple at ss_cold from 3.12 to 3.38 dB, and took K behind the package to 0.997 at ff_cold (plain ngspice on the decks of the sparams and package benches). The snubber therefore stays. The separate ground for the CG stage that would remove its cause was not drawn.

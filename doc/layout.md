@@ -12,7 +12,7 @@ The three blocks take 129,884 um2, or 0.130 mm2. The sizes are the figures CELL.
 
 ## Placing the blocks
 
-The injector sits above the core, with its INJ pin on its lower edge over the core's S1 pin on the core's top edge, and TESTIN on its top edge towards the test pad. The detector sits right of the core, with its RFOUT pin on its left edge near the top, level with the core's RFOUT pin on the core's right edge. VDET and IDET leave the detector's lower edge, and IDET runs to the core's IDET pin on the core's lower edge. S1, D1 and D2 leave the core's top edge at x = 70, 84 and 130 um, and the coils stand in a row above the core, Ls1 over S1, Ld1 over D1 and Ld2 over D2, each with its pins A and B on its lower edge and its ring's VSS pin beside B. The leads from the coils' pins to the core's pins are longer than the runs of the blocks, and the 10 fF that spice/aalsig.spice carries on S1, D1 and D2 is an estimate for a short run. spice/aalsig.spice joins the blocks and carries the estimated capacitance of these runs (10 to 20 fF a net, the kit's cparasitic), the three coils and the pads' diode pairs, so that every bench sees them.
+The injector sits above the core, with its INJ pin on its lower edge over the core's S1 pin on the core's top edge, and TESTIN on its top edge towards the test pad. The detector sits right of the core, with its RFOUT pin on its left edge near the top, level with the core's RFOUT pin on the core's right edge. VDET and IDET leave the detector's lower edge, and IDET runs to the core's IDET pin on the core's lower edge. S1, D1 and D2 leave the core's top edge at x = 70, 84 and 130 um, and the coils stand in a row above the core, Ls1 over S1, Ld1 over D1 and Ld2 over D2, each with its pins A and B on its lower edge and its ring's VSS pin beside B. Each coil's two pins are joined to the core by a pair of TopMetal2 leads, 6 um wide and 10 um apart. With Ld1 centred over D1 and Ls1 and Ld2 on either side of it, the leads are about 430 um long to Ls1, 80 um to Ld1 and 420 um to Ld2. spice/lead.spice models each pair from its length: the loop inductance of the pair (0.83 pH/um) and the metal of both lines (3.67 mohm/um at 11 mohm/sq) in series with the coil, and the signal line's capacitance to the substrate from the kit's TopMetal2 extraction values (81.8 aF/um), split between its ends. Ls1's lead therefore adds 0.36 nH, 1.58 ohm and 35 fF. The lead's DC resistance adds to Ls1's, and RR1 copies both. spice/aalsig.spice joins the blocks and carries the leads, the estimated capacitance of the other runs (10 to 20 fF a net, the kit's cparasitic), the three coils and the pads' diode pairs, so that every bench sees them. The leads and the row of coils are not drawn in a top-level GDS.
 
 Each LEF view (build/layout/aalsig_core.lef, injector.lef and detector.lef) is written by Magic from the block's GDS with layout/lef.tcl, with every pin on its own metal and the rest of the metal as obstruction. Place and route tools take the blocks from these views, and signoff's lef item checks each against its layout.
 

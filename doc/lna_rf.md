@@ -77,7 +77,7 @@ Each stage has its own filtered supply. Rf1 (10 ohm) feeds VDD1 and Rf2 (5 ohm) 
 
 ## Retune for the drawn coils
 
-The drawn coils bring 30 to 40 fF of their own to S1, D1 and D2, which raises the Q of both tanks and takes gain from the band's edges, and Ld1's metal loads D1. The amplifier was retuned on both coil models at once: Rs2 and its replica RR2 became rsil, which removes M2's degeneration, M2's current rose from 7.2 to 8.3 mA, Rdq1 fell to 294 ohm, Rdq2 rose to 234 ohm, Cmid fell to 0.38 pF and Cout rose to 1.64 pF. With Ld1 drawn 6 um wide, a second retune moved M1 from 4.53 to 5.11 mA and M2 from 8.3 to about 7.6 mA, set Rdq1 to 278 ohm and Rdq2 to 280 ohm, Cmid to 0.36 pF and Cout to 2.63 pF. Rdq1 is the largest source of noise at the band's lower edge, so the wider coil's lower loss was spent on a little more damping of D1 and a lower ripple. The figures of both configurations are in the README.
+The drawn coils bring 30 to 40 fF of their own to S1, D1 and D2, which raises the Q of both tanks and takes gain from the band's edges, and Ld1's metal loads D1. The amplifier was retuned on both coil models at once: Rs2 and its replica RR2 became rsil, which removes M2's degeneration, M2's current rose from 7.2 to 8.3 mA, Rdq1 fell to 294 ohm, Rdq2 rose to 234 ohm, Cmid fell to 0.38 pF and Cout rose to 1.64 pF. With Ld1 drawn 6 um wide, a second retune moved M1 from 4.53 to 5.11 mA and M2 from 8.3 to about 7.6 mA, set Rdq1 to 278 ohm and Rdq2 to 280 ohm, Cmid to 0.36 pF and Cout to 2.63 pF. The coils' leads, modelled after that (doc/layout.md), cost 0.05 dB of NF at ss_hot, and Rdq1 went up to 287 ohm to win it back. Rdq1 is the largest source of noise at the band's lower edge, so the wider coil's lower loss was spent on a little more damping of D1 and a lower ripple. The figures of both configurations are in the README.
 
 ## Devices
 
@@ -93,7 +93,7 @@ The drawn coils bring 30 to 40 fF of their own to S1, D1 and D2, which raises th
 | C7 | cap_cmim 75 x 75 um, 8.4 pF | supply decoupling, damped by R8 |
 | R1 (Rg1) | rsil w=0.5u l=142u, 2 kohm | isolates VB1 from G1 |
 | R2 (Rg2) | rsil w=0.5u l=726u, 10 kohm, eleven bars | keeps its noise off D1, and the narrowest rsil loads G2 least |
-| R3 (Rdq1) | rppd w=2u l=1.88u, 278 ohm | sets Re(Z2) and the Q of the D1 tank |
+| R3 (Rdq1) | rppd w=2u l=1.95u, 287 ohm | sets Re(Z2) and the Q of the D1 tank |
 | R4 (Rdq2) | rppd w=2u l=1.89u, 280 ohm | output match with Ld2 and Cout |
 | R5 (Rs2) | rsil w=50u l=0.5u, 0.25 ohm | M2's source contact without degeneration, which the drawn coils' capacitance leaves no gain for |
 | R6 (Rf1) | rppd w=20u l=0.5u, 10 ohm | filter of the CG stage's supply, 4.6 mA |
