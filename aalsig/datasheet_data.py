@@ -520,8 +520,11 @@ def read_coils(root):
                         re.MULTILINE)
     if len(places) != 3 or not quality or any(cell not in values for _, _, _, cell in places):
         raise Refused(f"cannot read the three coils and their Q from {TOP_NETLIST}, {COILS_NETLIST} and spice/coil.spice")
-    # Ls1 returns to VSS through the current sense of M1
-    coils = [(name.capitalize(), a, "VSS" if b.endswith("_RETURN") else b, *values[cell]) for name, a, b, cell in places]
+    # Name the core pin at the far end of each lead, and Ls1's return through the current sense as VSS
+    def pin(node):
+        return "VSS" if node.endswith("_RETURN") else node.removesuffix("_COIL")
+
+    coils = [(name.capitalize(), pin(a), pin(b), *values[cell]) for name, a, b, cell in places]
     return coils, quality.groups()
 
 
