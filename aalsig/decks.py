@@ -7,15 +7,16 @@ from pathlib import Path
 REPOSITORY = Path(__file__).resolve().parents[1]
 TOP = REPOSITORY / "spice" / "aalsig.spice"
 COILS = REPOSITORY / "spice" / "coils.spice"
+LEAD = REPOSITORY / "spice" / "lead.spice"
 COIL_CELLS = ("ls1", "ld1", "ld2")
 
 
 def top_subcircuit():
-    """The .subckt aalsig block of spice/aalsig.spice, whose cells come from the netlist."""
+    """The .subckt aalsig block of spice/aalsig.spice with the coils' lead model; its cells come from the netlist."""
     match = re.search(r"^\.subckt aalsig .*?^\.ends aalsig$", TOP.read_text(), re.MULTILINE | re.DOTALL)
     if not match:
         raise ValueError(f"{TOP}: no .subckt aalsig block")
-    return match.group(0).splitlines()
+    return [f".include {LEAD}"] + match.group(0).splitlines()
 
 
 def coil_include(netlist):

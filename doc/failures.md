@@ -174,3 +174,4 @@ With the drawn coils, removing Rsn and Csn raised the least S21 by only 0.15 dB,
 
 - RR1 at 1.241 um put the edge of its EXTBlock off the 5 nm grid, which the kit's DRC refused in the core. RR1 is now 1.24 um.
 - The tone-sweep collector refused its result because two documents were edited while the sweep ran. The collector was run again on the same simulations with the tree at the sweep's commit.
+- The first CI run with the coils' leads failed twice. The datasheet named Ls1's far end S1_COIL instead of the core pin S1, which a datasheet test caught, and the model and loop benches, which take only the aalsig block of spice/aalsig.spice, lacked the lead model and stopped on an unknown subcircuit. The datasheet now strips the lead's suffix, and aalsig/decks.py includes spice/lead.spice with the block.
