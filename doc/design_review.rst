@@ -318,7 +318,7 @@ Cases from the review of the landing that drew the whole IP
      - The least S21 had 0.62 dB left at ss_cold with ideal coils, and with the capacitance that a kit spiral carries the amplifier missed 10 dB of S21 and the 3 dB ripple.
      - high
      - The coils are drawn from the kit's inductor2 (layout/coils.py), simulated by `make em` and fitted by `make coilfit` (doc/coils.md). The amplifier was retuned around them: Rs2 and its replica in rsil, M2's current up by about 15 %, Rdq1 294 ohm, Rdq2 234 ohm, Cmid 0.38 pF and Cout 1.64 pF. A second retune drew Ld1 6 um wide (6.8 ohm at DC instead of 10.3 ohm) and set M1 to 5.11 mA, M2 to about 7.6 mA, Rdq1 to 278 ohm, Rdq2 to 280 ohm, Cmid to 0.36 pF and Cout to 2.63 pF. signoff/aalsig_coils.toml holds every row of the specification on the drawn coils' models.
-     - CI run of commit a188e39: ``signoff run signoff/aalsig.toml`` PASS, least S21 11.16 dB at ss_cold. ``signoff run signoff/aalsig_coils.toml`` PASS, least S21 10.53 dB at ss_cold, NF 4.48 dB at ss_hot, ripple 2.92 dB at ss_cold. `make crossings` at commit 41bcfe9: the drawn coils' ripple at ff_wcs_cold is 3.02 dB and stands in signoff/pending.
+     - CI run of commit ca50f15, with the coils' leads modelled: ``signoff run signoff/aalsig.toml`` PASS, least S21 11.19 dB at ss_cold. ``signoff run signoff/aalsig_coils.toml`` PASS, least S21 10.55 dB at ss_cold, NF 4.44 dB at ss_hot, ripple 2.93 dB at ss_cold. `make crossings` at commit 41bcfe9: the drawn coils' ripple at ff_wcs_cold is 3.02 dB and stands in signoff/pending.
    * - V2
      - The output snubber costs about 0.45 dB of S21 to damp a loop through the ground bond shared by the output current, Ls1 and Cg1.
      - medium
@@ -356,7 +356,7 @@ Cases from the review of the plan for the drawn coils
      - The bias replica copied the lumped coil's 4 GHz loss as a DC drop, so a drawn coil of a few ohms would raise M1's current by up to 2.6 mA.
      - high
      - The coil's DC resistance is computed from its metal and held in the fit. The lumped coil keeps that resistance in series and the rest of its Q of 10 in a resistor across the inductance, and RR1 follows Ls1's 6.73 ohm and, since its lead is modelled, the lead's 1.58 ohm. With the old RR1 M1 drew 7.56 mA (doc/failures.md).
-     - Row m1_current in both configurations, 4.85 to 5.37 mA at tt around the second retune's 5.11 mA: 5.11 mA in the CI run of commit a188e39.
+     - Row m1_current in both configurations, 4.85 to 5.37 mA at tt around the second retune's 5.11 mA: 5.05 mA in the CI run of commit ca50f15, with the lead's drop copied by RR1.
    * - C2
      - Coils of 7 nH would resonate near the band's top edge, and one set of L values cannot centre both coil models.
      - high
@@ -366,7 +366,7 @@ Cases from the review of the plan for the drawn coils
      - A one-section pi model shows none of the resonances above self-resonance, where K was lowest.
      - medium
      - EM runs to 30 GHz, and a model of two pi sections with every element positive and passive over the sweep.
-     - doc/coils.md states the fit's worst error from 10 to 20 GHz; rows k_min and k_package on the drawn coils in the CI run of commit a188e39: K at least 11.9 on the bench and 1.12 behind the package.
+     - doc/coils.md states the fit's worst error from 10 to 20 GHz; rows k_min and k_package on the drawn coils in the CI run of commit ca50f15: K at least 11.3 on the bench and 1.06 behind the package.
    * - C4
      - The kit's extraction makes the substrate one node, so a separate CG ground would come out joined.
      - medium

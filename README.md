@@ -27,58 +27,58 @@ Aalsig is a 3.0 to 5.0 GHz low-noise amplifier for the receive path of a sub-6 G
 
 Aalsig is signed off in two configurations that share the same drawn core, injector and detector and differ only in their coils. signoff/aalsig.toml holds the specification's locked rows with the specification's lumped coil, an inductance with a Q of 10 at 4 GHz, whose inductance is the drawn coil's effective value at 4 GHz (Ls1 7.62 nH, Ld1 6.55 nH, Ld2 3.84 nH) and whose DC resistance is the drawn coil's. signoff/aalsig_coils.toml holds every row of the specification again, as the project's own with the same limits, on the models fitted to the EM runs of the drawn coils (doc/coils.md). Both run the three drawn blocks from their capacitance extractions: the core and the injector as Magic extracts them, and the detector with each set of parallel fingers merged back into one device (`make fingers`, doc/layout.md). The top level adds the kit's 2 kV diode pairs on the pads, a model of each coil's leads to the core (spice/lead.spice) and the estimated wire loads of the other runs between the blocks and the pads, and the benches add their own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C).
 
-Every figure below comes from one run of .ci/run (which runs `make check`) in a fresh clone of commit a188e39, with an empty HOME. The commits after it changed documents only.
+Every figure below comes from one run of .ci/run (which runs `make check`) in a fresh clone of commit ca50f15, with an empty HOME. It took 32 min 35 s. The commits after it changed documents only.
 
 On the lumped coils (signoff/aalsig.toml):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |--------|-------|----|--------|---------|---------|
-| S21 at 4 GHz | at least 10 dB | 14.65 dB |  |  |  |
-| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.87 dB | 12.05 dB | 11.16 dB | 13.15 dB |
-| S21 ripple over 3.0 to 5.0 GHz | at most 3 dB (project) | 1.85 dB | 2.11 dB | 2.11 dB | 1.55 dB |
-| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -9.06 dB | -9.87 dB | -11.21 dB | -8.44 dB |
-| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.42 dB | 4.00 dB | 3.23 dB | 2.83 dB |
-| NF at 4 GHz (stretch) | at most 3.5 dB | 3.19 dB | 3.75 dB | 3.00 dB | 2.63 dB |
-| Rollett K, least over 0.1 to 20 GHz | above 1 | 11.84 | 10.97 | 14.27 | 14.07 |
-| B1, least over 0.1 to 20 GHz | above 0 | 0.0118 | 0.0149 | 0.0152 | 0.0091 |
-| K behind the package, least of the sweep | at least 1 (project) | 1.12 | 1.20 | 1.35 | 1.08 |
-| Input P1dB at 4 GHz | at least -21 dBm | -9.5 dBm | -10.4 dBm | -9.1 dBm | -8.2 dBm |
-| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0.00 dB | 0.70 dB | 0.12 dB | 0.02 dB |
-| VDET step for a -25 dBm tone | at least 10 mV (project) | 21.9 mV | 16.3 mV | 15.2 mV | 22.1 mV |
-| Supply power, test mode off | at most 18 mW | 16.64 mW |  |  |  |
-| M1's current | 4.85 to 5.37 mA (project) | 5.11 mA |  |  |  |
-| Start-up current, 10 us after a 1 us ramp | at least 4 mA | 13.87 mA | 13.05 mA | 8.05 mA | 14.16 mA |
+| S21 at 4 GHz | at least 10 dB | 14.68 dB |  |  |  |
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.86 dB | 12.07 dB | 11.19 dB | 13.11 dB |
+| S21 ripple over 3.0 to 5.0 GHz | at most 3 dB (project) | 1.90 dB | 2.14 dB | 2.14 dB | 1.63 dB |
+| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -8.95 dB | -9.68 dB | -10.92 dB | -8.39 dB |
+| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.40 dB | 3.98 dB | 3.21 dB | 2.82 dB |
+| NF at 4 GHz (stretch) | at most 3.5 dB | 3.18 dB | 3.73 dB | 2.99 dB | 2.62 dB |
+| Rollett K, least over 0.1 to 20 GHz | above 1 | 11.27 | 10.39 | 13.50 | 13.47 |
+| B1, least over 0.1 to 20 GHz | above 0 | 0.0132 | 0.0166 | 0.0169 | 0.0102 |
+| K behind the package, least of the sweep | at least 1 (project) | 1.07 | 1.15 | 1.30 | 1.04 |
+| Input P1dB at 4 GHz | at least -21 dBm | -9.6 dBm | -10.5 dBm | -9.2 dBm | -8.3 dBm |
+| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0.00 dB | 0.63 dB | 0.09 dB | 0.02 dB |
+| VDET step for a -25 dBm tone | at least 10 mV (project) | 22.0 mV | 16.7 mV | 15.5 mV | 22.1 mV |
+| Supply power, test mode off | at most 18 mW | 16.55 mW |  |  |  |
+| M1's current | 4.85 to 5.37 mA (project) | 5.05 mA |  |  |  |
+| Start-up current, 10 us after a 1 us ramp | at least 4 mA | 13.79 mA | 13.00 mA | 8.02 mA | 14.05 mA |
 | Start-up time | at most 5 us | 0.94 us | 0.95 us | 1.03 us | 0.92 us |
 | Model: S21 at 4 GHz less the transistors' | at most 0.5 dB | 0.016 dB | 0.015 dB | 0.014 dB | 0.017 dB |
-| Model: IIP3 (stretch) | at least -8 dBm | 0.07 dBm | -0.77 dBm | -0.85 dBm | 1.78 dBm |
+| Model: IIP3 (stretch) | at least -8 dBm | 0.02 dBm | -0.84 dBm | -0.94 dBm | 1.83 dBm |
 
 On the drawn coils' models (signoff/aalsig_coils.toml):
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |--------|-------|----|--------|---------|---------|
-| S21 at 4 GHz | at least 10 dB | 14.65 dB |  |  |  |
-| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.01 dB | 10.72 dB | 10.53 dB | 12.65 dB |
-| S21 ripple over 3.0 to 5.0 GHz | at most 3 dB (project) | 2.68 dB | 2.77 dB | 2.92 dB | 2.58 dB |
-| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -8.52 dB | -9.35 dB | -10.13 dB | -7.45 dB |
-| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.61 dB | 4.48 dB | 3.33 dB | 2.80 dB |
-| NF at 4 GHz (stretch) | at most 3.5 dB | 3.21 dB | 3.97 dB | 2.96 dB | 2.49 dB |
-| Rollett K, least over 0.1 to 20 GHz | above 1 | 11.91 | 12.61 | 13.86 | 12.59 |
-| B1, least over 0.1 to 20 GHz | above 0 | 0.0118 | 0.0177 | 0.0140 | 0.0073 |
-| K behind the package, least of the sweep | at least 1 (project) | 1.14 | 1.21 | 1.30 | 1.12 |
-| Input P1dB at 4 GHz | at least -21 dBm | -9.4 dBm | -10.0 dBm | -8.8 dBm | -8.3 dBm |
-| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0.06 dB | 0.58 dB | 0.09 dB | 0.08 dB |
-| Supply power, test mode off | at most 18 mW | 16.64 mW |  |  |  |
-| M1's current | 4.85 to 5.37 mA (project) | 5.11 mA |  |  |  |
-| Start-up current, 10 us after a 1 us ramp | at least 4 mA | 13.87 mA | 12.63 mA | 8.14 mA | 14.72 mA |
-| Start-up time | at most 5 us | 0.93 us | 0.95 us | 1.02 us | 0.93 us |
-| Model: S21 at 4 GHz less the transistors' | at most 0.5 dB | 0.015 dB | 0.014 dB | 0.013 dB | 0.017 dB |
-| Model: IIP3 (stretch) | at least -8 dBm | 0.06 dBm | -0.26 dBm | -0.32 dBm | 1.28 dBm |
+| S21 at 4 GHz | at least 10 dB | 14.68 dB |  |  |  |
+| S21, least over 3.0 to 5.0 GHz | at least 10 dB | 12.16 dB | 10.91 dB | 10.55 dB | 12.77 dB |
+| S21 ripple over 3.0 to 5.0 GHz | at most 3 dB (project) | 2.56 dB | 2.65 dB | 2.93 dB | 2.47 dB |
+| S11, greatest over 3.0 to 5.0 GHz | at most -7 dB | -8.42 dB | -9.14 dB | -9.90 dB | -7.64 dB |
+| NF, greatest over 3.0 to 5.0 GHz | at most 4.5 dB | 3.59 dB | 4.44 dB | 3.31 dB | 2.79 dB |
+| NF at 4 GHz (stretch) | at most 3.5 dB | 3.20 dB | 3.95 dB | 2.95 dB | 2.49 dB |
+| Rollett K, least over 0.1 to 20 GHz | above 1 | 11.33 | 11.87 | 13.14 | 12.12 |
+| B1, least over 0.1 to 20 GHz | above 0 | 0.0132 | 0.0193 | 0.0158 | 0.0085 |
+| K behind the package, least of the sweep | at least 1 (project) | 1.11 | 1.16 | 1.23 | 1.06 |
+| Input P1dB at 4 GHz | at least -21 dBm | -9.5 dBm | -10.1 dBm | -9.0 dBm | -8.5 dBm |
+| Test-mode gain error, after calibration at tt | at most 2.5 dB | 0.02 dB | 0.59 dB | 0.05 dB | 0.07 dB |
+| Supply power, test mode off | at most 18 mW | 16.55 mW |  |  |  |
+| M1's current | 4.85 to 5.37 mA (project) | 5.05 mA |  |  |  |
+| Start-up current, 10 us after a 1 us ramp | at least 4 mA | 13.79 mA | 12.60 mA | 8.11 mA | 14.57 mA |
+| Start-up time | at most 5 us | 0.94 us | 0.95 us | 1.03 us | 0.92 us |
+| Model: S21 at 4 GHz less the transistors' | at most 0.5 dB | 0.015 dB | 0.014 dB | 0.013 dB | 0.016 dB |
+| Model: IIP3 (stretch) | at least -8 dBm | 0.04 dBm | -0.53 dBm | -0.66 dBm | 1.52 dBm |
 
-Every row of the specification now holds on both coil models at every corner. On the lumped coils the least S21 has 1.16 dB left at ss_cold, and on the drawn coils 0.53 dB, short of the 1 dB that was aimed for. The drawn coils' NF at ss_hot (4.48 dB) and ripple at ss_cold (2.92 dB) are met with little margin. They were met by drawing Ld1 6 um wide, which cut its DC resistance from 10.3 to 6.8 ohm, and by a second retune: M1 at 5.11 mA instead of 4.53 mA, M2 at about 7.6 mA instead of 8.3 mA, Rdq1 278 ohm, Rdq2 280 ohm, Cmid 0.36 pF and Cout 2.63 pF (doc/failures.md, doc/lna_rf.md). Against the landing before it, on the lumped coils: least S21 11.16 dB against 11.24 dB, ripple 2.11 dB against 2.37 dB, NF at ss_hot 4.00 dB against 4.08 dB, input P1dB -10.4 dBm or better against -10.7 dBm, power at tt 16.64 mW against 16.76 mW, and the greatest supply current, with fast devices, bcs passives, 1.32 V and 85 C, 21.46 mA against 21.63 mA (project row supply_current_max, at most 22 mA). The model's P1dB error at ss_cold rose from 0.47 to 0.86 dB against its 1 dB limit, because the tanh family of the model sits further from the transistors' compression there.
+Every row of the specification now holds on both coil models at every corner. On the lumped coils the least S21 has 1.19 dB left at ss_cold, and on the drawn coils 0.55 dB, short of the 1 dB that was aimed for. The drawn coils' NF at ss_hot (4.44 dB) and ripple at ss_cold (2.93 dB) are met with little margin. They were met by drawing Ld1 6 um wide, which cut its DC resistance from 10.3 to 6.8 ohm, and by a second retune: M1 at 5.05 mA instead of 4.53 mA, M2 at about 7.6 mA instead of 8.3 mA, Rdq1 287 ohm, Rdq2 280 ohm, Cmid 0.36 pF and Cout 2.63 pF, with the coils' leads modelled from their length (doc/failures.md, doc/lna_rf.md, doc/layout.md). Against the landing before it, on the lumped coils: least S21 11.19 dB against 11.24 dB, ripple 2.14 dB against 2.37 dB, NF at ss_hot 3.98 dB against 4.08 dB, input P1dB -10.5 dBm or better against -10.7 dBm, power at tt 16.55 mW against 16.76 mW, and the greatest supply current, with fast devices, bcs passives, 1.32 V and 85 C, 21.29 mA against 21.63 mA (project row supply_current_max, at most 22 mA). The model's P1dB error at ss_cold rose from 0.47 to 0.77 dB against its 1 dB limit, because the tanh family of the model sits further from the transistors' compression there.
 
-Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.73 dB on the lumped coils and 11.84 dB on the drawn coils, and the test-mode gain error at or below 0.21 dB. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and tester pins on the board's ground. Both configurations keep the output snubber (Rsn and Csn), which holds K behind the package above 1. Without it, on the drawn coils of the first retune, K at ff_cold fell to 0.997 (doc/failures.md). The crossings of the corners, outside CI, were run on both configurations (doc/crossings.md): every row holds at every crossing except the drawn coils' ripple at ff_wcs_cold, 3.02 dB, which stands in signoff/pending.
+Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.72 dB on the lumped coils and 12.00 dB on the drawn coils, and the test-mode gain error at or below 0.21 dB. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and tester pins on the board's ground. Both configurations keep the output snubber (Rsn and Csn), which holds K behind the package above 1. Without it, on the drawn coils of the first retune, K at ff_cold fell to 0.997 (doc/failures.md). The crossings of the corners, outside CI, were run on both configurations (doc/crossings.md): every row holds at every crossing except the drawn coils' ripple at ff_wcs_cold, 3.02 dB, which stands in signoff/pending.
 
-`signoff run signoff/aalsig.toml` ends SIGNOFF PASS, and its four planted faults are caught: the start-up device cut in the core's layout (startup_current), the injector's R2 drawn at half its length (testmode_error), Ld1 given the value of Ld2 (s21_band), and the wire load at RFOUT written in picofarad in the top level (s21_band). `signoff run signoff/aalsig_coils.toml` ends SIGNOFF PASS. Each drawn block and each coil has a configuration of its own (core, injector, detector, ls1, ld1 and ld2), which passes DRC, LVS, capacitance extraction and the LEF check and holds one row on that block alone. The stretch row of NF at 4 GHz stays open as before, 3.75 dB at ss_hot on the lumped coils and 3.97 dB on the drawn coils.
+`signoff run signoff/aalsig.toml` ends SIGNOFF PASS, and its four planted faults are caught: the start-up device cut in the core's layout (startup_current), the injector's R2 drawn at half its length (testmode_error), Ld1 given the value of Ld2 (s21_band), and the wire load at RFOUT written in picofarad in the top level (s21_band). `signoff run signoff/aalsig_coils.toml` ends SIGNOFF PASS. Each drawn block and each coil has a configuration of its own (core, injector, detector, ls1, ld1 and ld2), which passes DRC, LVS, capacitance extraction and the LEF check and holds one row on that block alone. The stretch row of NF at 4 GHz stays open as before, 3.73 dB at ss_hot on the lumped coils and 3.95 dB on the drawn coils.
 
 The datasheet, doc/datasheet.md, is generated by `make datasheet` from the two whole runs of `make check`, on the lumped coils and on the drawn coils' models, and adds the coils' sizes and their figures from the committed models in spice/drawn and the area of the whole IP. It was not generated again for this work, so it still describes the design before the retune.
 

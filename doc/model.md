@@ -47,7 +47,7 @@ The cards describe the cell alone. The benches that the fit reads add 50 fF of p
 2. gm, fres and qres come from |S21| over the same points, with the point at 4 GHz weighted five times.
 3. The three noise densities come from NF at the 21 points of the nf bench, by non-negative least squares on the relative error of the noise factor. One white source at the input gives a flat NF, while the transistors' NF is about 0.5 dB higher at 3 GHz than at 4.5 GHz. The coil term falls as 1/f^2 and the output term rises where the resonance falls off, and together they follow the transistors within 0.005 dB.
 4. The low-level cubic coefficient comes from the transistors' two-tone IIP3 (bench iip3), not from compression, because a cubic fitted to single-tone compression always puts IIP3 9.6 dB above P1dB.
-5. vlim is then set so that the model compresses by 1 dB at the transistors' P1dB, with c3 moved to keep the low-level coefficient. The tanh limit can bring P1dB no closer than about 8.9 dB below IIP3. At ss_cold the transistors' P1dB lies 8.0 dB below their IIP3, so there the nearest point is taken and the model's P1dB reads about 0.9 dB low.
+5. vlim is then set so that the model compresses by 1 dB at the transistors' P1dB, with c3 moved to keep the low-level coefficient. The tanh limit can bring P1dB no closer than about 8.9 dB below IIP3. At ss_cold the transistors' P1dB lies 8.1 dB below their IIP3, so there the nearest point is taken and the model's P1dB reads about 0.8 dB low.
 
 ## Two-tone bench
 
@@ -57,18 +57,18 @@ benches/iip3.sp drives two tones of equal available power at 3.99 and 4.01 GHz f
 
 The bench `model` is a command that runs at each corner of `signoff run signoff/aalsig.toml`. It compiles model/aalsig.va as committed, runs the transistors through the sparams, nf, iip3 and p1db decks with the configuration's corner header and netlist (the extracted core, the injector and the detector), and runs the committed card through the same decks with the amplifier replaced by the model and the bias check removed. The model's figures therefore come from the same sweeps, windows and post-processing as the transistors'. The bench then fits afresh from its transistor runs and prints how far that fit moves the model's S21, NF, IIP3 and P1dB from the committed card (drift_s21_db, drift_nf_db, drift_iip3_db, drift_p1db_db). The fresh fit judges nothing, and a stale card shows as a drift and as model errors.
 
-Results of the model bench in the CI run of commit a188e39 (`signoff run signoff/aalsig.toml`), model against the extracted core:
+Results of the model bench in the CI run of commit ca50f15 (`signoff run signoff/aalsig.toml`), model against the extracted core:
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |--------|-------|----|--------|---------|---------|
 | S21 error at 4 GHz (model_s21) | at most 0.5 dB | 0.016 dB | 0.015 dB | 0.014 dB | 0.017 dB |
 | Greatest S21 error, 3.0 to 5.0 GHz (model_band_error) | at most 1 dB | 0.10 dB | 0.10 dB | 0.09 dB | 0.09 dB |
-| Greatest NF error, 3.0 to 5.0 GHz (model_nf_error) | at most 0.3 dB | 0.005 dB | 0.005 dB | 0.005 dB | 0.004 dB |
-| Model IIP3 (iip3_model, stretch) | at least -8 dBm | 0.07 dBm | -0.77 dBm | -0.85 dBm | 1.78 dBm |
-| Transistors' IIP3 | none | -0.10 dBm | -0.95 dBm | -1.04 dBm | 1.62 dBm |
-| IIP3 error (model_iip3_error) | at most 1 dB | 0.18 dB | 0.17 dB | 0.19 dB | 0.16 dB |
-| P1dB error (model_p1db_error) | at most 1 dB | 0.02 dB | 0.02 dB | 0.86 dB | 0.05 dB |
+| Greatest NF error, 3.0 to 5.0 GHz (model_nf_error) | at most 0.3 dB | 0.005 dB | 0.006 dB | 0.005 dB | 0.004 dB |
+| Model IIP3 (iip3_model, stretch) | at least -8 dBm | 0.02 dBm | -0.84 dBm | -0.94 dBm | 1.83 dBm |
+| Transistors' IIP3 | none | -0.15 dBm | -1.01 dBm | -1.13 dBm | 1.67 dBm |
+| IIP3 error (model_iip3_error) | at most 1 dB | 0.17 dB | 0.17 dB | 0.19 dB | 0.15 dB |
+| P1dB error (model_p1db_error) | at most 1 dB | 0.01 dB | 0.01 dB | 0.77 dB | 0.01 dB |
 
-The P1dB error at ss_cold is the tanh family's: its P1dB cannot lie closer than about 8.9 dB below its IIP3, and the retuned transistors compress 8.0 dB below theirs at ss_cold (P1dB -9.05 dBm against IIP3 -1.04 dBm).
+The P1dB error at ss_cold is the tanh family's: its P1dB cannot lie closer than about 8.9 dB below its IIP3, and the retuned transistors compress 8.1 dB below theirs at ss_cold (P1dB -9.21 dBm against IIP3 -1.13 dBm).
 
-The model's simulated IIP3 reads 0.16 to 0.19 dB above the value that it was fitted to. The fit sets the closed-form intercept of the cubic term, while the bench measures both the model and the transistors through the same 8 ps transient and window. One model bench corner takes about 140 s of CPU, most of it in the transistors' two-tone runs.
+The model's simulated IIP3 reads 0.15 to 0.19 dB above the value that it was fitted to. The fit sets the closed-form intercept of the cubic term, while the bench measures both the model and the transistors through the same 8 ps transient and window. One model bench corner takes about 140 s of CPU, most of it in the transistors' two-tone runs.
