@@ -48,7 +48,7 @@ The narrowest margins are K behind 1.5 nH of supply and 0.2 nH of ground inducta
 
 ### Drawn coils
 
-Every row holds at every crossing but one: the S21 ripple at ff_wcs_cold is 3.02 dB against its 3 dB limit, and the item stands in signoff/pending. Fast devices at -40 C with wcs passives give the D1 tank its highest Q, because the coils' metal loses least in the cold, and the extra capacitance of wcs lowers the tank towards the band's lower half. The stretch row of NF at 4 GHz misses at ss_bcs_hot, ff_wcs_hot and ff_lv_hot.
+Every row holds at every crossing but one: the S21 ripple at ff_wcs_cold is 3.02 dB against its 3 dB limit, and the item stands in signoff/pending. With the leads, the sparams bench at ff_wcs_cold alone gives 3.02 dB again (`signoff sim` on commit 315aae0). Fast devices at -40 C with wcs passives give the D1 tank its highest Q, because the coils' metal loses least in the cold, and the extra capacitance of wcs lowers the tank towards the band's lower half. The stretch row of NF at 4 GHz misses at ss_bcs_hot, ff_wcs_hot and ff_lv_hot.
 
 | Figure | Limit | tt_lv_cold | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_lv_hot | ff_bcs_hot |
 |--------|-------|---|---|---|---|---|---|---|
