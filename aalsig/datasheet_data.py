@@ -604,18 +604,35 @@ def read_package(root):
     step = re.search(r"\{vdd\+([\d.]+)\*step\}", text)
     if not (supply and ground and resistance and pad and step):
         raise Refused(f"cannot read the package sweep, rsup, the pad and the step from {PACKAGE_BENCH}")
+    # the tester's terminations of the test pins, each to the board's ground
+    terminations = {}
+    for name, node, far in (("rtest", "testin", "0"), ("rten", "ten_drive", "test_en"),
+                            ("rdet", "vdet", "0"), ("cdet", "vdet", "0")):
+        match = re.search(rf"^{name}\s+{node}\s+{far}\s+(\S+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise Refused(f"cannot read the termination {name} from {node} to {far} in {PACKAGE_BENCH}")
+        terminations[name] = _spice_value(match.group(1))
     return {
         "supply_nh": [_henry(value) * 1e9 for value in supply.group(1).split()],
         "ground_nh": [_henry(value) * 1e9 for value in ground.group(1).split()],
         "resistance": resistance.group(1),
         "pad_ff": _henry(pad.group(1)) * 1e15,
         "step": step.group(1),
+        "terminations": terminations,
     }
 
 
 def _henry(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
     match = re.fullmatch(r"([\d.]+)([fpnu]?)", text)
+    if not match:
+        raise Refused(f"{PACKAGE_BENCH}: cannot read the value {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def _spice_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([\d.]+)(meg|[fpnumkg]?)", text.lower())
     if not match:
         raise Refused(f"{PACKAGE_BENCH}: cannot read the value {text!r}")
     return float(match.group(1)) * scale.get(match.group(2), 1.0)

@@ -338,19 +338,34 @@ def package(sheet):
     package = sheet["extras"]["package"]
     supply = ", ".join(f"{value:g}" for value in package["supply_nh"])
     ground = ", ".join(f"{value:g}" for value in package["ground_nh"] if value >= 1e-3)
+    ends = package["terminations"]
     return ["## Package", ""] + _paragraphs(
         f"The stability rows k_package and b1_package and the ringing row ring_mv assume the package "
         f"of {PACKAGE_BENCH}. The die sits behind a supply bond with series resistance and a ground "
-        f"bond, and RFIN, RFOUT and the tester pins return to the board's ground.",
-        _table(("Element", "Values swept"), [
+        f"bond, and RFIN, RFOUT and the tester's terminations of the test pins return to the board's ground.",
+        _table(("Element", "Value, or values swept"), [
             ("Supply inductance, board to die", f"{supply} nH"),
             ("Series resistance of the supply bond", f"{package['resistance']} ohm"),
             ("Ground inductance, die to board", f"0 (1 fH in the bench), {ground} nH"),
             ("Pad capacitance at RFIN and RFOUT, the bench's own estimate", f"{package['pad_ff']:g} fF"),
+            ("TESTIN to the board's ground, the tester's termination", _ohm(ends["rtest"])),
+            ("TEST_EN to its driver, which is at the board's ground outside the test mode", _ohm(ends["rten"])),
+            ("VDET to the board's ground, the tester's input",
+             f"{_ohm(ends['rdet'])} with {ends['cdet'] * 1e12:g} pF"),
             ("Supply step for the ringing row", f"{package['step']} V at the largest inductances"),
         ]),
         "Each pair of inductances is simulated from 0.1 to 20 GHz, and the rows take the least K and B1 "
-        "over all of them. A package with more inductance than this is outside what the run shows.")
+        "over all of them. A package with more inductance than this is outside what the run shows. "
+        "The figures hold with the terminations above on the test pins: with TESTIN and VDET open, TEST_EN "
+        "tied straight to the board's ground and pad metal on every pad, as in an ordinary product bonding, "
+        "K behind the package falls below 1 at ff_cold.")
+
+
+def _ohm(value):
+    for scale, unit in ((1e6, "Mohm"), (1e3, "kohm")):
+        if value >= scale:
+            return f"{value / scale:g} {unit}"
+    return f"{value:g} ohm"
 
 
 def test_procedure(sheet):
@@ -409,6 +424,13 @@ def tone_level(sheet):
                  f"row testmode_step allows, so a reading error of the tester weighs more there. In the "
                  f"signoff run the step at {weakest} is {ratio:.2f} times that at tt, which moves that "
                  f"limit up to a louder tone.")
+    error = sheet["config"].rows["testmode_error"]
+    text += (f"\nThe usable range above comes from transient runs, in which ngspice's devices make no noise. VDET also "
+             f"carries the detector's low-frequency noise, the flicker noise of its MOS devices and of its rsil "
+             f"and rppd resistors, which falls as 1/f, so a longer average of each reading hardly shrinks it. "
+             f"Below {TONE_REFERENCE_DBM:g} dBm, one off/on pair of readings can put the prediction more than "
+             f"{error.maximum:g} {error.unit} from S21 at ss_hot (row {error.name}), so with a quieter tone the "
+             f"tester averages the prediction over several alternating off/on pairs.")
     return ["### Tone level", ""] + _paragraphs(text, _table(
         ("Tone (dBm)", "dV (mV)", "Predicted gain (dB)", "Change from -25 dBm (dB)"),
         [(f"{row['tone_dbm']:g}", f"{row['dvdet_mv']:.2f}", f"{row['gain_pred_db']:.2f}",

@@ -66,13 +66,7 @@ def project(tmp_path, monkeypatch):
     sweep = root / "data/testmode_tone_sweep.csv"
     sweep.write_text(re.sub(r"at commit [0-9a-f]{40}", f"at commit {head(root)}", sweep.read_text()))
     git(root, "commit", "-q", "-am", "sweep")
-    later = commit_time(root) + 5
-    for run, inputs in ((RUN, INPUTS), (COILS_RUN, COILS_INPUTS)):
-        report = root / run / "report.json"
-        data = json.loads(report.read_text())
-        data["inputs"] = {name: digest(root / name) for name in inputs}
-        report.write_text(json.dumps(data))
-        os.utime(report, (later, later))
+    sign_runs(root)
 
     # The layout needs klayout and a real GDS, so the tests draw a stand-in.
     def layout(root, path, stamp):
@@ -80,6 +74,17 @@ def project(tmp_path, monkeypatch):
         return dict(SIZES)
     monkeypatch.setattr(datasheet, "draw_layout", layout)
     return root
+
+
+def sign_runs(root):
+    """Date both runs after the last commit and give them the hashes of their inputs."""
+    later = commit_time(root) + 5
+    for run, inputs in ((RUN, INPUTS), (COILS_RUN, COILS_INPUTS)):
+        report = root / run / "report.json"
+        data = json.loads(report.read_text())
+        data["inputs"] = {name: digest(root / name) for name in inputs}
+        report.write_text(json.dumps(data))
+        os.utime(report, (later, later))
 
 
 def head(root):
@@ -126,6 +131,10 @@ def test_good_run_is_accepted(project):
     assert "3.574 (missed, stretch)" in text
     assert "open: the Verilog-A model" in text
     assert datasheet.CORE_VIEW in text
+
+    # the package names the test pins' terminations of the bench
+    assert "| TESTIN to the board's ground, the tester's termination | 50 ohm |" in text
+    assert "| VDET to the board's ground, the tester's input | 1 Mohm with 10 pF |" in text
 
     # a row of the model bench carries the model's view
     model = next(line for line in text.splitlines() if "(model_band_error)" in line)
@@ -201,6 +210,14 @@ def test_own_outputs_do_not_count_as_changes(project, monkeypatch):
 def test_missing_bench_file_is_refused(project):
     (project / RUN / "spec/nf/ff_cold/nf.csv").unlink()
     assert "nf/ff_cold/nf.csv is missing" in refusal(project)
+
+
+def test_package_bench_without_a_termination_is_refused(project):
+    bench = project / "benches/package.sp"
+    bench.write_text(bench.read_text().replace("rtest testin 0 50\n", ""))
+    git(project, "commit", "-q", "-am", "no termination on TESTIN")
+    sign_runs(project)
+    assert "cannot read the termination rtest" in refusal(project)
 
 
 def test_values_from_another_run_are_refused(project):

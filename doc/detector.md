@@ -16,7 +16,7 @@ The detector turns the 4 GHz test tone on RFOUT into a DC step at VDET. A PMOS s
 
 You read VDET once with the tone off and once with it on. The step dV = VDET(on) - VDET(off) is positive and grows as the square of the tone amplitude at RFOUT, so the gain is predicted as 10 log10(dV) - P_tone + C, with C from one calibration at tt and 27 C (`make calibrate`). The static offset of the replica and of every stage after it drops out of the difference, because each stage stays linear over four sigma of that offset.
 
-The conversion is square law from -30 to -20 dBm of tone. Over that range the prediction at tt moves by 0.06 dB, and at -20 dBm the step reaches 160 mV at ff with wcs passives and 85 C. At -30 dBm the step at ss_cold is 5.9 mV, so a 0.1 mV reading error costs about 0.07 dB there.
+The conversion is square law from -30 to -20 dBm of tone. Over that range the prediction at tt moves by 0.06 dB, and at -20 dBm the step reaches 160 mV at ff with wcs passives and 85 C. At -30 dBm the step at ss_cold is 5.9 mV, so a 0.1 mV resolution of the tester's reading costs about 0.07 dB there. VDET's own low-frequency noise weighs more. The flicker noise of the detector's MOS devices and of its rsil and rppd resistors falls as 1/f, so a longer average of each reading hardly shrinks it, and below -25 dBm one off/on pair of readings can put the prediction more than 2.5 dB from S21 at ss_hot. The test tone therefore stays at -25 dBm, and with a quieter tone the tester averages the prediction over several alternating off/on pairs (doc/datasheet.md, Tone level).
 
 RFOUT must sit at 0 V DC during the test. It is AC-coupled inside the LNA and held at 0 V by the tester's 50-ohm termination, and the gate of MD is tied to it directly.
 
