@@ -613,21 +613,13 @@ def read_package(root):
             raise Refused(f"cannot read the termination {name} from {node} to {far} in {PACKAGE_BENCH}")
         terminations[name] = _spice_value(match.group(1))
     return {
-        "supply_nh": [_henry(value) * 1e9 for value in supply.group(1).split()],
-        "ground_nh": [_henry(value) * 1e9 for value in ground.group(1).split()],
+        "supply_nh": [_spice_value(value) * 1e9 for value in supply.group(1).split()],
+        "ground_nh": [_spice_value(value) * 1e9 for value in ground.group(1).split()],
         "resistance": resistance.group(1),
-        "pad_ff": _henry(pad.group(1)) * 1e15,
+        "pad_ff": _spice_value(pad.group(1)) * 1e15,
         "step": step.group(1),
         "terminations": terminations,
     }
-
-
-def _henry(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
-    match = re.fullmatch(r"([\d.]+)([fpnu]?)", text)
-    if not match:
-        raise Refused(f"{PACKAGE_BENCH}: cannot read the value {text!r}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
 def _spice_value(text):
