@@ -27,7 +27,7 @@ Aalsig is a 3.0 to 5.0 GHz low-noise amplifier for the receive path of a sub-6 G
 
 Aalsig is signed off in two configurations that share the same drawn core, injector and detector and differ only in their coils. signoff/aalsig.toml holds the specification's locked rows with the specification's lumped coil, an inductance with a Q of 10 at 4 GHz, whose inductance is the drawn coil's effective value at 4 GHz (Ls1 7.62 nH, Ld1 6.55 nH, Ld2 3.84 nH) and whose DC resistance is the drawn coil's. signoff/aalsig_coils.toml holds every row of the specification again, as the project's own with the same limits, on the models fitted to the EM runs of the drawn coils (doc/coils.md). Both run the three drawn blocks from their capacitance extractions: the core and the injector as Magic extracts them, and the detector with each set of parallel fingers merged back into one device (`make fingers`, doc/layout.md). The top level adds the kit's 2 kV diode pairs on the pads, a model of each coil's leads to the core (spice/lead.spice) and the estimated wire loads of the other runs between the blocks and the pads, and the benches add their own pad estimate of 50 fF. The four corners are tt (1.20 V, 27 C), ss_hot (ss, wcs passives, 1.08 V, 85 C), ss_cold (ss, wcs, 1.08 V, -40 C) and ff_cold (ff, bcs, 1.32 V, -40 C).
 
-Every figure below comes from one run of .ci/run (which runs `make check`) in a fresh clone of commit 10104cb, with an empty HOME. It took 62 min 36 s; the run of commit ca50f15, on the same circuit, took 32 min 35 s and gave the same figures. The commits after it changed documents only.
+Every figure below comes from one run of .ci/run (which runs `make check`) in a fresh clone of commit 10104cb, with an empty HOME. It took 62 min 36 s; the run of commit ca50f15, on the same circuit, took 32 min 35 s and gave the same figures. The commits after it changed documents, and the datasheet generator's parsing of values without changing its output.
 
 On the lumped coils (signoff/aalsig.toml):
 
@@ -74,7 +74,7 @@ On the drawn coils' models (signoff/aalsig_coils.toml):
 | Model: S21 at 4 GHz less the transistors' | at most 0.5 dB | 0.015 dB | 0.014 dB | 0.013 dB | 0.016 dB |
 | Model: IIP3 (stretch) | at least -8 dBm | 0.04 dBm | -0.53 dBm | -0.66 dBm | 1.52 dBm |
 
-Every row of the specification now holds on both coil models at every corner. On the lumped coils the least S21 has 1.19 dB left at ss_cold, and on the drawn coils 0.55 dB, short of the 1 dB that was aimed for. The drawn coils' NF at ss_hot (4.44 dB) and ripple at ss_cold (2.93 dB) are met with little margin. They were met by drawing Ld1 6 um wide, which cut its DC resistance from 10.3 to 6.8 ohm, and by a second retune: M1 at 5.05 mA instead of 4.53 mA, M2 at about 7.6 mA instead of 8.3 mA, Rdq1 287 ohm, Rdq2 280 ohm, Cmid 0.36 pF and Cout 2.63 pF, with the coils' leads modelled from their length (doc/failures.md, doc/lna_rf.md, doc/layout.md). Against the landing before it, on the lumped coils: least S21 11.19 dB against 11.24 dB, ripple 2.14 dB against 2.37 dB, NF at ss_hot 3.98 dB against 4.08 dB, input P1dB -10.5 dBm or better against -10.7 dBm, power at tt 16.55 mW against 16.76 mW, and the greatest supply current, with fast devices, bcs passives, 1.32 V and 85 C, 21.29 mA against 21.63 mA (project row supply_current_max, at most 22 mA). The model's P1dB error at ss_cold rose from 0.47 to 0.77 dB against its 1 dB limit, because the tanh family of the model sits further from the transistors' compression there.
+Every row of the specification now holds on both coil models at every corner. On the lumped coils the least S21 has 1.19 dB left at ss_cold, and on the drawn coils 0.55 dB, short of the 1 dB that was aimed for. The drawn coils' NF at ss_hot (4.44 dB) and ripple at ss_cold (2.93 dB) are met with little margin. They were met by drawing Ld1 6 um wide, which cut its DC resistance from 10.3 to 6.8 ohm, and by a second retune: M1 at 5.05 mA instead of 4.53 mA, M2 at about 7.6 mA instead of 8.3 mA, Rdq1 287 ohm, Rdq2 280 ohm, Cmid 0.36 pF and Cout 2.63 pF, with the coils' leads modelled from their length (doc/failures.md, doc/lna_rf.md, doc/layout.md). Against the landing before it (the run of `make check` at commit fc243b4), on the lumped coils: least S21 11.19 dB against 11.24 dB, ripple 2.14 dB against 2.37 dB, NF at ss_hot 3.98 dB against 4.08 dB, input P1dB -10.5 dBm or better against -10.7 dBm, power at tt 16.55 mW against 16.76 mW, and the greatest supply current, with fast devices, bcs passives, 1.32 V and 85 C, 21.29 mA against 21.63 mA (project row supply_current_max, at most 22 mA). The model's P1dB error is largest at ss_cold, 0.77 dB against its 1 dB limit, because the tanh family of the model sits furthest from the transistors' compression there.
 
 Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.72 dB on the lumped coils and 12.00 dB on the drawn coils, and the test-mode gain error at or below 0.21 dB. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and the tester's terminations of the test pins on the board's ground (doc/datasheet.md, Package). Both configurations keep the output snubber (Rsn and Csn), which holds K behind the package above 1 at the four corners. Without it, on the drawn coils of the first retune, K at ff_cold fell to 0.997 (doc/failures.md). The crossings of the corners, outside CI, were run on both configurations (doc/crossings.md): every row holds at every crossing except the drawn coils' ripple at ff_wcs_cold, 3.02 dB, and, on the lumped coils with the leads, K behind the package at ff_bcs_hot, 0.98 at 1.5 nH of supply and 0.2 nH of ground inductance (`signoff sim` of the package bench on commit ce6c8f3). Both stand in signoff/pending.
 
@@ -95,7 +95,7 @@ Aalsig is placed on a chip as three blocks and three coils, each with a GDS and 
 | ld1 | 462.32 x 463.19 | Ld1, three turns, 6 um wide and 5 um apart, with its ring |
 | ld2 | 365.32 x 366.19 | Ld2, three turns, 5 um wide and 5 um apart, with its ring |
 
-The three blocks take 0.130 mm2 and the coils 0.458 mm2, so the whole IP takes 0.588 mm2. The injector sits above the core's S1 pin and the detector right of its RFOUT pin. S1, D1 and D2 leave the core's upper edge, and the coils stand in a row above it, Ls1 over S1, Ld1 over D1 and Ld2 over D2, with their pins A and B on their lower edges (doc/layout.md, doc/coils.md). The pads and the runs between the blocks and coils are modelled in spice/aalsig.spice. RFIN, RFOUT, TESTIN, TEST_EN and VDET each carry the kit's diodevdd_2kv and diodevss_2kv pair, about 55 fF a pad. The chip's supply clamp between VDD and VSS is outside the IP, and the integrator provides it.
+The sizes are those of the GDS drawn by `make layout` in the CI run of commit 10104cb, measured by layout/plot_layout.py for the datasheet. The three blocks take 0.130 mm2 and the coils 0.458 mm2, so the whole IP takes 0.588 mm2. The injector sits above the core's S1 pin and the detector right of its RFOUT pin. S1, D1 and D2 leave the core's upper edge, and the coils stand in a row above it, Ls1 over S1, Ld1 over D1 and Ld2 over D2, with their pins A and B on their lower edges (doc/layout.md, doc/coils.md). The pads and the runs between the blocks and coils are modelled in spice/aalsig.spice. RFIN, RFOUT, TESTIN, TEST_EN and VDET each carry the kit's diodevdd_2kv and diodevss_2kv pair, about 55 fF a pad. The chip's supply clamp between VDD and VSS is outside the IP, and the integrator provides it.
 
 ## Logic
 
