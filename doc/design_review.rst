@@ -373,7 +373,7 @@ Cases from the review of the plan for the drawn coils
      - No split ground was drawn (V2), so no row relies on one.
      - Row k_package, one ground.
    * - C5
-     - Documents overstated K behind the package (0.982 at ff_bcs_hot with the leads), omitted the test pins' terminations it needs, and gave a noiseless tone range.
+     - Documents overstated K behind the package (0.982 at ff_bcs_hot and 0.985 at ff_wcs_hot with the leads), omitted the test pins' terminations it needs, and gave a noiseless tone range.
      - medium
-     - Documents corrected; the crossing listed in signoff/pending.
-     - Package bench at ff_bcs_hot, commit ce6c8f3.
+     - Documents corrected; both crossings listed in signoff/pending.
+     - Package bench at ff_bcs_hot, commit ce6c8f3, and at ff_wcs_hot, commit 784a7e1.

@@ -76,7 +76,7 @@ On the drawn coils' models (signoff/aalsig_coils.toml):
 
 Every row of the specification now holds on both coil models at every corner. On the lumped coils the least S21 has 1.19 dB left at ss_cold, and on the drawn coils 0.55 dB, short of the 1 dB that was aimed for. The drawn coils' NF at ss_hot (4.44 dB) and ripple at ss_cold (2.93 dB) are met with little margin. They were met by drawing Ld1 6 um wide, which cut its DC resistance from 10.3 to 6.8 ohm, and by a second retune: M1 at 5.05 mA instead of 4.53 mA, M2 at about 7.6 mA instead of 8.3 mA, Rdq1 287 ohm, Rdq2 280 ohm, Cmid 0.36 pF and Cout 2.63 pF, with the coils' leads modelled from their length (doc/failures.md, doc/lna_rf.md, doc/layout.md). Against the landing before it (the run of `make check` at commit fc243b4), on the lumped coils: least S21 11.19 dB against 11.24 dB, ripple 2.14 dB against 2.37 dB, NF at ss_hot 3.98 dB against 4.08 dB, input P1dB -10.5 dBm or better against -10.7 dBm, power at tt 16.55 mW against 16.76 mW, and the greatest supply current, with fast devices, bcs passives, 1.32 V and 85 C, 21.29 mA against 21.63 mA (project row supply_current_max, at most 22 mA). The model's P1dB error is largest at ss_cold, 0.77 dB against its 1 dB limit, because the tanh family of the model sits furthest from the transistors' compression there.
 
-Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.72 dB on the lumped coils and 12.00 dB on the drawn coils, and the test-mode gain error at or below 0.21 dB. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and the tester's terminations of the test pins on the board's ground (doc/datasheet.md, Package). Both configurations keep the output snubber (Rsn and Csn), which holds K behind the package above 1 at the four corners. Without it, on the drawn coils of the first retune, K at ff_cold fell to 0.997 (doc/failures.md). The crossings of the corners, outside CI, were run on both configurations (doc/crossings.md): every row holds at every crossing except the drawn coils' ripple at ff_wcs_cold, 3.02 dB, and, on the lumped coils with the leads, K behind the package at ff_bcs_hot, 0.98 at 1.5 nH of supply and 0.2 nH of ground inductance (`signoff sim` of the package bench on commit ce6c8f3). Both stand in signoff/pending.
+Over ten mismatch samples at tt, S21 from 3.0 to 5.0 GHz stays at or above 12.72 dB on the lumped coils and 12.00 dB on the drawn coils, and the test-mode gain error at or below 0.21 dB. The package sweep puts 0.1 to 1.5 nH of supply inductance (with 0.1 ohm) and 0 to 0.2 nH of ground inductance between the die and the board, with the ports and the tester's terminations of the test pins on the board's ground (doc/datasheet.md, Package). Both configurations keep the output snubber (Rsn and Csn), which holds K behind the package above 1 at the four corners. Without it, on the drawn coils of the first retune, K at ff_cold fell to 0.997 (doc/failures.md). The crossings of the corners, outside CI, were run on both configurations (doc/crossings.md): every row holds at every crossing except the drawn coils' ripple at ff_wcs_cold, 3.02 dB, and, on the lumped coils with the leads, K behind 1.5 nH of supply and 0.2 nH of ground inductance at ff_bcs_hot, 0.98 (`signoff sim` of the package bench on commit ce6c8f3), and at ff_wcs_hot, 0.985 (the same on commit 784a7e1). Both stand in signoff/pending.
 
 `signoff run signoff/aalsig.toml` ends SIGNOFF PASS, and its four planted faults are caught: the start-up device cut in the core's layout (startup_current), the injector's R2 drawn at half its length (testmode_error), Ld1 given the value of Ld2 (s21_band), and the wire load at RFOUT written in picofarad in the top level (s21_band). `signoff run signoff/aalsig_coils.toml` ends SIGNOFF PASS. Each drawn block and each coil has a configuration of its own (core, injector, detector, ls1, ld1 and ld2), which passes DRC, LVS, capacitance extraction and the LEF check and holds one row on that block alone. The stretch row of NF at 4 GHz stays open as before, 3.73 dB at ss_hot on the lumped coils and 3.95 dB on the drawn coils.
 

@@ -24,7 +24,7 @@ Every figure below comes from the two commands of `make crossings`, run with `-j
 
 ### Lumped coils
 
-In this run, made without the leads, every row holds at every crossing. With the leads, K behind the package falls below 1 at ff_bcs_hot: 0.98 at 1.5 nH of supply and 0.2 nH of ground inductance (`signoff sim signoff/crossings/crossings.toml package --corner ff_bcs_hot` on commit ce6c8f3). The table keeps no figure of this run there, and the item stands in signoff/pending. The stretch row of NF at 4 GHz misses at ss_bcs_hot and ff_lv_hot, as it does at ss_hot.
+In this run, made without the leads, every row holds at every crossing. With the leads, K behind 1.5 nH of supply and 0.2 nH of ground inductance falls below 1 at ff_bcs_hot, 0.98 (`signoff sim signoff/crossings/crossings.toml package --corner ff_bcs_hot` on commit ce6c8f3), and at ff_wcs_hot, 0.985 near 16.5 GHz (the same command with `--corner ff_wcs_hot` on commit 784a7e1). The table keeps no figure of this run at either crossing, and the item stands in signoff/pending. The stretch row of NF at 4 GHz misses at ss_bcs_hot and ff_lv_hot, as it does at ss_hot.
 
 | Figure | Limit | tt_lv_cold | ss_bcs_cold | ss_bcs_hot | ff_wcs_cold | ff_wcs_hot | ff_lv_hot | ff_bcs_hot |
 |--------|-------|---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ In this run, made without the leads, every row holds at every crossing. With the
 | NF, greatest over the band (dB) | at most 4.5 | 3.13 | 3.26 | 4.11 | 2.79 | 3.56 | 3.81 | 3.65 |
 | NF at 4 GHz (dB) | at most 3.5 (stretch) | 2.91 | 3.01 | 3.83 | 2.60 | 3.34 | 3.56 | 3.41 |
 | Rollett K, least | above 1 | 14.52 | 17.72 | 14.06 | 11.21 | 8.91 | 11.96 | 11.46 |
-| K behind the package, least | at least 1 | 1.27 | 1.28 | 1.17 | 1.13 | 1.03 | 1.09 | below 1 with the leads (missed) |
+| K behind the package, least | at least 1 | 1.27 | 1.28 | 1.17 | 1.13 | below 1 with the leads (missed) | 1.09 | below 1 with the leads (missed) |
 | Supply ringing after the step (mV) | at most 1 | 0.00002 | 0.00001 | 0.00001 | 0.00002 | 0.00004 | 0.00001 | 0.00001 |
 | Test-mode gain error (dB) | at most 2.5 | 0.11 | 0.38 | 0.51 | 0.23 | 0.51 | 0.47 | 0.21 |
 | VDET step (mV) | at least 10 | 15.7 | 12.4 | 13.6 | 27.6 | 27.2 | 17.5 | 23.1 |
@@ -44,7 +44,7 @@ In this run, made without the leads, every row holds at every crossing. With the
 | Start-up time (us) | at most 5 | 0.95 | 1.00 | 0.95 | 0.90 | 0.91 | 0.94 | 0.91 |
 | Headroom of VB1 and VB2 (V) | at least 0.15 | 0.42, 0.37 | 0.37, 0.32 | 0.34, 0.27 | 0.70, 0.66 | 0.69, 0.64 | 0.43, 0.37 | 0.65, 0.59 |
 
-K behind the package misses at ff_bcs_hot with the leads, where the gain above the band is highest. Apart from it, the narrowest margins in this run are K behind 1.5 nH of supply and 0.2 nH of ground inductance at ff_wcs_hot (1.03), S21 at 5 GHz at ss_bcs_cold (0.99 dB over its limit), and NF at ss_bcs_hot (0.39 dB). The output snubber is what keeps K behind the package near 1 at these crossings; without it the pads' diode pairs took it to 0.95 at ff_bcs_hot in an earlier design (doc/failures.md).
+K behind the package misses at ff_bcs_hot and ff_wcs_hot with the leads, where fast devices at 1.32 V and 85 C give the most gain above the band. Apart from these, the narrowest margins in this run are S21 at 5 GHz at ss_bcs_cold (0.99 dB over its limit) and NF at ss_bcs_hot (0.39 dB). The output snubber is what keeps K behind the package near 1 at these crossings; without it the pads' diode pairs took it to 0.95 at ff_bcs_hot in an earlier design (doc/failures.md).
 
 ### Drawn coils
 

@@ -161,9 +161,9 @@ Until the second retune, spice/aalsig.spice carried 10 fF on S1, D1 and D2 for t
 
 With the drawn coils, removing Rsn and Csn raised the least S21 by only 0.15 dB, raised the ripple at ss_cold from 3.12 to 3.38 dB, and took K behind the package to 0.997 at ff_cold (plain ngspice on the decks of the sparams and package benches). The snubber therefore stays. The separate ground for the CG stage that would remove its cause was not drawn.
 
-## K behind the package at ff_bcs_hot with the leads
+## K behind the package at ff_bcs_hot and ff_wcs_hot with the leads
 
-On the lumped coils, K behind 1.5 nH of supply and 0.2 nH of ground inductance was 1.02 at the crossing ff_bcs_hot before the coils' leads were modelled (`make crossings` at commit 41bcfe9), where fast devices at 85 C give the most gain above the band. With the leads it is 0.982 (`signoff sim signoff/crossings/crossings.toml package --corner ff_bcs_hot` on commit ce6c8f3). No circuit was changed for it; it stands in signoff/pending. The four corners of CI hold the row.
+On the lumped coils, K behind 1.5 nH of supply and 0.2 nH of ground inductance was 1.02 at the crossing ff_bcs_hot before the coils' leads were modelled (`make crossings` at commit 41bcfe9), where fast devices at 85 C give the most gain above the band. With the leads it is 0.982 (`signoff sim signoff/crossings/crossings.toml package --corner ff_bcs_hot` on commit ce6c8f3). That run was made at ff_bcs_hot alone, and the documents then named it as the one failing crossing. The same bench at ff_wcs_hot, which held at 1.03 before the leads, gives 0.985 near 16.5 GHz (on commit 784a7e1). No circuit was changed for either; both stand in signoff/pending. The four corners of CI hold the row.
 
 ## The coils' drawing and sign-off
 
